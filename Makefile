@@ -1,0 +1,43 @@
+PYTHON := .venv/bin/python
+CORNER ?= tt
+
+.PHONY: all venv tables rtl test converter dynamic signoff pending clean
+
+all: venv tables rtl
+
+venv: .venv/done
+
+.venv/done: requirements.txt
+	python3 -m venv .venv
+	$(PYTHON) -m pip install --quiet --upgrade pip
+	$(PYTHON) -m pip install --quiet -r requirements.txt
+	touch $@
+
+# sizing tables, committed with their generator
+tables: venv
+	$(PYTHON) -m dootick.tables
+
+rtl: build/logic/dootick_logic_tb.vvp
+
+build/logic/dootick_logic_tb.vvp: rtl/dootick_logic.sv rtl/tb/dootick_logic_tb.sv
+	mkdir -p build/logic
+	iverilog -g2012 -Wall -o $@ $^
+
+test: venv rtl
+	$(PYTHON) -m pytest tests -q
+
+# trim, forced-tap calibration and the nine held intervals at one corner, on transistors
+converter: venv
+	$(PYTHON) -m dootick.static --corner $(CORNER) --workdir build/converter/$(CORNER)
+
+dynamic: venv
+	$(PYTHON) -m dootick.dynamic --corner $(CORNER) --workdir build/dynamic/$(CORNER)
+
+signoff: all
+	signoff run signoff/dootick.toml
+
+pending:
+	cat signoff/pending
+
+clean:
+	rm -rf build

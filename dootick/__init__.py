@@ -1,0 +1,1 @@
+"""Dootick two-step noise-shaping TDC: sizing tables, bench drivers and measurement."""

@@ -1,0 +1,233 @@
+"""Whole-converter transistor runs: deck, ngspice, and the capture the logic reads."""
+
+import os
+import time
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from dootick import kit
+from dootick.tables import run_ngspice
+
+ROOT = Path(__file__).resolve().parent.parent
+LEAF_CELLS = ("conditioner", "delay_cell", "residue_selector", "ring", "phase_sampler")
+PARENT_CELLS = ("flash_line", "dootick")
+
+PERIOD_NS = 5.0
+FIRST_START_NS = 1.0
+START_HIGH_NS = 2.5
+STOP_HIGH_NS = 1.0
+CLK_AFTER_START_NS = 4.5
+RESET_NS = 20.0
+DISCARD_NS = 25.0
+KEPT_SAMPLES = 16
+EDGE_PS = 60
+SOURCE_OHM = 100
+IBIAS_UA = 40.0
+LOGIC_LOAD_FF = 2.0
+# A 50 ps print step leaves the time step to ngspice's truncation control: 2.3 times faster than a
+# 10 ps ceiling, with the same counts (see doc/notes/converter-run-time.md).
+STEP_PS = 50
+
+# a logic level is read this long before the clk pin edge, as a flop would register it
+SAMPLE_BEFORE_PS = 20
+# a sampled level inside this share of the supply is neither 0 nor 1
+UNDECIDED = (0.25, 0.75)
+
+MODES = {"normal": (0, 0, 0), "tap2": (1, 1, 0), "tap4": (1, 1, 1)}
+
+
+class ConverterError(RuntimeError):
+    pass
+
+
+def includes(corner="tt"):
+    """Model and cell includes: signoff's when it runs us, the kit's otherwise."""
+    header = os.environ.get("SIGNOFF_HEADER")
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    lines = []
+    if header and netlist:
+        lines += [f".include {header}", f".include {netlist}"]
+    else:
+        lines.append(kit.header(corner))
+        lines += [f".include {ROOT / 'circuit' / (cell + '.sp')}" for cell in LEAF_CELLS]
+    lines += [f".include {ROOT / 'circuit' / (cell + '.sp')}" for cell in PARENT_CELLS]
+    return "\n".join(lines) + "\n"
+
+
+def sample_count():
+    """Samples simulated: reset and discarded ones, the kept ones, and one that carries the last count."""
+    first_kept = int(np.ceil((RESET_NS + DISCARD_NS - FIRST_START_NS) / PERIOD_NS))
+    return first_kept, first_kept + KEPT_SAMPLES + 1
+
+
+def _pwl(points):
+    return "pwl(" + " ".join(f"{t:.4f}n {v}" for t, v in points) + ")"
+
+
+def _pulse_train(starts_ns, high_ns, supply):
+    edge = EDGE_PS / 1000
+    points = [(0.0, 0)]
+    for start in starts_ns:
+        points += [(start, 0), (start + edge, supply), (start + edge + high_ns, supply),
+                   (start + 2 * edge + high_ns, 0)]
+    return _pwl(points)
+
+
+def deck(include_text, supply, vtrim, intervals_ns, mode="normal", start_high_ns=START_HIGH_NS):
+    """One transient of the whole converter, with one interval per sample."""
+    first_kept, total = sample_count()
+    intervals = list(intervals_ns)
+    if len(intervals) != total:
+        raise ValueError(f"{len(intervals)} intervals given, {total} samples simulated")
+    cal_en, force_en, force_sel = MODES[mode]
+    starts = [FIRST_START_NS + k * PERIOD_NS for k in range(total)]
+    stops = [start + x for start, x in zip(starts, intervals)]
+    clocks = [start + CLK_AFTER_START_NS for start in starts]
+    end_ns = clocks[-1] + 0.5
+    edge = EDGE_PS / 1000
+    codes = " ".join(f"code{k}" for k in range(8, 0, -1))
+    phases = " ".join(f"phx{k}" for k in range(14, -1, -1))
+    saved = ["clk", *[f"code{k}" for k in range(1, 9)], "over", *[f"phx{k}" for k in range(15)],
+             "xdut.res", "vdd"]
+
+    lines = [
+        f"Dootick converter, {mode}",
+        include_text,
+        "* SUPPLY AND BIAS",
+        f"vsupply vdd 0 {supply}",
+        f"vtrim_source trim_source 0 {vtrim:.6f}",
+        "rtrim trim_source vtrim 1k",
+        "ctrim vtrim 0 1p",
+        f"ibias_source 0 ibias {IBIAS_UA}u",
+        "rbias ibias 0 5meg",
+        "",
+        "* EDGES THROUGH THEIR SOURCE IMPEDANCE",
+        f"vstart start_source 0 {_pulse_train(starts, start_high_ns, supply)}",
+        f"rstart start_source start {SOURCE_OHM}",
+        f"vstop stop_source 0 {_pulse_train(stops, STOP_HIGH_NS, supply)}",
+        f"rstop stop_source stop {SOURCE_OHM}",
+        f"vclk clk_source 0 {_pulse_train(clocks, PERIOD_NS / 2, supply)}",
+        f"rclk clk_source clk {SOURCE_OHM}",
+        f"vrst rst_source 0 {_pwl([(0, 0), (RESET_NS, 0), (RESET_NS + edge, supply)])}",
+        f"rrst rst_source rst_n {SOURCE_OHM}",
+        f"vcal cal_source 0 {cal_en * supply}",
+        f"rcal cal_source cal_en {SOURCE_OHM}",
+        f"vforce force_source 0 {force_en * supply}",
+        f"rforce force_source force_en {SOURCE_OHM}",
+        f"vsel sel_source 0 {force_sel * supply}",
+        f"rsel sel_source force_sel {SOURCE_OHM}",
+        "",
+        "* CONVERTER",
+        f"xdut start stop clk rst_n vtrim ibias cal_en force_en force_sel {codes} over {phases} vdd 0 dootick",
+        "",
+        "* LOGIC LOAD",
+        *[f"cload_code{k} code{k} 0 {LOGIC_LOAD_FF}f" for k in range(1, 9)],
+        f"cload_over over 0 {LOGIC_LOAD_FF}f",
+        *[f"cload_phx{k} phx{k} 0 {LOGIC_LOAD_FF}f" for k in range(15)],
+        "",
+        ".control",
+        "set num_threads=1",
+        "save " + " ".join(f"v({node})" for node in saved) + " i(vsupply)",
+        f"tran {STEP_PS}p {end_ns:.3f}n",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "wrdata converter.txt " + " ".join(f"v({node})" for node in saved) + " i(vsupply)",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n", {"starts": starts, "clocks": clocks, "first_kept": first_kept,
+                                     "end_ns": end_ns}
+
+
+@dataclass
+class Run:
+    mode: str
+    capture: Path          # kept records plus the one that carries the last count
+    records: int
+    residue_ns: np.ndarray  # width of each kept residue pulse
+    power_mw: float
+    wall_s: float
+
+
+def _read_table(path):
+    with open(path) as handle:
+        names = handle.readline().split()
+        data = np.loadtxt(handle)
+    if data.ndim != 2 or data.shape[1] != len(names) or data.shape[0] < 10:
+        raise ConverterError(f"{path}: waveform table is empty or ragged")
+    return {name: data[:, k] for k, name in enumerate(names)}
+
+
+def _rising(time_s, wave, level):
+    above = wave >= level
+    index = np.flatnonzero(~above[:-1] & above[1:])
+    fraction = (level - wave[index]) / (wave[index + 1] - wave[index])
+    return time_s[index] + fraction * (time_s[index + 1] - time_s[index])
+
+
+def _falling(time_s, wave, level):
+    return _rising(time_s, -wave, -level)
+
+
+def _bit(time_s, wave, at_s, supply, name):
+    value = float(np.interp(at_s, time_s, wave))
+    if UNDECIDED[0] * supply < value < UNDECIDED[1] * supply:
+        raise ConverterError(f"{name} reads {value:.3f} V at {at_s * 1e9:.3f} ns, neither 0 nor 1")
+    return "1" if value > supply / 2 else "0"
+
+
+def extract(table, supply, timing):
+    """Capture lines at each clk edge from the first kept sample on, and the kept residues and power."""
+    time_s = table["time"]
+    level = supply / 2
+    clock = _rising(time_s, table["v(clk)"], level)
+    first_kept = timing["first_kept"]
+    expected = timing["clocks"]
+    if clock.size != len(expected):
+        raise ConverterError(f"{clock.size} clk edges, expected {len(expected)}")
+    lines = []
+    for edge in clock[first_kept:]:
+        at = edge - SAMPLE_BEFORE_PS * 1e-12
+        code = "".join(_bit(time_s, table[f"v(code{k})"], at, supply, f"code{k}") for k in range(8, 0, -1))
+        over = _bit(time_s, table["v(over)"], at, supply, "over")
+        phase = "".join(_bit(time_s, table[f"v(phx{k})"], at, supply, f"phx{k}") for k in range(14, -1, -1))
+        lines.append(f"{edge * 1e9:.3f} {code} {over} {phase}")
+
+    window = (timing["starts"][first_kept] * 1e-9, timing["starts"][first_kept + KEPT_SAMPLES] * 1e-9)
+    rises = _rising(time_s, table["v(xdut.res)"], level)
+    falls = _falling(time_s, table["v(xdut.res)"], level)
+    widths = []
+    for rise in rises[(rises >= window[0]) & (rises < window[1])]:
+        later = falls[falls > rise]
+        if later.size:
+            widths.append((later[0] - rise) * 1e9)
+    inside = (time_s >= window[0]) & (time_s <= window[1])
+    current = -np.trapezoid(table["i(vsupply)"][inside], time_s[inside]) / (window[1] - window[0])
+    return lines, np.array(widths), current * supply * 1e3
+
+
+def simulate(workdir, include_text, supply, vtrim, intervals_ns, mode="normal", start_high_ns=START_HIGH_NS):
+    """Run one converter transient and write its capture; raise when anything is missing."""
+    workdir = Path(workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
+    text, timing = deck(include_text, supply, vtrim, intervals_ns, mode, start_high_ns)
+    wall = time.monotonic()
+    log = run_ngspice(text, workdir, "converter.sp")
+    (workdir / "converter.log").write_text(log)
+    table_path = workdir / "converter.txt"
+    if not table_path.is_file():
+        raise ConverterError(f"ngspice wrote no waveforms in {workdir}")
+    lines, widths, power_mw = extract(_read_table(table_path), supply, timing)
+    capture = workdir / "capture.txt"
+    capture.write_text("\n".join(lines) + "\n")
+    return Run(mode, capture, len(lines), widths, power_mw, time.monotonic() - wall)
+
+
+def run_many(jobs, workers):
+    """Run (name, kwargs) jobs on a pool bounded by count; each kwargs goes to simulate()."""
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        futures = {name: pool.submit(simulate, **kwargs) for name, kwargs in jobs}
+        return {name: future.result() for name, future in futures.items()}

@@ -1,0 +1,73 @@
+"""Dynamic bench: intervals that change every sample, across taps both ways and past the range."""
+
+import sys
+import time
+
+import numpy as np
+
+from dootick import converter, logic, measure
+from dootick.static import COUNT_MAX, COUNT_MIN, TC_NS, calibrate, corner_settings, trimmed
+
+OVERRANGE_NS = 2.05
+
+
+def pieces():
+    """Kept intervals of each parallel run, in ns."""
+    kept = converter.KEPT_SAMPLES
+    upward = [round(0.05 + 0.1 * k, 4) for k in range(kept)]
+    # 25 ps steps across tap 3 and back, so n steps by one between neighbouring samples
+    across = [0.55, 0.575, 0.6, 0.625, 0.65, 0.625, 0.6, 0.575, 0.55, 0.575, 0.6, 0.625, 0.65, 0.675, 0.65, 0.625]
+    # an overrange sample must leave the next in-range frames intact
+    overrange = [0.7, 0.3, OVERRANGE_NS, 0.7, 0.3, 1.1, 1.45, OVERRANGE_NS, 0.15, 0.95, 1.3, OVERRANGE_NS,
+                 OVERRANGE_NS, 0.45, 1.05, 0.85]
+    return {"upward": upward, "downward": upward[::-1], "across": across, "overrange": overrange}
+
+
+def intervals(kept):
+    first_kept, total = converter.sample_count()
+    return [kept[0]] * first_kept + list(kept) + [kept[-1]]
+
+
+def main(argv=None):
+    args, process, supply, workdir = corner_settings(argv)
+    include_text = converter.includes(process)
+    began = time.monotonic()
+    vtrim = trimmed(workdir, include_text, supply)
+
+    first_kept, total = converter.sample_count()
+    settings = dict(include_text=include_text, supply=supply, vtrim=vtrim, start_high_ns=args.start_high)
+    jobs = [(mode, dict(workdir=workdir / mode, intervals_ns=[0.1] * total, mode=mode, **settings))
+            for mode in ("tap2", "tap4")]
+    jobs += [(name, dict(workdir=workdir / name, intervals_ns=intervals(kept), **settings))
+             for name, kept in pieces().items()]
+    runs = converter.run_many(jobs, args.workers)
+    calibration = calibrate(runs)
+
+    x_all, code_all = [], []
+    misses = 0
+    for name, kept in pieces().items():
+        capture = measure.parse_capture(runs[name].capture, 0, COUNT_MAX)
+        result = logic.run_converter(capture, calibration.g, calibration.n2)
+        for k, x in enumerate(kept):
+            in_range = x < 9 * TC_NS
+            if result.valid[k] != in_range:
+                misses += 1
+                print(f"note: {name} sample {k} at {x} ns has valid={int(result.valid[k])}")
+            elif in_range:
+                x_all.append(x / TC_NS)
+                code_all.append(result.dout[k])
+        if name != "overrange" and capture.counts.min() < COUNT_MIN:
+            raise RuntimeError(f"{name}: an in-range ring count fell below {COUNT_MIN}")
+
+    slope, intercept, residuals = measure.best_fit(np.array(x_all), np.array(code_all))
+    print(f"samples = {len(x_all)}")
+    print(f"valid_misses = {misses}")
+    print(f"slope = {slope:.4f}")
+    print(f"err_max_lsb = {abs(measure.worst(residuals)):.4f}")
+    print(f"bench_s = {time.monotonic() - began:.1f}")
+    # a valid flag on the wrong sample is a conversion error of its own
+    return 1 if misses else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,183 @@
+import os
+import shutil
+import subprocess
+import tempfile
+from contextlib import contextmanager
+from pathlib import Path
+from typing import NamedTuple
+
+import numpy as np
+
+from dootick.measure import Capture, parse_capture
+
+ROOT = Path(__file__).resolve().parent.parent
+LOGIC = ROOT / "rtl" / "dootick_logic.sv"
+CAPTURE_BENCH = ROOT / "rtl" / "tb" / "capture_tb.sv"
+
+# dout of the sample whose code is registered at edge k appears after edge k + LATENCY
+LATENCY = 2
+G_ONE = 1 << 16   # Q0.16
+N2_ONE = 1 << 8   # 4.8
+DOUT_ONE = 1 << 8
+OUTPUT_FIELDS = 9
+RUN_LIMIT = 120   # seconds for one Icarus step
+
+
+class LogicError(RuntimeError):
+    pass
+
+
+class Conversion(NamedTuple):
+    dout: np.ndarray   # cells, one per capture record
+    valid: np.ndarray
+
+
+class Calibration(NamedTuple):
+    g: float           # cells per count
+    n2: float          # counts
+    g_raw: int
+    n2_raw: int
+    cal_fail: bool
+
+
+def g_raw(g):
+    raw = int(round(g * G_ONE))
+    if not 0 <= raw < G_ONE:
+        raise ValueError(f"G = {g} does not fit Q0.16")
+    return raw
+
+
+def n2_raw(n2):
+    raw = int(round(n2 * N2_ONE))
+    if not 0 <= raw < 1 << 12:
+        raise ValueError(f"N2 = {n2} does not fit 4.8")
+    return raw
+
+
+def _tool(name):
+    path = shutil.which(name)
+    if path is None:
+        raise LogicError(f"{name} is not on PATH")
+    return path
+
+
+def _run(command, folder):
+    try:
+        result = subprocess.run(command, cwd=folder, capture_output=True, text=True,
+                                timeout=RUN_LIMIT)
+    except subprocess.TimeoutExpired:
+        raise LogicError(f"{Path(command[0]).name} did not finish in {RUN_LIMIT} s") from None
+    log = result.stdout + result.stderr
+    if result.returncode != 0 or "ERROR" in log:
+        raise LogicError(f"{' '.join(map(str, command))} failed:\n{log[-2000:]}")
+    return log
+
+
+@contextmanager
+def _folder(work):
+    if work is None:
+        with tempfile.TemporaryDirectory(prefix="dootick-logic-") as folder:
+            yield Path(folder)
+    else:
+        folder = Path(work)
+        folder.mkdir(parents=True, exist_ok=True)
+        yield folder
+
+
+def _simulate(folder, name, parameters, plusargs):
+    binary = folder / f"{name}.vvp"
+    command = [_tool("iverilog"), "-g2012", "-s", "capture_tb", "-o", str(binary)]
+    command += [f"-Pcapture_tb.{key}={value}" for key, value in parameters.items()]
+    _run(command + [str(LOGIC), str(CAPTURE_BENCH)], folder)
+    output = folder / f"{name}.out"
+    if output.exists():
+        output.unlink()
+    _run([_tool("vvp"), "-n", str(binary)] + [f"+{key}={value}" for key, value in
+                                               plusargs.items()] + [f"+out={output}"], folder)
+    return _read_outputs(output)
+
+
+def _read_outputs(path):
+    if not path.is_file():
+        raise LogicError(f"the bench wrote no {path.name}")
+    rows = []
+    for number, line in enumerate(path.read_text().splitlines(), start=1):
+        fields = line.split()
+        if len(fields) != OUTPUT_FIELDS:
+            raise LogicError(f"{path.name} line {number}: {len(fields)} fields")
+        try:
+            rows.append([int(field, 2) if index >= 4 or index == 1 else int(field)
+                         for index, field in enumerate(fields)])
+        except ValueError:
+            raise LogicError(f"{path.name} line {number}: unknown or garbled {line!r}") from None
+    if not rows:
+        raise LogicError(f"{path.name} is empty")
+    return np.array(rows, dtype=np.int64)
+
+
+def _capture(item):
+    if isinstance(item, Capture):
+        return item
+    return parse_capture(item, 0, 15)
+
+
+def _write_vectors(capture, path):
+    path.write_text("\n".join(capture.vector_lines()) + "\n")
+
+
+def run_converter(captures, g, n2, work=None):
+    """Pass captures through the RTL with G and N2 loaded by cal_load.
+
+    captures is one capture (a path or a parsed Capture) or a list of them. Each
+    result holds dout in cells and valid for every record, aligned to the record
+    that carries the sample's code. The last record has no ring count after it,
+    so it is never valid.
+    """
+    single = isinstance(captures, (str, os.PathLike, Capture))
+    items = [captures] if single else list(captures)
+    raw = {"g": g_raw(g), "n2": n2_raw(n2)}
+    results = []
+    with _folder(work) as folder:
+        for index, item in enumerate(items):
+            capture = _capture(item)
+            vectors = folder / f"convert_{index}.vec"
+            _write_vectors(capture, vectors)
+            rows = _simulate(folder, f"convert_{index}", {"VECTORS": max(len(capture), 16)},
+                             {"mode": "convert", "vectors": vectors, **raw})
+            if rows.shape[0] != len(capture) + 4:
+                raise LogicError(f"{rows.shape[0]} output lines for {len(capture)} records")
+            aligned = rows[LATENCY:LATENCY + len(capture)]
+            valid = aligned[:, 1].astype(bool)
+            valid[-1] = False
+            results.append(Conversion(aligned[:, 0] / DOUT_ONE, valid))
+    return results[0] if single else results
+
+
+def run_calibration(capture_tap2, capture_tap4, samples=16, settle=0, work=None):
+    """Run the calibration FSM on forced-tap captures.
+
+    The FSM drops the counts of the first settle records after each switch and sums
+    the next samples, so each capture needs settle + samples + 1 records.
+    """
+    if samples < 1 or samples & (samples - 1):
+        raise ValueError("samples must be a power of two")
+    taps = [_capture(capture_tap2), _capture(capture_tap4)]
+    for tap, capture in zip((2, 4), taps):
+        if len(capture) < settle + samples + 1:
+            raise ValueError(f"tap-{tap} capture has {len(capture)} records, "
+                             f"needs {settle + samples + 1}")
+    with _folder(work) as folder:
+        paths = []
+        for tap, capture in zip((2, 4), taps):
+            paths.append(folder / f"tap{tap}.vec")
+            _write_vectors(capture, paths[-1])
+        parameters = {"CAL_SAMPLES": samples, "SETTLE": settle,
+                      "VECTORS": max(len(taps[0]), len(taps[1]), 16)}
+        rows = _simulate(folder, "calibrate", parameters,
+                         {"mode": "calibrate", "tap2": paths[0], "tap4": paths[1]})
+    if rows.shape[0] != 1:
+        raise LogicError(f"calibration wrote {rows.shape[0]} lines, expected 1")
+    _, _, gain, offset, _, _, _, done, fail = rows[0]
+    if not done:
+        raise LogicError("calibration did not finish")
+    return Calibration(gain / G_ONE, offset / N2_ONE, int(gain), int(offset), bool(fail))

@@ -1,0 +1,139 @@
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from dootick import logic
+from dootick.measure import CaptureError, parse_capture
+
+ROOT = Path(__file__).resolve().parent.parent
+TC = 200.0      # ps
+TS = 5000.0     # ps
+F_HIGH = 500e6
+F_LOW = 5e6
+GAIN = 30 * (F_HIGH - F_LOW) * TC * 1e-12   # counts per cell
+N2 = 30 * F_LOW * TS * 1e-12 + GAIN
+
+def ring_state(transitions):
+    return sum((((transitions + 14 - i) // 15) % 2) << i for i in range(15))
+
+
+def ideal_capture(path, intervals, residues=None, phase=0.37):
+    """Ideal converter records: line j holds code(j) and the ring count of sample j - 1."""
+    states = [ring_state(int(np.floor(phase)))] * 2
+    lines = []
+    for index, x in enumerate(intervals):
+        n = min(int(np.floor(x / TC)), 8)
+        over = x >= 9 * TC
+        residue = 0.0 if over else (n + 2) * TC - x
+        if residues is not None:
+            residue = residues[index]
+        code = (1 << n) - 1
+        lines.append(f"{4.0 + 5.0 * index:.3f} {code:08b} {int(over)} "
+                     f"{states[-1] ^ states[-2]:015b}")
+        phase += 30 * (F_LOW * TS + (F_HIGH - F_LOW) * residue) * 1e-12
+        states.append(ring_state(int(np.floor(phase))))
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def expected_dout(capture, g_raw, n2_raw):
+    offset = (g_raw * n2_raw + 128) >> 8
+    dout = np.zeros(len(capture))
+    for index in range(len(capture) - 1):
+        level = ((capture.ones[index] + 1) << 16) + offset - g_raw * capture.counts[index + 1]
+        dout[index] = min(max((level + 128) >> 8, 0), 4095) / 256
+    return dout
+
+
+def test_logic_bench(tmp_path):
+    binary = tmp_path / "tb.vvp"
+    subprocess.run(["iverilog", "-g2012", "-o", str(binary), "rtl/dootick_logic.sv",
+                    "rtl/tb/dootick_logic_tb.sv"], cwd=ROOT, check=True, timeout=120)
+    result = subprocess.run(["vvp", "-n", str(binary)], cwd=ROOT, capture_output=True,
+                            text=True, timeout=120, check=True)
+    figures = dict(re.findall(r"^(failures|unknown_outputs) = (\d+)$", result.stdout, re.M))
+    assert set(figures) == {"failures", "unknown_outputs"}, result.stdout[-2000:]
+    assert int(figures["failures"]) == 0, result.stdout[-2000:]
+    assert int(figures["unknown_outputs"]) == 0, result.stdout[-2000:]
+
+
+def test_converter_known_answer(tmp_path):
+    intervals = [560.0, 585.0, 610.0, 635.0, 610.0, 585.0, 2050.0, 1390.0, 1410.0, 90.0] * 3
+    path = ideal_capture(tmp_path / "steps.txt", intervals)
+    capture = parse_capture(path, 0, 13, records=len(intervals))
+    g = logic.g_raw(1 / GAIN) / logic.G_ONE
+    n2 = logic.n2_raw(N2) / logic.N2_ONE
+    result = logic.run_converter(path, g, n2, work=tmp_path / "work")
+
+    expected = expected_dout(capture, logic.g_raw(g), logic.n2_raw(n2))
+    valid_expected = ~capture.over
+    valid_expected[-1] = False
+    np.testing.assert_array_equal(result.valid, valid_expected)
+    np.testing.assert_array_equal(result.dout[result.valid], expected[result.valid])
+    error = result.dout[result.valid] - np.array(intervals)[result.valid] / TC
+    assert np.max(np.abs(error)) < 0.35
+
+
+def test_converter_average(tmp_path):
+    paths = [ideal_capture(tmp_path / f"static_{x:.0f}.txt", [x] * 17) for x in (100.0, 1500.0)]
+    results = logic.run_converter(paths, 1 / GAIN, N2, work=tmp_path / "work")
+    assert len(results) == 2
+    for x, result in zip((100.0, 1500.0), results):
+        assert result.valid.sum() == 16
+        assert abs(result.dout[result.valid].mean() - x / TC) < 0.05
+
+
+def test_calibration_known_answer(tmp_path):
+    samples, settle = 16, 3
+    length = settle + samples + 4
+    # unsettled records at the start and a long tail make a shifted window visible
+    residues2 = [0.0] * settle + [TC] * samples + [6 * TC] * 4
+    residues4 = [0.0] * settle + [3 * TC] * samples + [0.0] * 4
+    tap2 = parse_capture(ideal_capture(tmp_path / "tap2.txt", [TC] * length, residues2), 0, 15)
+    tap4 = parse_capture(ideal_capture(tmp_path / "tap4.txt", [TC] * length, residues4), 0, 15)
+    result = logic.run_calibration(tap2, tap4, samples=samples, settle=settle,
+                                   work=tmp_path / "work")
+
+    sum2 = tap2.counts[settle + 1:settle + samples + 1].sum()
+    sum4 = tap4.counts[settle + 1:settle + samples + 1].sum()
+    difference = sum4 - sum2
+    assert not result.cal_fail
+    assert result.g_raw == (2 * samples * 65536 + difference // 2) // difference
+    assert result.n2_raw == sum2 * 256 // samples
+    assert result.g == result.g_raw / 65536
+    assert abs(result.g * GAIN - 1) < 0.05
+    assert abs(result.n2 - N2) < 0.1
+
+
+def test_calibration_flags_weak_ring(tmp_path):
+    residues2 = [TC] * 20
+    residues4 = [1.2 * TC] * 20
+    tap2 = ideal_capture(tmp_path / "tap2.txt", [TC] * 20, residues2)
+    tap4 = ideal_capture(tmp_path / "tap4.txt", [TC] * 20, residues4)
+    result = logic.run_calibration(tap2, tap4, samples=16, settle=0, work=tmp_path / "work")
+    assert result.cal_fail
+    assert result.g_raw == 0
+
+
+def test_short_calibration_capture_fails(tmp_path):
+    tap = ideal_capture(tmp_path / "tap.txt", [TC] * 10)
+    with pytest.raises(ValueError):
+        logic.run_calibration(tap, tap, samples=16, settle=0, work=tmp_path / "work")
+
+
+def test_garbled_capture_fails(tmp_path):
+    path = tmp_path / "bad.txt"
+    path.write_text("4.000 00000111 0 00000001110000\n")
+    with pytest.raises(CaptureError):
+        logic.run_converter(path, 1 / GAIN, N2, work=tmp_path / "work")
+
+
+def test_unknown_output_fails(tmp_path):
+    path = tmp_path / "out.txt"
+    path.write_text("x 0 0 0 0 0 0 0 0\n")
+    with pytest.raises(logic.LogicError):
+        logic._read_outputs(path)

@@ -1,0 +1,185 @@
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from dootick.measure import (CaptureError, best_fit, gain_error_pct, highest, inl, lowest,
+                             parse_capture, sndr, worst)
+
+CASES = Path(__file__).resolve().parent / "cases"
+FS = 200e6
+BAND = 5e6
+RECORD = 1 << 15
+
+
+# LINEARITY
+
+def test_best_fit_of_a_line():
+    x = np.linspace(0, 1600, 9)
+    slope, intercept, residuals = best_fit(x, 0.005 * x - 0.3)
+    assert slope == pytest.approx(0.005, rel=1e-12)
+    assert intercept == pytest.approx(-0.3, abs=1e-12)
+    assert np.max(np.abs(residuals)) < 1e-12
+
+
+def test_inl_of_a_known_bump():
+    # a bump of +0.2 on the middle of nine points moves the fit up by 0.2/9
+    x = np.linspace(100, 1700, 9)
+    y = x / 200 + 0.1
+    y[4] += 0.2
+    assert inl(x, y) == pytest.approx(0.2 * 8 / 9, abs=1e-12)
+    y[4] -= 0.4
+    assert inl(x, y) == pytest.approx(0.2 * 8 / 9, abs=1e-12)
+    assert worst(best_fit(x, y)[2]) == pytest.approx(-0.2 * 8 / 9, abs=1e-12)
+
+
+def test_inl_of_an_end_bump():
+    # a bump on an end point keeps 1 - 1/9 - 16/60 of itself
+    x = np.arange(9.0)
+    y = 2 * x
+    y[8] += 0.3
+    lever = (8 - 4) ** 2 / np.sum((x - 4) ** 2)
+    assert inl(x, y) == pytest.approx(0.3 * (1 - 1 / 9 - lever), abs=1e-12)
+
+
+def test_gain_error():
+    x = np.linspace(0, 1600, 9)
+    assert gain_error_pct(x, x / 198) == pytest.approx((200 / 198 - 1) * 100, rel=1e-9)
+    assert gain_error_pct(x, x / 202 + 3) == pytest.approx((200 / 202 - 1) * 100, rel=1e-9)
+    assert gain_error_pct(x, x / 100, lsb_ps=100) == pytest.approx(0, abs=1e-9)
+
+
+def test_line_needs_points():
+    with pytest.raises(ValueError):
+        best_fit([1, 2], [1, 2])
+    with pytest.raises(ValueError):
+        best_fit([1, 2, 3], [1, 2])
+    with pytest.raises(ValueError):
+        inl([1, 2, 3], [1, math.nan, 3])
+
+
+# WORST PICKS
+
+def test_worst_keeps_sign_in_both_orders():
+    assert worst([0.1, -0.3, 0.2]) == -0.3
+    assert worst([0.2, -0.3, 0.1][::-1]) == -0.3
+    assert worst([0.4, -0.3]) == 0.4
+    assert worst([-0.3, 0.4]) == 0.4
+
+
+def test_lowest_and_highest_in_both_orders():
+    assert lowest([49.5, 48.1]) == 48.1
+    assert lowest([48.1, 49.5]) == 48.1
+    assert highest([0.7, 0.9]) == 0.9
+    assert highest([0.9, 0.7]) == 0.9
+
+
+def test_worst_of_nothing_fails():
+    for pick in (worst, lowest, highest):
+        with pytest.raises(ValueError):
+            pick([])
+        with pytest.raises(ValueError):
+            pick([1.0, math.nan])
+
+
+# SPECTRUM
+
+def sine(amplitude, cycles, harmonic=None):
+    n = np.arange(RECORD)
+    wave = amplitude * np.sin(2 * np.pi * cycles * n / RECORD)
+    if harmonic:
+        order, level = harmonic
+        wave += amplitude * level * np.sin(2 * np.pi * order * cycles * n / RECORD + 0.3)
+    return wave
+
+
+def test_sndr_of_white_noise():
+    amplitude, sigma = 1.0, 1e-3
+    rng = np.random.default_rng(7)
+    samples = sine(amplitude, 163) + rng.normal(0, sigma, RECORD)
+    expected = 10 * math.log10((amplitude ** 2 / 2) / (sigma ** 2 * BAND / (FS / 2)))
+    assert sndr(samples, FS, BAND) == pytest.approx(expected, abs=0.3)
+    assert sndr(samples, FS, BAND, fin=163 * FS / RECORD) == pytest.approx(expected, abs=0.3)
+
+
+def test_sndr_of_a_known_harmonic():
+    # third harmonic 60 dB down in band, seventh out of band
+    assert sndr(sine(1.0, 163, (3, 1e-3)), FS, BAND) == pytest.approx(60.0, abs=0.05)
+    assert sndr(sine(1.0, 163, (3, 2e-3)), FS, BAND) == pytest.approx(53.98, abs=0.05)
+    assert sndr(sine(0.5, 163, (7, 1e-3)), FS, BAND) > 120
+
+
+def test_sndr_bad_input_fails():
+    with pytest.raises(ValueError):
+        sndr(np.zeros(32), FS, BAND)
+    with pytest.raises(ValueError):
+        sndr(sine(1.0, 163), FS, FS)
+    with pytest.raises(ValueError):
+        sndr(sine(1.0, 163), FS, BAND, fin=20e6)
+    with pytest.raises(ValueError):
+        sndr(np.full(RECORD, math.nan), FS, BAND)
+
+
+# CAPTURES
+
+def test_capture_reads_known_case():
+    capture = parse_capture(CASES / "capture_x700.txt", 0, 4, records=6)
+    assert len(capture) == 6
+    assert capture.time_ns[1] == 9.0
+    assert list(capture.ones) == [3] * 6
+    assert list(capture.counts) == [0, 4, 2, 3, 3, 3]
+    assert not capture.over.any()
+    assert capture.vector_lines()[1] == "00000111 0 000000001111000"
+
+
+def test_capture_counts_and_skip():
+    capture = parse_capture(CASES / "capture_x700.txt", 2, 4, skip=1)
+    assert list(capture.counts) == [4, 2, 3, 3, 3]
+    assert capture.code[0] == 0b111
+
+
+def test_capture_count_outside_band_fails():
+    with pytest.raises(CaptureError, match="outside"):
+        parse_capture(CASES / "capture_x700.txt", 2, 4)
+    with pytest.raises(CaptureError, match="outside"):
+        parse_capture(CASES / "capture_x700.txt", 3, 4, skip=1)
+
+
+def test_capture_missing_file_fails(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        parse_capture(tmp_path / "none.txt", 0, 15)
+
+
+def test_capture_garbled_fails():
+    with pytest.raises(CaptureError, match="other than 0 and 1"):
+        parse_capture(CASES / "capture_garbled.txt", 0, 15)
+
+
+def test_capture_missing_record_fails():
+    with pytest.raises(CaptureError, match="expected 7"):
+        parse_capture(CASES / "capture_x700.txt", 0, 15, records=7)
+
+
+@pytest.mark.parametrize("line, message", [
+    ("4.000 00000111 0", "fields"),
+    ("four 00000111 0 000000000000000", "not a number"),
+    ("4.000 0000111 0 000000000000000", "code has 7 bits"),
+    ("4.000 00000111 01 000000000000000", "over has 2 bits"),
+    ("4.000 00000111 0 0000000000000000", "ph_x has 16 bits"),
+    ("4.000 00000111 2 000000000000000", "other than 0 and 1"),
+    ("4.000 00000111 0 00000000000000x", "other than 0 and 1"),
+    ("1.000 00000111 0 000000000000000", "does not increase"),
+])
+def test_capture_bad_line_fails(tmp_path, line, message):
+    path = tmp_path / "capture.txt"
+    path.write_text("2.000 00000111 0 000000000000000\n" + line + "\n")
+    with pytest.raises(CaptureError, match=message):
+        parse_capture(path, 0, 15)
+
+
+def test_capture_empty_fails(tmp_path):
+    path = tmp_path / "capture.txt"
+    path.write_text("\n")
+    with pytest.raises(CaptureError):
+        parse_capture(path, 0, 15)

@@ -1,0 +1,49 @@
+# Dootick datasheet
+
+Dootick converts the interval between a Start and a Stop edge into a digital word with a coarse flash line and a
+fine switched ring. The coarse line has ten current-starved cells of Tc = 200 ps, trimmed by vtrim. The code
+sampled on Stop selects tap n + 2, so the residue from Stop to that tap lies between Tc and 2Tc whichever way a
+code flop decides. While the residue is high the ring runs at IH, otherwise at IL. The ring's phase carries
+over from sample to sample, so its quantization error is first-order shaped, and the logic recombines the
+coarse code n and the ring count c as
+
+    dout = (n + 2) - 1 - G (c - N2)   cells,
+
+with G in cells per count and N2 the count of a residue of exactly Tc. Both come from the forced-tap
+calibration: Stop is replaced by a replica of cell 1, and the selection is forced to tap 2 (residue Tc) and then
+tap 4 (residue 3Tc), so G = 2 / (c4 - c2).
+
+## Pins
+
+| pin | direction | description |
+|---|---|---|
+| start | in | Start edge, 200 MHz, high 2.0 to 3.0 ns (2.5 ns nominal) |
+| stop | in | Stop edge, 0 to 1.6 ns after Start; only its rising edge is used |
+| clk | in | 200 MHz sample clock, rising 4.5 ns after Start |
+| rst_n | in | low holds the ring at IH (start-up) |
+| vtrim | in | delay-line trim voltage, about 1.0 V at tt |
+| ibias | in | 40 uA into the pin, ring bias |
+| cal_en, force_en, force_sel | in | calibration controls from the logic |
+| code[8:1], over | out | thermometer code and overrange flag, valid from Stop + 0.7 ns to the next Stop |
+| ph_x[14:0] | out | xor of two successive ring samples; its popcount is the ring count |
+| vdd, vss | supply | 1.62 to 1.98 V |
+
+The logic, `dootick_logic`, takes code, over and ph_x and gives dout (4.8 fixed point, cells) and valid two
+clk cycles later. G (Q0.16) and N2 (4.8) can be loaded as pins or set by its calibration.
+
+## Timing of one sample
+
+All times are from the Start pin. The worst residue ends near 4.0 ns at ss, clk rises at 4.5 ns, and the
+next code change comes at 5.4 ns or later.
+
+| event | time |
+|---|---|
+| Stop | 0 to 1.6 ns (1.6 to 1.8 ns still converts, 1.8 ns and later is overrange) |
+| code valid | Stop + 0.3 to 0.7 ns |
+| residue | from Stop + D to tap n + 2 + D, D = 0.8 ns (tt) to 1.3 ns (ss) |
+| clk rising | 4.5 ns |
+| Start falling | 2.0 to 3.0 ns; clears the Stop window |
+
+## Measured
+
+RESULTS_DATASHEET
