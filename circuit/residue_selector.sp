@@ -83,16 +83,22 @@ xpf window_s clear_d vss vss vdd vdd pulse_b sky130_fd_sc_hd__nand2_2
 xrs pulse_b rst_n vss vss vdd vdd res_pre sky130_fd_sc_hd__nand2_2
 
 * RING DRIVERS
-* resb carries 0.5 pF of pfet switch gates and res 0.15 pF. The residue is as short as 200 ps, so both
-* need edges near 50 ps: tapered chains at a fan-out near four. resb takes one stage more than res, an
-* offset that calibrates out.
-xdr1 res_pre vss vss vdd vdd res_1 sky130_fd_sc_hd__inv_4
-xdr2 res_1 vss vss vdd vdd res sky130_fd_sc_hd__inv_16
-xdb1 res_pre vss vss vdd vdd resb_1 sky130_fd_sc_hd__inv_2
-xdb2 resb_1 vss vss vdd vdd resb_2 sky130_fd_sc_hd__inv_8
+* resb carries 0.5 pF of pfet switch gates and res 0.15 pF, and the residue is as short as 200 ps. res and
+* resb must switch within about 10 ps of each other on both edges: with 95 ps of skew the legs of one
+* polarity switched first, every burst started from the same ring state and the phase stopped carrying over.
+* Four stages on res against three on resb, sized for that match at tt (9 ps on, 0 ps off).
+xdr1 res_pre vss vss vdd vdd res_1 sky130_fd_sc_hd__inv_2
+xdr2 res_1 vss vss vdd vdd res_2 sky130_fd_sc_hd__inv_4
+xdr3 res_2 vss vss vdd vdd res_3 sky130_fd_sc_hd__inv_8
+xdr4 res_3 vss vss vdd vdd res sky130_fd_sc_hd__inv_16
+xdr5 res_3 vss vss vdd vdd res sky130_fd_sc_hd__inv_16
+xdb1 res_pre vss vss vdd vdd resb_1 sky130_fd_sc_hd__inv_4
+xdb2 resb_1 vss vss vdd vdd resb_2 sky130_fd_sc_hd__inv_16
 xdb3 resb_2 vss vss vdd vdd resb sky130_fd_sc_hd__inv_16
 xdb4 resb_2 vss vss vdd vdd resb sky130_fd_sc_hd__inv_16
 xdb5 resb_2 vss vss vdd vdd resb sky130_fd_sc_hd__inv_16
+xdb6 resb_2 vss vss vdd vdd resb sky130_fd_sc_hd__inv_16
+xdb7 resb_2 vss vss vdd vdd resb sky130_fd_sc_hd__inv_16
 
 * WIRE LOADS
 cw_window window vss 1f
@@ -122,5 +128,7 @@ cw_clear clear_b vss 2f
 cw_pulse_b pulse_b vss 1f
 cw_set set_b vss 1f
 cw_res_pre res_pre vss 2f
+cw_res_3 res_3 vss 2f
+cw_resb_2 resb_2 vss 3f
 cw_window_s window_s vss 1f
 .ends residue_selector

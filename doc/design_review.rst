@@ -47,7 +47,7 @@ design carries, and the test or run that covers it. A second reading of the plan
      - A ring idling at IL cannot start in 20 ns.
      - serious
      - rst_n low holds res high, so the ring starts at IH. Converter runs hold reset for 20 ns and discard
-       the next 25 ns.
+       every sample that starts in the first 25 ns.
      - ``ring`` prints ``start_ns`` from a supply ramp; the capture parser rejects counts outside the band.
    * - DR6
      - A Stop at 2.05 ns latched res high into the next frame.

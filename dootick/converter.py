@@ -21,15 +21,16 @@ START_HIGH_NS = 2.5
 STOP_HIGH_NS = 1.0
 CLK_AFTER_START_NS = 4.5
 RESET_NS = 20.0
+# samples that start before this are discarded, the ring having started at IH under reset
 DISCARD_NS = 25.0
 KEPT_SAMPLES = 16
 EDGE_PS = 60
 SOURCE_OHM = 100
 IBIAS_UA = 40.0
 LOGIC_LOAD_FF = 2.0
-# A 50 ps print step leaves the time step to ngspice's truncation control: 2.3 times faster than a
-# 10 ps ceiling, with the same counts (see doc/notes/converter-run-time.md).
-STEP_PS = 50
+# The step ceiling follows the print step. Coarser steps lock the ring's slow IL edges to the sample
+# clock, and the counts stop dithering (doc/notes/converter-run-time.md).
+STEP_PS = 10
 
 # a logic level is read this long before the clk pin edge, as a flop would register it
 SAMPLE_BEFORE_PS = 20
@@ -57,10 +58,14 @@ def includes(corner="tt"):
     return "\n".join(lines) + "\n"
 
 
-def sample_count():
-    """Samples simulated: reset and discarded ones, the kept ones, and one that carries the last count."""
-    first_kept = int(np.ceil((RESET_NS + DISCARD_NS - FIRST_START_NS) / PERIOD_NS))
-    return first_kept, first_kept + KEPT_SAMPLES + 1
+def sample_count(mode="normal"):
+    """Samples simulated: reset and discarded ones, the kept ones, and one that carries the last count.
+
+    A forced-tap run takes one sample more, because the logic's calibration switches taps one edge after
+    its last sum.
+    """
+    first_kept = int(np.ceil((DISCARD_NS - FIRST_START_NS) / PERIOD_NS))
+    return first_kept, first_kept + KEPT_SAMPLES + 1 + (mode != "normal")
 
 
 def _pwl(points):
@@ -78,7 +83,7 @@ def _pulse_train(starts_ns, high_ns, supply):
 
 def deck(include_text, supply, vtrim, intervals_ns, mode="normal", start_high_ns=START_HIGH_NS):
     """One transient of the whole converter, with one interval per sample."""
-    first_kept, total = sample_count()
+    first_kept, total = sample_count(mode)
     intervals = list(intervals_ns)
     if len(intervals) != total:
         raise ValueError(f"{len(intervals)} intervals given, {total} samples simulated")

@@ -24,7 +24,7 @@ def pieces():
 
 
 def intervals(kept):
-    first_kept, total = converter.sample_count()
+    first_kept = converter.sample_count()[0]
     return [kept[0]] * first_kept + list(kept) + [kept[-1]]
 
 
@@ -34,9 +34,9 @@ def main(argv=None):
     began = time.monotonic()
     vtrim = trimmed(workdir, include_text, supply)
 
-    first_kept, total = converter.sample_count()
     settings = dict(include_text=include_text, supply=supply, vtrim=vtrim, start_high_ns=args.start_high)
-    jobs = [(mode, dict(workdir=workdir / mode, intervals_ns=[0.1] * total, mode=mode, **settings))
+    jobs = [(mode, dict(workdir=workdir / mode, intervals_ns=[0.1] * converter.sample_count(mode)[1], mode=mode,
+                        **settings))
             for mode in ("tap2", "tap4")]
     jobs += [(name, dict(workdir=workdir / name, intervals_ns=intervals(kept), **settings))
              for name, kept in pieces().items()]

@@ -157,15 +157,16 @@ def run_calibration(capture_tap2, capture_tap4, samples=16, settle=0, work=None)
     """Run the calibration FSM on forced-tap captures.
 
     The FSM drops the counts of the first settle records after each switch and sums
-    the next samples, so each capture needs settle + samples + 1 records.
+    the next samples, and switches taps one edge after its last sum, so each capture
+    needs settle + samples + 2 records.
     """
     if samples < 1 or samples & (samples - 1):
         raise ValueError("samples must be a power of two")
     taps = [_capture(capture_tap2), _capture(capture_tap4)]
     for tap, capture in zip((2, 4), taps):
-        if len(capture) < settle + samples + 1:
+        if len(capture) < settle + samples + 2:
             raise ValueError(f"tap-{tap} capture has {len(capture)} records, "
-                             f"needs {settle + samples + 1}")
+                             f"needs {settle + samples + 2}")
     with _folder(work) as folder:
         paths = []
         for tap, capture in zip((2, 4), taps):

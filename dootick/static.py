@@ -67,10 +67,11 @@ def main(argv=None):
     began = time.monotonic()
     vtrim = trimmed(workdir, include_text, supply)
 
-    first_kept, total = converter.sample_count()
     jobs = [(mode, dict(workdir=workdir / mode, include_text=include_text, supply=supply, vtrim=vtrim,
-                        intervals_ns=[INTERVALS_NS[0]] * total, mode=mode, start_high_ns=args.start_high))
+                        intervals_ns=[INTERVALS_NS[0]] * converter.sample_count(mode)[1], mode=mode,
+                        start_high_ns=args.start_high))
             for mode in ("tap2", "tap4")]
+    total = converter.sample_count()[1]
     jobs += [(f"x{k}", dict(workdir=workdir / f"x{k}", include_text=include_text, supply=supply, vtrim=vtrim,
                             intervals_ns=[x] * total, start_high_ns=args.start_high))
              for k, x in enumerate(INTERVALS_NS)]

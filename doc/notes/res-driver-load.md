@@ -4,6 +4,6 @@ The ring's IH switches load resb with about 0.5 pF and res with about 0.15 pF. T
 into an inv_16 and a buf_8) gave res and resb edges near 250 ps, as long as the shortest residue, so short
 pulses never reached full swing and the pulse width seen by the ring shrank with the residue.
 
-Each line now has a tapered chain at a fan-out near four: inv_4 and inv_16 for res, and inv_2, inv_8 and three
-inv_16 for resb. The drivers draw about 0.4 mW at 200 MS/s, which is over the budget line for the ring and its
-bias; smaller switches in the ring are the way back.
+Each line now has a tapered chain at a fan-out near four, with stage counts chosen so that res and resb also
+switch together (see ring-carry-over.md). The drivers draw about 0.5 mW at 200 MS/s, which is over the budget
+line for the ring and its bias; smaller switches in the ring are the way back.
