@@ -27,10 +27,10 @@ test: venv rtl
 	$(PYTHON) -m pytest tests -q
 
 # trim, forced-tap calibration and the nine held intervals at one corner, on transistors
-converter: venv
+converter: all
 	$(PYTHON) -m dootick.static --corner $(CORNER) --workdir build/converter/$(CORNER)
 
-dynamic: venv
+dynamic: all
 	$(PYTHON) -m dootick.dynamic --corner $(CORNER) --workdir build/dynamic/$(CORNER)
 
 signoff: all

@@ -43,11 +43,11 @@ The open rows and parts are listed, each with its reason, in `signoff/pending`.
 
 ## Running it
 
-Set up once, then run the converter at the typical corner (trim, forced-tap calibration through the logic,
-nine held intervals, printed codes and INL):
+Run the converter at the typical corner: this sets up the Python environment, rebuilds the tables and the
+logic, then trims the line, calibrates G and N2 from the two forced-tap runs through the logic, and converts
+the nine held intervals, printing their codes, INL, gain error and power (about 45 minutes on 3 cores):
 
 ```
-make all
 make converter
 ```
 
