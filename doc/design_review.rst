@@ -27,8 +27,8 @@ design carries, and the test or run that covers it. A second reading of the plan
      - serious
      - Start is high for 2.0 to 3.0 ns, 2.5 ns nominal. The Stop window latch is cleared by Start falling,
        so a Stop after that sets no residue.
-     - Benches drive 2.5 ns and state it. ``make converter`` takes ``--start-high``; the runs at 2.0 and
-       3.0 ns are listed in the datasheet.
+     - Benches drive 2.5 ns and state it. ``python -m dootick.static --start-high`` sets another width; the
+       runs at 2.0 and 3.0 ns are listed in the datasheet.
    * - DR3
      - ph_x for sample k is valid only at the clk edge after the one that samples the ring, so an unaligned
        output read 0.875 LSB high across a tap.

@@ -12,7 +12,9 @@ from dootick import converter, kit, logic, measure, trim
 
 TC_NS = 0.2
 INTERVALS_NS = tuple(round((k + 0.5) * 1.6 / 9, 4) for k in range(9))
-WORKERS = 3
+# Every run of a corner at once: signoff runs the corners side by side, and the slow corner's runs take
+# about three times the core time of the others, so a short queue finishes sooner than a deep one.
+WORKERS = 11
 
 # Ring counts a sample can give: fH up to 663 MHz and fL up to 8 MHz from the ring bench, residues
 # from Tc to 3Tc plus the selector's offset, and one count of shaped error either way.
