@@ -29,7 +29,7 @@ def intervals(kept):
 
 
 def main(argv=None):
-    args, process, supply, workdir = corner_settings(argv)
+    args, process, supply, workdir = corner_settings(argv, workers=3)
     include_text = converter.includes(process)
     began = time.monotonic()
     vtrim = trimmed(workdir, include_text, supply)

@@ -12,9 +12,9 @@ from dootick import converter, kit, logic, measure, trim
 
 TC_NS = 0.2
 INTERVALS_NS = tuple(round((k + 0.5) * 1.6 / 9, 4) for k in range(9))
-# Every run of a corner at once: signoff runs the corners side by side, and the slow corner's runs take
-# about three times the core time of the others, so a short queue finishes sooner than a deep one.
-WORKERS = 11
+# Each converter run holds 1.3 GB, and signoff runs the three corners and the dynamic bench side by side,
+# so four runs a corner and three for the dynamic bench stay within 24 GB.
+WORKERS = 4
 
 # Ring counts a sample can give: fH up to 663 MHz and fL up to 8 MHz from the ring bench, residues
 # from Tc to 3Tc plus the selector's offset, and one count of shaped error either way.
@@ -22,11 +22,11 @@ COUNT_MIN = 1
 COUNT_MAX = 14
 
 
-def corner_settings(argv=None):
+def corner_settings(argv=None, workers=WORKERS):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
     parser.add_argument("--workdir", default=os.environ.get("SIGNOFF_DIR"))
-    parser.add_argument("--workers", type=int, default=WORKERS)
+    parser.add_argument("--workers", type=int, default=workers)
     parser.add_argument("--start-high", type=float, default=converter.START_HIGH_NS)
     args = parser.parse_args(argv)
     process = os.environ.get("SIGNOFF_PROCESS", args.corner)
