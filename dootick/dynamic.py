@@ -13,14 +13,15 @@ OVERRANGE_NS = 2.05
 
 def pieces():
     """Kept intervals of each parallel run, in ns."""
-    kept = converter.KEPT_SAMPLES
-    upward = [round(0.05 + 0.1 * k, 4) for k in range(kept)]
+    half = converter.KEPT_SAMPLES // 2
+    # up the range and back down, about one tap a sample
+    sweep = [round(0.05 + 0.2 * k, 4) for k in range(half)] + [round(1.55 - 0.2 * k, 4) for k in range(half)]
     # 25 ps steps across tap 3 and back, so n steps by one between neighbouring samples
     across = [0.55, 0.575, 0.6, 0.625, 0.65, 0.625, 0.6, 0.575, 0.55, 0.575, 0.6, 0.625, 0.65, 0.675, 0.65, 0.625]
     # an overrange sample must leave the next in-range frames intact
     overrange = [0.7, 0.3, OVERRANGE_NS, 0.7, 0.3, 1.1, 1.45, OVERRANGE_NS, 0.15, 0.95, 1.3, OVERRANGE_NS,
                  OVERRANGE_NS, 0.45, 1.05, 0.85]
-    return {"upward": upward, "downward": upward[::-1], "across": across, "overrange": overrange}
+    return {"sweep": sweep, "across": across, "overrange": overrange}
 
 
 def intervals(kept):

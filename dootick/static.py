@@ -13,8 +13,9 @@ from dootick import converter, kit, logic, measure, trim
 TC_NS = 0.2
 INTERVALS_NS = tuple(round((k + 0.5) * 1.6 / 9, 4) for k in range(9))
 # Each converter run holds 1.3 GB, and signoff runs the three corners and the dynamic bench side by side,
-# so four runs a corner and three for the dynamic bench stay within 24 GB.
-WORKERS = 4
+# so 15 runs at once stay within 24 GB. An ss run takes about three times the core time of a tt or ff run,
+# so ss gets the most workers.
+WORKERS = {"ss": 6, "tt": 3, "ff": 3}
 
 # Ring counts a sample can give: fH up to 663 MHz and fL up to 8 MHz from the ring bench, residues
 # from Tc to 3Tc plus the selector's offset, and one count of shaped error either way.
@@ -22,7 +23,7 @@ COUNT_MIN = 1
 COUNT_MAX = 14
 
 
-def corner_settings(argv=None, workers=WORKERS):
+def corner_settings(argv=None, workers=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
     parser.add_argument("--workdir", default=os.environ.get("SIGNOFF_DIR"))
