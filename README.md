@@ -26,20 +26,24 @@ in `dootick/tables/` (rebuilt by `make tables`). The logic is `rtl/dootick_logic
 
 ## Results
 
-Figures come from the schematic (transistors with junction areas and estimated wire loads) unless marked
-otherwise. Nothing is drawn or extracted yet, and the real-number model is not built, so every model row is
-open. The run that made each figure is named beside it.
+Every figure below is from the schematic (transistors with junction areas and estimated wire loads); nothing is
+drawn or extracted yet, and the real-number model is not built, so every model row is open. All come from one
+`signoff run signoff/dootick.toml` on this machine (the run that `bash .ci/run` makes), bench named beside
+each; "not finished" marks a figure that the run had not printed when this page was written.
 
-| row | limit | tt | ss | ff | source and run |
+| row | limit | tt | ss | ff | bench |
 |---|---|---|---|---|---|
-| ring frequency at IH | >= 400 MHz | RESULTS_RING | | | schematic, `signoff run`, bench `ring` |
-| static INL, nine intervals | <= 0.25 LSB | RESULTS_INL | | | schematic, `signoff run`, bench `static` |
-| gain error | <= 2 % | RESULTS_GAIN | | | schematic, `signoff run`, bench `static` |
-| every sample within 1 LSB, stepping | <= 1.0 LSB | RESULTS_DYN | | | schematic, `signoff run`, bench `dynamic` |
-| power | <= 1.5 mW | RESULTS_POWER | | | schematic, `signoff run`, bench `static` |
-| ring start-up | <= 20 ns | RESULTS_START | | | schematic, `signoff run`, bench `ring` |
+| ring frequency at IH, 1.62 / 1.98 V | >= 400 MHz | 476 / 642 | 416 / 611 | 526 / 664 | `ring` |
+| ring frequency at IL, corner supply | (budget <= 10 MHz) | 7.2 | 5.3 | 6.1 | `ring` |
+| ring start-up from the supply ramp | <= 20 ns | 10.7 | 13.5 | 8.8 | `ring` |
+| trimmed cell delay (vtrim) | 200 ps | 199.99 (1.004 V) | 200.11 (1.106 V) | 199.82 (0.956 V) | `static` |
+| tap position error, nominal | (budget <= 0.8 ps rms) | 0.001 | 0.002 | 0.005 | `static` |
+| calibrated G (N2) | | 0.2759 (4.75) | not finished | 0.2353 (5.375) | `static` |
+RESULTS_ROWS
+| logic outputs unknown after reset | 0 | 0 | | | `logic` |
 
-The open rows and parts are listed, each with its reason, in `signoff/pending`.
+The open rows and parts are listed, each with its reason, in `signoff/pending`. `doc/datasheet.md` has the
+pins, the timing of one sample and the design notes behind these figures.
 
 ## Running it
 
@@ -69,4 +73,7 @@ signed off. `SIGNOFF OPEN` means that everything that failed is on `signoff/pend
 
 ## Run time
 
-RESULTS_TIME
+One whole-converter transient (111 ns: 20 ns of reset, samples before 25 ns discarded, 16 kept) holds 1.3 GB and takes about 12 core-minutes at tt and ff
+and about 30 at ss (doc/notes/converter-run-time.md). The static bench makes 11 of them a corner and the
+dynamic bench 5, so `signoff run` needs about 640 core-minutes: about 90 minutes on 8 cores, over the
+30 minutes that CI aims at.

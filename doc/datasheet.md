@@ -46,4 +46,16 @@ next code change comes at 5.4 ns or later.
 
 ## Measured
 
-RESULTS_DATASHEET
+The figures are in the README's results table, all from the schematic in one `signoff run`. Beyond them:
+
+- The forced-tap transistor runs at tt give mean ring counts of 4.78 at tap 2 and 12.0 at tap 4, so the ring
+  gain is 3.6 counts per cell (G = 0.276) against 3.4 from 30 (fH - fL) Tc. At ff the counts are 5.44 and
+  13.8 (G = 0.235), and the largest sample count is 14, one below the fold of the popcount at 15.
+- The residue pulse gets shorter than the plain edge difference when it is near Tc: 11 ps over a cell at tt
+  and 61 ps at ss in the selector bench (doc/notes/residue-pulse-former.md). This bends the count against
+  the residue between tap 2 and tap 4, which calibration takes as a straight line.
+- fH spans 416 to 664 MHz over corners and both supply ends with a fixed 40 uA ibias, a spread of 1.60
+  against the 1.45 budgeted (doc/notes/ring-fh-spread.md).
+- The Start width runs at 2.0 and 3.0 ns (DR2) were started and stopped unfinished, to leave the cores to the
+  sign-off run. They are not recorded yet.
+- No mismatch, jitter (.noise) or crossing-corner runs have been made yet.
