@@ -27,8 +27,8 @@ design carries, and the test or run that covers it. A second reading of the plan
      - serious
      - Start is high for 2.0 to 3.0 ns, 2.5 ns nominal. The Stop window latch is cleared by Start falling,
        so a Stop after that sets no residue.
-     - Benches drive 2.5 ns and state it. ``python -m dootick.static --start-high`` sets another width; the
-       runs at 2.0 and 3.0 ns are listed in the datasheet.
+     - Benches drive 2.5 ns and state it. ``python -m dootick.static --start-high`` sets another width. The
+       recorded runs at 2.0 and 3.0 ns are not made yet.
    * - DR3
      - ph_x for sample k is valid only at the clk edge after the one that samples the ring, so an unaligned
        output read 0.875 LSB high across a tap.
@@ -70,8 +70,8 @@ design carries, and the test or run that covers it. A second reading of the plan
      - serious
      - The long calibration runs in the model only. Transistor runs calibrate from two 16-sample
        forced-tap runs through the logic's own calibration.
-     - The run time of one interval (``run_s``) and of the bench (``bench_s``) are printed and recorded in
-       the README.
+     - The core time of one interval run is recorded in the README (12 core-minutes at tt, 30 at ss); the
+       benches print ``run_s`` and ``bench_s``. The whole sign-off run time is not measured yet.
    * - DR10
      - The sampler flops draw about 0.45 mW, not 0.2 mW.
      - minor

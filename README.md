@@ -26,10 +26,14 @@ in `dootick/tables/` (rebuilt by `make tables`). The logic is `rtl/dootick_logic
 
 ## Results
 
-Every figure below is from the schematic (transistors with junction areas and estimated wire loads); nothing is
-drawn or extracted yet, and the real-number model is not built, so every model row is open. All come from one
-`signoff run signoff/dootick.toml` on this machine (the run that `bash .ci/run` makes), bench named beside
-each; "not finished" marks a figure that the run had not printed when this page was written.
+Every figure below is from the schematic (transistors with junction areas and estimated wire loads). Nothing is
+drawn or extracted yet, and the real-number model is not built, so every model row is open. All figures come
+from one `signoff run signoff/dootick.toml` on this machine, made by `bash .ci/run` on a fresh clone, with the
+bench named beside each. That run stopped the static and dynamic benches at their first 40-minute time-out,
+before the slow corner's converter runs had finished. "Not finished" marks a row that it could not judge.
+The figures of those two benches are taken from the converter runs that had completed: the forced-tap runs and
+intervals 0 and 1 at tt and ff, and the up-and-down piece of the dynamic bench at tt (16 samples stepping
+0.5 LSB, slope 1.0013 against 1 LSB per 200 ps).
 
 | row | limit | tt | ss | ff | bench |
 |---|---|---|---|---|---|
@@ -39,7 +43,10 @@ each; "not finished" marks a figure that the run had not printed when this page 
 | trimmed cell delay (vtrim) | 200 ps | 199.99 (1.004 V) | 200.11 (1.106 V) | 199.82 (0.956 V) | `static` |
 | tap position error, nominal | (budget <= 0.8 ps rms) | 0.001 | 0.002 | 0.005 | `static` |
 | calibrated G (N2) | | 0.2759 (4.75) | not finished | 0.2353 (5.375) | `static` |
-RESULTS_ROWS
+| static INL, nine intervals | <= 0.25 LSB | not finished | not finished | not finished | `static` |
+| gain error, nine intervals | <= 2 % | not finished | not finished | not finished | `static` |
+| stepping error, every sample | <= 1.0 LSB | 0.03 (one piece of three) | | | `dynamic` |
+| power | <= 1.5 mW | 1.73 | | | `static`, intervals 0 and 1 |
 | logic outputs unknown after reset | 0 | 0 | | | `logic` |
 
 The open rows and parts are listed, each with its reason, in `signoff/pending`. `doc/datasheet.md` has the
@@ -75,5 +82,6 @@ signed off. `SIGNOFF OPEN` means that everything that failed is on `signoff/pend
 
 One whole-converter transient (111 ns: 20 ns of reset, samples before 25 ns discarded, 16 kept) holds 1.3 GB and takes about 12 core-minutes at tt and ff
 and about 30 at ss (doc/notes/converter-run-time.md). The static bench makes 11 of them a corner and the
-dynamic bench 5, so `signoff run` needs about 640 core-minutes: about 90 minutes on 8 cores, over the
-30 minutes that CI aims at.
+dynamic bench 5, so `signoff run` needs about 650 core-minutes. That is an estimate of about 90 minutes on
+8 cores, over the 30 minutes that CI aims at; no whole run has finished yet to measure it. The ring bench takes
+about 2 core-minutes a run, and the tests 3 seconds.
