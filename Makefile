@@ -1,7 +1,7 @@
 PYTHON := .venv/bin/python
 CORNER ?= tt
 
-.PHONY: all venv tables rtl test converter dynamic signoff pending clean
+.PHONY: all venv tables rtl test converter dynamic signoff plots pending clean
 
 all: venv tables rtl
 
@@ -35,6 +35,10 @@ dynamic: all
 
 signoff: all
 	signoff run signoff/dootick.toml
+
+# datasheet plot from the static logs of the last signoff run
+plots: venv
+	$(PYTHON) -m dootick.plots
 
 pending:
 	cat signoff/pending
