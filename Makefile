@@ -1,7 +1,7 @@
 PYTHON := .venv/bin/python
 CORNER ?= tt
 
-.PHONY: all venv tables rtl test converter dynamic signoff plots pending clean
+.PHONY: all venv tables rtl test converter dynamic start-width signoff plots pending clean
 
 all: venv tables rtl
 
@@ -32,6 +32,10 @@ converter: all
 
 dynamic: all
 	$(PYTHON) -m dootick.dynamic --corner $(CORNER) --workdir build/dynamic/$(CORNER)
+
+# the top interval with Start high for 2.0, 2.5 and 3.0 ns (design review DR2)
+start-width: all
+	$(PYTHON) -m dootick.start_width --corner $(CORNER) --workdir build/start_width/$(CORNER)
 
 signoff: all
 	signoff run signoff/dootick.toml

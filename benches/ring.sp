@@ -71,33 +71,43 @@ while index <= 40
   let index = index + 1
 end
 
-* SETTLED IH PERIOD
-* The last four periods before the switch set the reference.
-let settled = (edges[count - 1] - edges[count - 5]) / 4
-let f_ih = 1e-6 / settled
-
-* START-UP
-* The ring runs once every later period stays within 5 % of the settled one.
-let first = count - 1
-let index = count - 2
-while index >= 0
-  let period = edges[index + 1] - edges[index]
-  if abs(period - settled) > 0.05 * settled
-    break
+* A ring that gives fewer than six IH edges is not running at IH: its frequency is what it gave,
+* zero with fewer than two edges, and it has not started.
+if count < 6
+  let f_ih = 0
+  if count > 1
+    let f_ih = 1e-6 * (count - 1) / (edges[count - 1] - edges[0])
   end
-  let first = index
-  let index = index - 1
-end
-let start = (edges[first] - ramp90) * 1e9
-
-* MODE CHECK
-* A harmonic mode also has a steady period, so the phase of p5 against p0 is checked. In the
-* fundamental mode p5 falls about a sixth of a period after p0 rises, in the third harmonic half a period.
-let anchor = edges[count - 2]
-meas tran fall5 when v(p5)=$&mid fall=1 td=$&anchor
-let lag = (fall5 - anchor) / settled
-if lag < 0.08 | lag > 0.3
   let start = 1000
+else
+  * SETTLED IH PERIOD
+  * The last four periods before the switch set the reference.
+  let settled = (edges[count - 1] - edges[count - 5]) / 4
+  let f_ih = 1e-6 / settled
+
+  * START-UP
+  * The ring runs once every later period stays within 5 % of the settled one.
+  let first = count - 1
+  let index = count - 2
+  while index >= 0
+    let period = edges[index + 1] - edges[index]
+    if abs(period - settled) > 0.05 * settled
+      break
+    end
+    let first = index
+    let index = index - 1
+  end
+  let start = (edges[first] - ramp90) * 1e9
+
+  * MODE CHECK
+  * A harmonic mode also has a steady period, so the phase of p5 against p0 is checked. In the
+  * fundamental mode p5 falls about a sixth of a period after p0 rises, in the third harmonic half a period.
+  let anchor = edges[count - 2]
+  meas tran fall5 when v(p5)=$&mid fall=1 td=$&anchor
+  let lag = (fall5 - anchor) / settled
+  if lag < 0.08 | lag > 0.3
+    let start = 1000
+  end
 end
 
 * IL PERIOD
@@ -117,7 +127,11 @@ foreach node p0 p1 p2 p3 p4 p5 p6 p7 p8 p9 p10 p11 p12 p13 p14
     end
   end
 end
-let f_il = 1e-6 / (best_second - best)
+* a ring that stops after the switch has no IL frequency
+let f_il = 0
+if best_second > best
+  let f_il = 1e-6 / (best_second - best)
+end
 
 echo "f_ih_mhz = $&f_ih"
 echo "f_il_mhz = $&f_il"

@@ -26,9 +26,10 @@ design carries, and the test or run that covers it. A second reading of the plan
      - A 1.0 ns Start let taps 1 and 2 fall before a 1.5 ns Stop, reading two LSB low.
      - serious
      - Start is high for 2.0 to 3.0 ns, 2.5 ns nominal. The Stop window latch is cleared by Start falling,
-       so a Stop after that sets no residue.
-     - Benches drive 2.5 ns and state it. ``python -m dootick.static --start-high`` sets another width. The
-       recorded runs at 2.0 and 3.0 ns are not made yet.
+       so a Stop after that sets no residue. The clear is held off by a copy of D: with the plain clear, a
+       2.0 ns Start cut the top interval's residue at ss (doc/notes/start-width-window-clear.md).
+     - Benches drive 2.5 ns and state it. ``make start-width CORNER=ss`` runs the top interval at 2.0, 2.5
+       and 3.0 ns: the same code and mean count (4.5625) at all three, schematic, ss only.
    * - DR3
      - ph_x for sample k is valid only at the clk edge after the one that samples the ring, so an unaligned
        output read 0.875 LSB high across a tap.
@@ -93,10 +94,14 @@ design carries, and the test or run that covers it. A second reading of the plan
      - The clk window was timed from the Start pin while the residue was timed from the conditioned edge, so
        a permitted clk could cut a late residue at ss.
      - serious
-     - Every event is timed from the Start pin. clk rises 4.5 ns after Start, after the latest residue ends
-       at ss (about 4.0 ns including the front end) and before the next code change (5.4 ns or later).
-     - ``static`` at ss holds the top interval; the clk position is ``CLK_AFTER_START_NS`` in
-       ``dootick/converter.py``.
+     - Every event is timed from the Start pin. clk rises 4.8 ns after Start, 0.3 ns after the latest
+       residue ends at ss (4.49 ns including the front end, interval 8) and before the next code change
+       (5.4 ns or later). At 4.5 ns the margin at ss was 13 ps.
+     - ``static`` prints ``residue_end_max_ns``, the latest end of a kept residue after its Start pin edge
+       over the nine intervals, and ``clk_margin_ns`` from there to clk, at every corner; the project's row
+       ``clk_after_residue`` holds that margin to 0.1 ns or more. The clk position is
+       ``CLK_AFTER_START_NS`` in ``dootick/converter.py``. The late end of the window (the next code change)
+       is not measured by a row.
    * - R3
      - Once the model lands, no transistor bench exercises C_REP, MUX_CAL or the force decode, so a swapped
        force_sel would pass every row.

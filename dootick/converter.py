@@ -16,10 +16,13 @@ LEAF_CELLS = ("conditioner", "delay_cell", "residue_selector", "ring", "phase_sa
 PARENT_CELLS = ("flash_line", "dootick")
 
 PERIOD_NS = 5.0
-FIRST_START_NS = 1.0
+# the first Start comes after the supply ramp (RAMP_NS), so no input rises above the supply
+FIRST_START_NS = 4.0
 START_HIGH_NS = 2.5
 STOP_HIGH_NS = 1.0
-CLK_AFTER_START_NS = 4.5
+# clk rises between the end of the latest residue (4.49 ns after the Start pin at ss, interval 8) with 0.1 ns
+# for the ring to leave IH, and the next code change (Stop + 0.3 ns, 5.4 ns at the earliest)
+CLK_AFTER_START_NS = 4.8
 RESET_NS = 20.0
 # samples that start before this are discarded, the ring having started at IH under reset
 DISCARD_NS = 25.0
@@ -31,6 +34,11 @@ LOGIC_LOAD_FF = 2.0
 # The step ceiling follows the print step. Coarser steps lock the ring's slow IL edges to the sample
 # clock, and the counts stop dithering (doc/notes/converter-run-time.md).
 STEP_PS = 10
+
+# The supply, bias and trim sources ramp up from zero at power-up; the transient starts from all nodes at
+# zero (uic), because the whole converter's operating point does not converge: a ring oscillator has no
+# stable one, and ngspice's fallback pseudo-transient took minutes (doc/notes/converter-run-time.md).
+RAMP_NS = 3.0
 
 # a logic level is read this long before the clk pin edge, as a flop would register it
 SAMPLE_BEFORE_PS = 20
@@ -102,11 +110,11 @@ def deck(include_text, supply, vtrim, intervals_ns, mode="normal", start_high_ns
         f"Dootick converter, {mode}",
         include_text,
         "* SUPPLY AND BIAS",
-        f"vsupply vdd 0 {supply}",
-        f"vtrim_source trim_source 0 {vtrim:.6f}",
+        f"vsupply vdd 0 {_pwl([(0, 0), (RAMP_NS, supply)])}",
+        f"vtrim_source trim_source 0 {_pwl([(0, 0), (RAMP_NS, f'{vtrim:.6f}')])}",
         "rtrim trim_source vtrim 1k",
         "ctrim vtrim 0 1p",
-        f"ibias_source 0 ibias {IBIAS_UA}u",
+        f"ibias_source 0 ibias {_pwl([(0, 0), (RAMP_NS, f'{IBIAS_UA}u')])}",
         "rbias ibias 0 5meg",
         "",
         "* EDGES THROUGH THEIR SOURCE IMPEDANCE",
@@ -118,11 +126,11 @@ def deck(include_text, supply, vtrim, intervals_ns, mode="normal", start_high_ns
         f"rclk clk_source clk {SOURCE_OHM}",
         f"vrst rst_source 0 {_pwl([(0, 0), (RESET_NS, 0), (RESET_NS + edge, supply)])}",
         f"rrst rst_source rst_n {SOURCE_OHM}",
-        f"vcal cal_source 0 {cal_en * supply}",
+        f"vcal cal_source 0 {_pwl([(0, 0), (RAMP_NS, cal_en * supply)])}",
         f"rcal cal_source cal_en {SOURCE_OHM}",
-        f"vforce force_source 0 {force_en * supply}",
+        f"vforce force_source 0 {_pwl([(0, 0), (RAMP_NS, force_en * supply)])}",
         f"rforce force_source force_en {SOURCE_OHM}",
-        f"vsel sel_source 0 {force_sel * supply}",
+        f"vsel sel_source 0 {_pwl([(0, 0), (RAMP_NS, force_sel * supply)])}",
         f"rsel sel_source force_sel {SOURCE_OHM}",
         "",
         "* CONVERTER",
@@ -133,10 +141,12 @@ def deck(include_text, supply, vtrim, intervals_ns, mode="normal", start_high_ns
         f"cload_over over 0 {LOGIC_LOAD_FF}f",
         *[f"cload_phx{k} phx{k} 0 {LOGIC_LOAD_FF}f" for k in range(15)],
         "",
+        "* KLU factors this matrix several times faster than the default sparse solver",
+        ".options klu",
         ".control",
         "set num_threads=1",
         "save " + " ".join(f"v({node})" for node in saved) + " i(vsupply)",
-        f"tran {STEP_PS}p {end_ns:.3f}n",
+        f"tran {STEP_PS}p {end_ns:.3f}n uic",
         "set wr_singlescale",
         "set wr_vecnames",
         "wrdata converter.txt " + " ".join(f"v({node})" for node in saved) + " i(vsupply)",
@@ -153,6 +163,7 @@ class Run:
     capture: Path          # kept records plus the one that carries the last count
     records: int
     residue_ns: np.ndarray  # width of each kept residue pulse
+    residue_end_ns: np.ndarray  # end of each kept residue after its Start pin edge
     power_mw: float
     wall_s: float
 
@@ -204,14 +215,17 @@ def extract(table, supply, timing):
     window = (timing["starts"][first_kept] * 1e-9, timing["starts"][first_kept + KEPT_SAMPLES] * 1e-9)
     rises = _rising(time_s, table["v(xdut.res)"], level)
     falls = _falling(time_s, table["v(xdut.res)"], level)
-    widths = []
+    starts_s = np.array(timing["starts"]) * 1e-9
+    widths, ends = [], []
     for rise in rises[(rises >= window[0]) & (rises < window[1])]:
         later = falls[falls > rise]
         if later.size:
             widths.append((later[0] - rise) * 1e9)
+            # the end of the residue, timed from the Start pin edge of its own sample
+            ends.append((later[0] - starts_s[starts_s <= rise][-1]) * 1e9)
     inside = (time_s >= window[0]) & (time_s <= window[1])
     current = -np.trapezoid(table["i(vsupply)"][inside], time_s[inside]) / (window[1] - window[0])
-    return lines, np.array(widths), current * supply * 1e3
+    return lines, np.array(widths), np.array(ends), current * supply * 1e3
 
 
 def simulate(workdir, include_text, supply, vtrim, intervals_ns, mode="normal", start_high_ns=START_HIGH_NS):
@@ -225,14 +239,16 @@ def simulate(workdir, include_text, supply, vtrim, intervals_ns, mode="normal", 
     table_path = workdir / "converter.txt"
     if not table_path.is_file():
         raise ConverterError(f"ngspice wrote no waveforms in {workdir}")
-    lines, widths, power_mw = extract(_read_table(table_path), supply, timing)
+    lines, widths, ends, power_mw = extract(_read_table(table_path), supply, timing)
     capture = workdir / "capture.txt"
     capture.write_text("\n".join(lines) + "\n")
-    return Run(mode, capture, len(lines), widths, power_mw, time.monotonic() - wall)
+    return Run(mode, capture, len(lines), widths, ends, power_mw, time.monotonic() - wall)
 
 
 def run_many(jobs, workers):
     """Run (name, kwargs) jobs on a pool bounded by count; each kwargs goes to simulate()."""
+    if not isinstance(workers, int) or workers < 1:
+        raise ValueError(f"the number of ngspice workers must be a positive count, not {workers!r}")
     with ThreadPoolExecutor(max_workers=workers) as pool:
         futures = {name: pool.submit(simulate, **kwargs) for name, kwargs in jobs}
         return {name: future.result() for name, future in futures.items()}

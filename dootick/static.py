@@ -12,10 +12,9 @@ from dootick import converter, kit, logic, measure, trim
 
 TC_NS = 0.2
 INTERVALS_NS = tuple(round((k + 0.5) * 1.6 / 9, 4) for k in range(9))
-# Each converter run holds 1.3 GB, and signoff runs the three corners and the dynamic bench side by side,
-# so 15 runs at once stay within 24 GB. An ss run takes about three times the core time of a tt or ff run,
-# so ss gets the most workers.
-WORKERS = {"ss": 6, "tt": 3, "ff": 3}
+# Each converter run holds 1.3 GB, and signoff runs the three corners and the dynamic bench (three workers)
+# side by side, so 15 runs at once stay within 24 GB. Eleven runs a corner make three rounds of four.
+WORKERS = {"ss": 4, "tt": 4, "ff": 4}
 
 # Ring counts a sample can give: fH up to 663 MHz and fL up to 8 MHz from the ring bench, residues
 # from Tc to 3Tc plus the selector's offset, and one count of shaped error either way.
@@ -66,6 +65,7 @@ def averaged_code(run, g, n2):
 
 def main(argv=None):
     args, process, supply, workdir = corner_settings(argv)
+    workers = args.workers or WORKERS.get(process, WORKERS["tt"])
     include_text = converter.includes(process)
     began = time.monotonic()
     vtrim = trimmed(workdir, include_text, supply)
@@ -78,11 +78,18 @@ def main(argv=None):
     jobs += [(f"x{k}", dict(workdir=workdir / f"x{k}", include_text=include_text, supply=supply, vtrim=vtrim,
                             intervals_ns=[x] * total, start_high_ns=args.start_high))
              for k, x in enumerate(INTERVALS_NS)]
-    runs = converter.run_many(jobs, args.workers)
+    runs = converter.run_many(jobs, workers)
 
     # DR1: residues of the forced taps, Tc and 3Tc plus the selector offset
     print(f"residue_tap2_ns = {np.mean(runs['tap2'].residue_ns):.4f}")
     print(f"residue_tap4_ns = {np.mean(runs['tap4'].residue_ns):.4f}")
+    # R2 of the design review: clk samples the ring after the latest residue has ended, all timed from
+    # the Start pin edge
+    ends = np.concatenate([runs[f"x{k}"].residue_end_ns for k in range(9)])
+    if ends.size != 9 * converter.KEPT_SAMPLES:
+        raise RuntimeError(f"{ends.size} residue pulses ended in the kept samples, expected {9 * converter.KEPT_SAMPLES}")
+    print(f"residue_end_max_ns = {ends.max():.4f}")
+    print(f"clk_margin_ns = {converter.CLK_AFTER_START_NS - ends.max():.4f}")
     calibration = calibrate(runs)
     print(f"g_cells_per_count = {calibration.g:.5f}")
     print(f"n2_counts = {calibration.n2:.4f}")

@@ -38,7 +38,7 @@ def timing(count, first_kept=1):
 def test_capture_lines_hold_code_over_and_phase_msb_first():
     plan = timing(converter.KEPT_SAMPLES + 2)
     table = waveform_table(steady_levels(3, 0, 0b100000000000110), plan["clocks"])
-    lines, _, power = converter.extract(table, SUPPLY, plan)
+    lines, _, _, power = converter.extract(table, SUPPLY, plan)
     assert len(lines) == converter.KEPT_SAMPLES + 1
     _, code, over, phase = lines[0].split()
     assert code == "00000111"
@@ -51,10 +51,13 @@ def test_residue_widths_are_kept_window_only():
     plan = timing(converter.KEPT_SAMPLES + 2)
     pulses = [(start + 2.0, 0.3 + 0.01 * k) for k, start in enumerate(plan["starts"])]
     table = waveform_table(steady_levels(), plan["clocks"], pulses)
-    _, widths, _ = converter.extract(table, SUPPLY, plan)
+    _, widths, ends, _ = converter.extract(table, SUPPLY, plan)
     assert widths.size == converter.KEPT_SAMPLES
     assert widths[0] == pytest.approx(0.31, abs=0.006)
     assert widths[-1] == pytest.approx(0.3 + 0.01 * converter.KEPT_SAMPLES, abs=0.006)
+    # each residue ends 2 ns plus its width after its own Start pin edge
+    assert ends[0] == pytest.approx(2.31, abs=0.006)
+    assert ends[-1] == pytest.approx(2.3 + 0.01 * converter.KEPT_SAMPLES, abs=0.006)
 
 
 def test_undecided_level_fails():
@@ -98,3 +101,10 @@ def test_static_intervals_step_by_a_ninth_of_a_cell():
     positions = np.array(static.INTERVALS_NS) / static.TC_NS % 1.0
     assert len(set(np.round(positions, 6))) == 9
     assert max(static.INTERVALS_NS) < 1.6
+
+
+@pytest.mark.parametrize("workers", [None, 0, 2.5])
+def test_run_many_needs_a_worker_count(workers):
+    # an unbounded pool started every converter run of a corner at once
+    with pytest.raises(ValueError):
+        converter.run_many([], workers)

@@ -19,7 +19,7 @@ tap 4 (residue 3Tc), so G = 2 / (c4 - c2).
 |---|---|---|
 | start | in | Start edge, 200 MHz, high 2.0 to 3.0 ns (2.5 ns nominal) |
 | stop | in | Stop edge, 0 to 1.6 ns after Start; only its rising edge is used |
-| clk | in | 200 MHz sample clock, rising 4.5 ns after Start |
+| clk | in | 200 MHz sample clock, rising 4.8 ns after Start |
 | rst_n | in | low holds the ring at IH (start-up) |
 | vtrim | in | delay-line trim voltage, about 1.0 V at tt |
 | ibias | in | 40 uA into the pin, ring bias |
@@ -33,15 +33,16 @@ clk cycles later. G (Q0.16) and N2 (4.8) can be loaded as pins or set by its cal
 
 ## Timing of one sample
 
-All times are from the Start pin. The worst residue ends near 4.0 ns at ss, clk rises at 4.5 ns, and the
-next code change comes at 5.4 ns or later.
+All times are from the Start pin. The latest residue ends 4.49 ns after Start at ss (interval 8 of the static
+bench, schematic, `signoff sim signoff/dootick.toml static --corner ss`), clk rises at 4.8 ns, and the next
+code change comes at 5.4 ns or later.
 
 | event | time |
 |---|---|
 | Stop | 0 to 1.6 ns (1.6 to 1.8 ns still converts, 1.8 ns and later is overrange) |
 | code valid | Stop + 0.3 to 0.7 ns |
 | residue | from Stop + D to tap n + 2 + D, D = 0.8 ns (tt) to 1.3 ns (ss) |
-| clk rising | 4.5 ns |
+| clk rising | 4.8 ns |
 | Start falling | 2.0 to 3.0 ns; clears the Stop window |
 
 ## Measured
@@ -56,6 +57,8 @@ The figures are in the README's results table, all from the schematic in one `si
   the residue between tap 2 and tap 4, which calibration takes as a straight line.
 - fH spans 416 to 664 MHz over corners and both supply ends with a fixed 40 uA ibias, a spread of 1.60
   against the 1.45 budgeted (doc/notes/ring-fh-spread.md).
-- The Start width runs at 2.0 and 3.0 ns (DR2) were started and stopped unfinished, to leave the cores to the
-  sign-off run. They are not recorded yet.
+- Start width (DR2), `make start-width CORNER=ss`, schematic: the top interval (1.511 ns) gives the same code
+  and the same mean ring count, 4.5625, with Start high for 2.0, 2.5 and 3.0 ns. tt and ff were not run.
+  Before the window clear was held off by D, a 2.0 ns Start lost that residue at ss
+  (doc/notes/start-width-window-clear.md).
 - No mismatch, jitter (.noise) or crossing-corner runs have been made yet.

@@ -6,7 +6,7 @@ took 5.7 minutes, but the ring counts came out the same in every sample (6, 6, 6
 10 ps run dithered between 5 and 6 with a mean of 5.63 as a carried-over phase must. Between residues the ring
 runs at IL with edges of several nanoseconds, and the coarse steps moved its phase by whole transitions. A
 20 ps ceiling (8.4 minutes) and a 50 ps step with trtol = 1 (11.5 minutes) also gave constant counts, on a
-later ring. The KLU solver did not run this deck.
+later ring.
 
 We keep the 10 ps ceiling. A sign-off run then needs about 500 core-minutes for the static bench at three
 corners and the dynamic bench at tt, which sets the CI time.
@@ -17,3 +17,26 @@ started at once ran out of memory (39 processes); with four a corner the ss runs
 over two hours. The static bench now gives ss six workers and tt and ff three each, and the dynamic bench three,
 so 15 runs share the 8 cores and 24 GB. The whole sign-off run needs about 640 core-minutes, about 90 minutes
 on this machine.
+
+## The operating point took minutes
+
+The whole converter has no operating point that ngspice can find: gmin stepping, true gmin stepping and source
+stepping all failed, and ngspice fell back to its pseudo-transient operating point, which alone took several
+minutes before the transient began (seen in a 4 ns run that had not started its transient after 4 minutes). A
+ring oscillator has no stable operating point, so this is not a fault to fix in the circuit.
+
+Fix: the converter deck now powers up as a chip does. The supply, ibias, vtrim and the control pins ramp from
+0 V over 3 ns, the transient starts from all nodes at zero (`tran ... uic`), and the first Start comes at 4 ns,
+after the ramp; reset still holds the ring at IH until 20 ns and the samples before 25 ns are still discarded.
+The same 4 ns then took 26 s. The KLU solver (`.options klu`) runs this deck once it starts with uic, and cut a
+30 ns run from 166 s to 114 s on one core, with the same 3,224 time points; the sampled ring phases part after
+about 10 ns of IH oscillation under reset, as two correct solutions of a free-running ring do, before any kept
+sample. Both were measured on this machine (/tmp runs of the tt deck, not kept).
+
+## The static bench's worker bound was never applied
+
+The static bench defined its worker counts (ss 6, tt 3, ff 3) but passed none to its pool, and Python's thread
+pool then ran all eleven converter runs of a corner at once. Under `signoff run` the three corners and the
+dynamic bench started 36 ngspice processes of 1.3 GB each on 24 GB, and the machine swapped. Fix: the bench
+takes its count from the table, and `converter.run_many` refuses a pool with no positive count
+(tests/test_converter.py).
