@@ -4,15 +4,9 @@
 * STOP WINDOW
 * A latch holds the Stop edge until Start falls, so the residue depends only on Stop's rising edge and
 * never on its width. Clear wins, and a Stop after Start has fallen sets nothing.
-* The clear is held off for a copy of D after s0 falls: with Start high for 2.0 ns, the plain s0 fall closed
-* the window before the tap-9 reset had passed the decode at ss, and the top interval lost its residue.
-* Setting still needs s0 itself high.
-xwd1 s0 vss vss vdd vdd s0_a sky130_fd_sc_hd__clkdlybuf4s50_1
-xwd2 s0_a vss vss vdd vdd s0_late sky130_fd_sc_hd__clkdlybuf4s50_1
-xwh s0 s0_late vss vss vdd vdd hold sky130_fd_sc_hd__or2_1
 xws sd s0 vss vss vdd vdd set_b sky130_fd_sc_hd__nand2_1
 xwq set_b window_b vss vss vdd vdd window sky130_fd_sc_hd__nand2_1
-xwqb hold window vss vss vdd vdd window_b sky130_fd_sc_hd__nand2_1
+xwqb s0 window vss vss vdd vdd window_b sky130_fd_sc_hd__nand2_1
 
 * MATCHED DELAY D
 * Two clkdlybuf4s50 in every chain: D of 0.6 ns (ff) to 1.3 ns (ss) covers the code flops' clock-to-Q and
@@ -108,7 +102,6 @@ xdb7 resb_2 vss vss vdd vdd resb sky130_fd_sc_hd__inv_16
 
 * WIRE LOADS
 cw_window window vss 1f
-cw_hold hold vss 1f
 cw_window_d window_d vss 1f
 cw_td2 td2 vss 1f
 cw_td3 td3 vss 1f

@@ -26,10 +26,11 @@ design carries, and the test or run that covers it. A second reading of the plan
      - A 1.0 ns Start let taps 1 and 2 fall before a 1.5 ns Stop, reading two LSB low.
      - serious
      - Start is high for 2.0 to 3.0 ns, 2.5 ns nominal. The Stop window latch is cleared by Start falling,
-       so a Stop after that sets no residue. The clear is held off by a copy of D: with the plain clear, a
-       2.0 ns Start cut the top interval's residue at ss (doc/notes/start-width-window-clear.md).
+       so a Stop after that sets no residue. Open at ss: a 2.0 ns Start closes the window before the tap-9
+       reset has passed the decode, and the top interval loses its residue; two attempts at holding the
+       clear off are recorded in doc/notes/start-width-window-clear.md.
      - Benches drive 2.5 ns and state it. ``make start-width CORNER=ss`` runs the top interval at 2.0, 2.5
-       and 3.0 ns: the same code and mean count (4.5625) at all three, schematic, ss only.
+       and 3.0 ns (schematic, ss only).
    * - DR3
      - ph_x for sample k is valid only at the clk edge after the one that samples the ring, so an unaligned
        output read 0.875 LSB high across a tap.

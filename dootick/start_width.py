@@ -6,7 +6,7 @@ import time
 import numpy as np
 
 from dootick import converter, measure
-from dootick.static import COUNT_MAX, COUNT_MIN, INTERVALS_NS, corner_settings, trimmed
+from dootick.static import COUNT_MAX, INTERVALS_NS, corner_settings, trimmed
 
 WIDTHS_NS = (2.0, 2.5, 3.0)
 NOMINAL_NS = 2.5
@@ -26,7 +26,8 @@ def main(argv=None):
             for width in WIDTHS_NS]
     runs = converter.run_many(jobs, args.workers)
 
-    captures = {width: measure.parse_capture(runs[f"start_{width}"].capture, COUNT_MIN, COUNT_MAX)
+    # a lost residue shows as ring counts near zero, so the band starts at 0 here
+    captures = {width: measure.parse_capture(runs[f"start_{width}"].capture, 0, COUNT_MAX)
                 for width in WIDTHS_NS}
     kept = converter.KEPT_SAMPLES
     print(f"x_ns = {top}")
@@ -34,7 +35,8 @@ def main(argv=None):
         tag = f"{width:.1f}".replace(".", "p")
         print(f"code_ones_{tag} = {int(np.max(capture.ones[:kept]))}")
         print(f"count_{tag} = {np.mean(capture.counts[:kept]):.4f}")
-        print(f"residue_{tag}_ns = {np.mean(runs[f'start_{width}'].residue_ns):.4f}")
+        widths = runs[f"start_{width}"].residue_ns
+        print(f"residue_{tag}_ns = {np.mean(widths) if widths.size else 0.0:.4f}")
 
     # a Start that clears the window early cuts the residue or drops a code
     nominal = captures[NOMINAL_NS]

@@ -17,7 +17,7 @@ tap 4 (residue 3Tc), so G = 2 / (c4 - c2).
 
 | pin | direction | description |
 |---|---|---|
-| start | in | Start edge, 200 MHz, high 2.0 to 3.0 ns (2.5 ns nominal) |
+| start | in | Start edge, 200 MHz, high 2.5 to 3.0 ns (2.5 ns nominal; the planned 2.0 ns fails at ss, see below) |
 | stop | in | Stop edge, 0 to 1.6 ns after Start; only its rising edge is used |
 | clk | in | 200 MHz sample clock, rising 4.8 ns after Start |
 | rst_n | in | low holds the ring at IH (start-up) |
@@ -43,7 +43,7 @@ code change comes at 5.4 ns or later.
 | code valid | Stop + 0.3 to 0.7 ns |
 | residue | from Stop + D to tap n + 2 + D, D = 0.8 ns (tt) to 1.3 ns (ss) |
 | clk rising | 4.8 ns |
-| Start falling | 2.0 to 3.0 ns; clears the Stop window |
+| Start falling | 2.5 to 3.0 ns; clears the Stop window |
 
 ## Measured
 
@@ -54,11 +54,13 @@ The figures are in the README's results table, all from the schematic in one `si
   13.8 (G = 0.235), and the largest sample count is 14, one below the fold of the popcount at 15.
 - The residue pulse gets shorter than the plain edge difference when it is near Tc: 11 ps over a cell at tt
   and 61 ps at ss in the selector bench (doc/notes/residue-pulse-former.md). This bends the count against
-  the residue between tap 2 and tap 4, which calibration takes as a straight line.
+  the residue between tap 2 and tap 4, which calibration takes as a straight line. At ss the larger effect
+  is that resb does not switch at all for residues under about 0.19 ns, so those barely move the ring
+  (doc/notes/ring-short-residue-ss.md).
 - fH spans 416 to 664 MHz over corners and both supply ends with a fixed 40 uA ibias, a spread of 1.60
   against the 1.45 budgeted (doc/notes/ring-fh-spread.md).
-- Start width (DR2), `make start-width CORNER=ss`, schematic: the top interval (1.511 ns) gives the same code
-  and the same mean ring count, 4.5625, with Start high for 2.0, 2.5 and 3.0 ns. tt and ff were not run.
-  Before the window clear was held off by D, a 2.0 ns Start lost that residue at ss
-  (doc/notes/start-width-window-clear.md).
+- Start width (DR2), `make start-width CORNER=ss`, schematic: with Start high
+  for 2.5 and 3.0 ns the top interval (1.511 ns) gives the same code and mean ring count (4.4375); at 2.0 ns
+  its residue is lost and the count falls to 0.8125, about one LSB low. This is open
+  (doc/notes/start-width-window-clear.md). tt and ff were not run.
 - No mismatch, jitter (.noise) or crossing-corner runs have been made yet.
