@@ -72,8 +72,8 @@ design carries, and the test or run that covers it. A second reading of the plan
      - serious
      - The long calibration runs in the model only. Transistor runs calibrate from two 16-sample
        forced-tap runs through the logic's own calibration.
-     - The core time of one interval run is recorded in the README (12 core-minutes at tt, 30 at ss); the
-       benches print ``run_s`` and ``bench_s``. The whole sign-off run time is not measured yet.
+     - One interval run takes 6 to 10 core-minutes (README, Run time); the benches print ``run_s`` and
+       ``bench_s``. The whole ``.ci/run`` took 39 minutes on 8 cores.
    * - DR10
      - The sampler flops draw about 0.45 mW, not 0.2 mW.
      - minor

@@ -27,13 +27,10 @@ in `dootick/tables/` (rebuilt by `make tables`). The logic is `rtl/dootick_logic
 ## Results
 
 Every figure below is from the schematic (transistors with junction areas and estimated wire loads). Nothing is
-drawn or extracted yet, and the real-number model is not built, so every model row is open. All figures come
-from one `signoff run signoff/dootick.toml` on this machine, made by `bash .ci/run` on a fresh clone, with the
-bench named beside each. That run stopped the static and dynamic benches at their first 40-minute time-out,
-before the slow corner's converter runs had finished. "Not finished" marks a row that it could not judge.
-The figures of those two benches are taken from the converter runs that had completed: the forced-tap runs and
-intervals 0 and 1 at tt and ff, and the up-and-down piece of the dynamic bench at tt (16 samples stepping
-0.5 LSB, slope 1.0013 against 1 LSB per 200 ps).
+drawn or extracted yet, and the real-number model is not built, so every model row is open. The figures come
+from one whole `signoff run signoff/dootick.toml`, made by `bash .ci/run` on a fresh clone of commit 62ff450
+with an empty HOME; it ended `SIGNOFF OPEN`, with every miss on `signoff/pending`. The bench that printed each
+figure is named beside it.
 
 | row | limit | tt | ss | ff | bench |
 |---|---|---|---|---|---|
@@ -42,21 +39,27 @@ intervals 0 and 1 at tt and ff, and the up-and-down piece of the dynamic bench a
 | ring start-up from the supply ramp | <= 20 ns | 10.7 | 13.5 | 8.8 | `ring` |
 | trimmed cell delay (vtrim) | 200 ps | 199.99 (1.004 V) | 200.11 (1.106 V) | 199.82 (0.956 V) | `static` |
 | tap position error, nominal | (budget <= 0.8 ps rms) | 0.001 | 0.002 | 0.005 | `static` |
-| calibrated G (N2) | | 0.2759 (4.75) | not finished | 0.2353 (5.375) | `static` |
-| static INL, nine intervals | <= 0.25 LSB | not finished | not finished | not finished | `static` |
-| gain error, nine intervals | <= 2 % | not finished | not finished | not finished | `static` |
-| stepping error, every sample | <= 1.0 LSB | 0.03 (one piece of three) | | | `dynamic` |
-| power | <= 1.5 mW | 1.73 | | | `static`, intervals 0 and 1 |
-| logic outputs unknown after reset | 0 | 0 | | | `logic` |
+| calibrated G (N2), forced-tap runs | | 0.2759 (4.75) | 0.2712 (1.31) | 0.2388 (5.50) | `static` |
+| static INL, nine intervals | <= 0.25 LSB | 0.081 | **0.300** (missed) | 0.053 | `static` |
+| gain error, nine intervals | <= 2 % | 0.34 | 0.53 | 0.16 | `static` |
+| clk after the latest residue | >= 0.1 ns (project row) | 1.33 | 0.31 | 1.70 | `static` |
+| stepping error, every sample | <= 1.0 LSB | 0.29 (44 samples, slope 1.014) | | | `dynamic` |
+| power | <= 1.5 mW | **1.70** (missed) | (1.16) | (2.32) | `static` |
+| logic outputs unknown after reset | 0 | 0 (pytest; signoff refuses the bench) | | | `tests/test_logic.py` |
 
-The open rows and parts are listed, each with its reason, in `signoff/pending`. `doc/datasheet.md` has the
-pins, the timing of one sample and the design notes behind these figures.
+The two misses are on `signoff/pending` with their causes: at ss the res/resb drivers swallow residues under
+about 0.19 ns, so the ring count bends against the residue (doc/notes/ring-short-residue-ss.md), and the ring
+drivers and switch gates take too much power. Both planted faults were caught in the same run.
+`doc/static_inl.png` (made by `make plots` from that run's static logs) shows the nine codes and their INL at
+each corner. `doc/datasheet.md` has the pins, the timing of one sample and the design notes behind these
+figures.
 
 ## Running it
 
 Run the converter at the typical corner: this sets up the Python environment, rebuilds the tables and the
 logic, then trims the line, calibrates G and N2 from the two forced-tap runs through the logic, and converts
-the nine held intervals, printing their codes, INL, gain error and power (about 45 minutes on 3 cores):
+the nine held intervals, printing their codes, INL, gain error and power (four ngspice runs at a time; with
+three it took 26 minutes on this machine):
 
 ```
 make converter
@@ -80,8 +83,11 @@ signed off. `SIGNOFF OPEN` means that everything that failed is on `signoff/pend
 
 ## Run time
 
-One whole-converter transient (111 ns: 20 ns of reset, samples before 25 ns discarded, 16 kept) holds 1.3 GB and takes about 12 core-minutes at tt and ff
-and about 30 at ss (doc/notes/converter-run-time.md). The static bench makes 11 of them a corner and the
-dynamic bench 5, so `signoff run` needs about 650 core-minutes. That is an estimate of about 90 minutes on
-8 cores, over the 30 minutes that CI aims at; no whole run has finished yet to measure it. The ring bench takes
-about 2 core-minutes a run, and the tests 3 seconds.
+One whole-converter transient (114 ns: a 3 ns supply ramp, 20 ns of reset, samples before 25 ns discarded, 16
+kept) holds 1.3 GB and takes 6 to 10 minutes of one core. It starts from all nodes at zero with KLU, because
+the converter's operating point does not converge and ngspice's fallback took minutes
+(doc/notes/converter-run-time.md). The static bench makes 11 runs a corner with four workers, and the dynamic
+bench 5 with three. In the run above, the spec group took 2,006 s, the static bench 32 minutes at each corner
+and the dynamic bench 25, and the whole `.ci/run` (set-up, tables, tests, sign-off with faults) 39 minutes on
+8 cores, over the 30 minutes that CI aims at. `make start-width CORNER=ss` (the Start width runs) takes about
+6 minutes on 3 cores.

@@ -11,12 +11,13 @@ later ring.
 We keep the 10 ps ceiling. A sign-off run then needs about 500 core-minutes for the static bench at three
 corners and the dynamic bench at tt, which sets the CI time.
 
-Measured in the sign-off runs: a converter run takes about 12 core-minutes at tt and ff and about 30 at ss
-(1.62 V, -40 C), and each ngspice process holds 1.3 GB. A first sign-off run with all eleven runs of a corner
-started at once ran out of memory (39 processes); with four a corner the ss runs alone set a sign-off time of
-over two hours. The static bench now gives ss six workers and tt and ff three each, and the dynamic bench three,
-so 15 runs share the 8 cores and 24 GB. The whole sign-off run needs about 640 core-minutes, about 90 minutes
-on this machine.
+Measured in the first sign-off runs, before the two fixes below: a converter run took about 12 core-minutes
+at tt and ff and about 30 at ss (1.62 V, -40 C), each ngspice process holding 1.3 GB, and the whole sign-off
+run took about two hours.
+
+After both fixes (the `.ci/run` on a fresh clone of commit 62ff450): a run takes 6 to 10 core-minutes, the
+static bench 32 minutes a corner with four workers while the three corners and the dynamic bench share the 8
+cores, and the whole `.ci/run` 39 minutes.
 
 ## The operating point took minutes
 
