@@ -80,6 +80,11 @@ def _pwl(points):
     return "pwl(" + " ".join(f"{t:.4f}n {v}" for t, v in points) + ")"
 
 
+def _ramp(level):
+    """A source that rises from 0 with the supply at power-up."""
+    return _pwl([(0, 0), (RAMP_NS, level)])
+
+
 def _pulse_train(starts_ns, high_ns, supply):
     edge = EDGE_PS / 1000
     points = [(0.0, 0)]
@@ -110,11 +115,11 @@ def deck(include_text, supply, vtrim, intervals_ns, mode="normal", start_high_ns
         f"Dootick converter, {mode}",
         include_text,
         "* SUPPLY AND BIAS",
-        f"vsupply vdd 0 {_pwl([(0, 0), (RAMP_NS, supply)])}",
-        f"vtrim_source trim_source 0 {_pwl([(0, 0), (RAMP_NS, f'{vtrim:.6f}')])}",
+        f"vsupply vdd 0 {_ramp(supply)}",
+        f"vtrim_source trim_source 0 {_ramp(f'{vtrim:.6f}')}",
         "rtrim trim_source vtrim 1k",
         "ctrim vtrim 0 1p",
-        f"ibias_source 0 ibias {_pwl([(0, 0), (RAMP_NS, f'{IBIAS_UA}u')])}",
+        f"ibias_source 0 ibias {_ramp(f'{IBIAS_UA}u')}",
         "rbias ibias 0 5meg",
         "",
         "* EDGES THROUGH THEIR SOURCE IMPEDANCE",
@@ -126,11 +131,11 @@ def deck(include_text, supply, vtrim, intervals_ns, mode="normal", start_high_ns
         f"rclk clk_source clk {SOURCE_OHM}",
         f"vrst rst_source 0 {_pwl([(0, 0), (RESET_NS, 0), (RESET_NS + edge, supply)])}",
         f"rrst rst_source rst_n {SOURCE_OHM}",
-        f"vcal cal_source 0 {_pwl([(0, 0), (RAMP_NS, cal_en * supply)])}",
+        f"vcal cal_source 0 {_ramp(cal_en * supply)}",
         f"rcal cal_source cal_en {SOURCE_OHM}",
-        f"vforce force_source 0 {_pwl([(0, 0), (RAMP_NS, force_en * supply)])}",
+        f"vforce force_source 0 {_ramp(force_en * supply)}",
         f"rforce force_source force_en {SOURCE_OHM}",
-        f"vsel sel_source 0 {_pwl([(0, 0), (RAMP_NS, force_sel * supply)])}",
+        f"vsel sel_source 0 {_ramp(force_sel * supply)}",
         f"rsel sel_source force_sel {SOURCE_OHM}",
         "",
         "* CONVERTER",

@@ -47,11 +47,13 @@ code change comes at 5.4 ns or later.
 
 ## Measured
 
-The figures are in the README's results table, all from the schematic in one `signoff run`. Beyond them:
+The figures are in the README's results table, all from the schematic in one `signoff run` (`bash .ci/run` on a
+fresh clone of commit 62ff450). Beyond them:
 
-- The forced-tap transistor runs at tt give mean ring counts of 4.78 at tap 2 and 12.0 at tap 4, so the ring
-  gain is 3.6 counts per cell (G = 0.276) against 3.4 from 30 (fH - fL) Tc. At ff the counts are 5.44 and
-  13.8 (G = 0.235), and the largest sample count is 14, one below the fold of the popcount at 15.
+- In the same run (static bench, schematic) the forced-tap runs at tt give mean ring counts of 4.75 at tap 2
+  and 12.0 at tap 4, so the ring gain is 3.6 counts per cell (G = 0.276) against 3.4 from 30 (fH - fL) Tc. At
+  ff the counts are 5.375 and 13.875 (G = 0.239), and the largest sample count is 14, one below the fold of
+  the popcount at 15. At ss they are 1.31 and 8.63 (G = 0.271).
 - The residue pulse gets shorter than the plain edge difference when it is near Tc: 11 ps over a cell at tt
   and 61 ps at ss in the selector bench (doc/notes/residue-pulse-former.md). This bends the count against
   the residue between tap 2 and tap 4, which calibration takes as a straight line. At ss the larger effect
