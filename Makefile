@@ -1,9 +1,9 @@
 PYTHON := .venv/bin/python
 CORNER ?= tt
 
-.PHONY: all venv tables rtl test converter dynamic start-width signoff plots pending clean
+.PHONY: all venv tables rtl layout layout-plot test converter dynamic start-width start-width-short mismatch transfer-fine crossings signoff plots pending clean
 
-all: venv tables rtl
+all: venv tables rtl layout
 
 venv: .venv/done
 
@@ -23,6 +23,25 @@ build/logic/dootick_logic_tb.vvp: rtl/dootick_logic.sv rtl/tb/dootick_logic_tb.s
 	mkdir -p build/logic
 	iverilog -g2012 -Wall -o $@ $^
 
+# the drawn ring core, from its script and the ring netlist. LVS takes the ring netlist without its
+# estimated wire loads, which extraction replaces.
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: build/layout/ring.gds
+
+build/layout/ring.gds: layout/ring.tcl circuit/ring.sp
+	rm -rf build/layout
+	mkdir -p build/layout
+	cd build/layout && RING_NETLIST=$(CURDIR)/circuit/ring.sp RING_OUT=. \
+		magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/ring.tcl < /dev/null > magic.log 2>&1
+	grep -q "^wrote ./ring.gds$$" build/layout/magic.log || { tail -20 build/layout/magic.log; exit 1; }
+	test -s $@
+	grep -v "^cw" circuit/ring.sp > build/layout/ring_lvs.sp
+
+# datasheet picture of the drawn core
+layout-plot: layout
+	$(PYTHON_EXE) layout/plot.py build/layout/ring.gds doc/ring_layout.png
+
 test: venv rtl
 	$(PYTHON) -m pytest tests -q
 
@@ -37,8 +56,26 @@ dynamic: all
 start-width: all
 	$(PYTHON) -m dootick.start_width --corner $(CORNER) --workdir build/start_width/$(CORNER)
 
+# the front end alone, ring replaced by its load: Start width, late and missing Stop, code jumps, clk window
+start-width-short: all
+	$(PYTHON) -m dootick.start_width --short --corner $(CORNER) --workdir build/start_width_short/$(CORNER)
+
+# fine ring transfer sweep at two step ceilings, numerical pulling against the circuit's
+transfer-fine: all
+	$(PYTHON) -m dootick.transfer --fine --corner $(CORNER) --workdir build/transfer_fine/$(CORNER)
+
+# every block's shortest bench at the crossings of the ranges, outside CI, two ngspice runs at a time
+crossings: all
+	$(PYTHON) -m dootick.crossings --workdir build/crossings
+
+SEED ?= 1
+# one mismatch seed at typical: the seed's trimmed line and ring core on transistors, then the model
+mismatch: all
+	$(PYTHON) -m dootick.mismatch --corner tt --seed $(SEED) --workdir build/mismatch/seed$(SEED)
+
 signoff: all
 	signoff run signoff/dootick.toml
+	signoff run signoff/ring.toml
 
 # datasheet plot from the static logs of the last signoff run
 plots: venv

@@ -5,14 +5,13 @@ vsupply vdd 0 pwl(0 0 3n {vdd})
 ibias 0 ibias pwl(0 0 3n 40u)
 rbias ibias 0 5meg
 
-* RES AND RESB
-* res follows the supply while reset holds it high, then drops to IL at 30 ns.
-vres resdrive 0 pwl(0 0 3n {vdd} 30n {vdd} 30.07n 0)
-rres resdrive resin 150
-xresbuf resin 0 0 vdd vdd res sky130_fd_sc_hd__buf_16
-xresinv resin 0 0 vdd vdd resb sky130_fd_sc_hd__inv_16
-cres res 0 10f
-cresb resb 0 10f
+* RES
+* res follows the supply while reset holds it high, then drops to IL at 30 ns. It comes through the same kit
+* buffer and route load as in the converter.
+vres resdrive 0 pwl(0 0 3n {vdd} 30n {vdd} 30.06n 0)
+rres resdrive resin 100
+xresbuf resin 0 0 vdd vdd res sky130_fd_sc_hd__buf_4
+cres res 0 20f
 
 * CLOCK
 * The clock stops low after the IH phase. The IL phase then needs few time points, which keeps the run short.
@@ -20,9 +19,26 @@ vclock clockdrive 0 pulse(0 {vdd} 4n 60p 60p 2.44n 5n 6)
 rclock clockdrive clk 150
 
 * RING AND SAMPLER
-xring res resb ibias p14 p13 p12 p11 p10 p9 p8 p7 p6 p5 p4 p3 p2 p1 p0 vdd 0 ring
+xring res ibias p14 p13 p12 p11 p10 p9 p8 p7 p6 p5 p4 p3 p2 p1 p0 vdd 0 ring
 xsampler p14 p13 p12 p11 p10 p9 p8 p7 p6 p5 p4 p3 p2 p1 p0 clk
 + phx14 phx13 phx12 phx11 phx10 phx9 phx8 phx7 phx6 phx5 phx4 phx3 phx2 phx1 phx0 vdd 0 phase_sampler
+
+* ROUTES TO THE SAMPLER
+croute0 p0 0 2f
+croute1 p1 0 2f
+croute2 p2 0 2f
+croute3 p3 0 2f
+croute4 p4 0 2f
+croute5 p5 0 2f
+croute6 p6 0 2f
+croute7 p7 0 2f
+croute8 p8 0 2f
+croute9 p9 0 2f
+croute10 p10 0 2f
+croute11 p11 0 2f
+croute12 p12 0 2f
+croute13 p13 0 2f
+croute14 p14 0 2f
 
 * LOGIC LOAD
 * one flop D pin each

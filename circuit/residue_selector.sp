@@ -1,12 +1,22 @@
 .subckt residue_selector sd s0 t10 t9 t8 t7 t6 t5 t4 t3 t2 code8 code7 code6 code5 code4 code3 code2 code1 over
-+ force_en force_sel rst_n res resb vdd vss
++ force_en force_sel rst_n res vdd vss
 
 * STOP WINDOW
 * A latch holds the Stop edge until Start falls, so the residue depends only on Stop's rising edge and
-* never on its width. Clear wins, and a Stop after Start has fallen sets nothing.
-xws sd s0 vss vss vdd vdd set_b sky130_fd_sc_hd__nand2_1
+* never on its width. Clear wins, and a Stop after Start has fallen sets nothing. The set is a one-shot of
+* sd, so a late Stop that is still high when the next Start rises sets nothing either. The clear waits a
+* copy of D after Start falls, so a 2.0 ns Start cannot close the window before the top residue has ended.
+xwo1 sd vss vss vdd vdd sd_1 sky130_fd_sc_hd__inv_1
+xwo2 sd_1 vss vss vdd vdd sd_2 sky130_fd_sc_hd__inv_1
+xwo3 sd_2 vss vss vdd vdd sd_3 sky130_fd_sc_hd__inv_1
+xwo4 sd_3 vss vss vdd vdd sd_4 sky130_fd_sc_hd__inv_1
+xwo5 sd_4 vss vss vdd vdd sd_late_b sky130_fd_sc_hd__inv_1
+xws sd sd_late_b s0 vss vss vdd vdd set_b sky130_fd_sc_hd__nand3_1
 xwq set_b window_b vss vss vdd vdd window sky130_fd_sc_hd__nand2_1
-xwqb s0 window vss vss vdd vdd window_b sky130_fd_sc_hd__nand2_1
+xwqb s0_hold window vss vss vdd vdd window_b sky130_fd_sc_hd__nand2_1
+xwh1 s0 vss vss vdd vdd s0_a sky130_fd_sc_hd__clkdlybuf4s50_1
+xwh2 s0_a vss vss vdd vdd s0_d sky130_fd_sc_hd__clkdlybuf4s50_1
+xwh s0 s0_d vss vss vdd vdd s0_hold sky130_fd_sc_hd__or2_1
 
 * MATCHED DELAY D
 * Two clkdlybuf4s50 in every chain: D of 0.6 ns (ff) to 1.3 ns (ss) covers the code flops' clock-to-Q and
@@ -72,33 +82,33 @@ xclr h1 h2 h3 overrange vss vss vdd vdd clear_b sky130_fd_sc_hd__nor4_1
 
 * PULSE FORMER
 * The pulse starts on the delayed window and ends on the selected delayed tap, both through one nand2, so
-* its width is a plain difference of two edges. A latch here shortened pulses near Tc by up to 60 ps,
-* because the clear arrived before the latch had regenerated. Two inverters on the clear match the Stop
-* window latch and keep the shortest pulse near Tc.
+* its width is a plain difference of two edges. A latch in the pulse path shortened pulses near Tc by up
+* to 60 ps, because the clear arrived before the latch had regenerated. The clear passes two inverters more
+* than the window to make up for the one-shot and nand3 at the window's set, which had cut the shortest
+* pulse below Tc at ss.
 xsh1 window_d vss vss vdd vdd window_n sky130_fd_sc_hd__inv_1
 xsh2 window_n vss vss vdd vdd window_s sky130_fd_sc_hd__inv_2
 xcd1 clear_b vss vss vdd vdd clear_n sky130_fd_sc_hd__inv_1
-xcd2 clear_n vss vss vdd vdd clear_d sky130_fd_sc_hd__inv_2
-xpf window_s clear_d vss vss vdd vdd pulse_b sky130_fd_sc_hd__nand2_2
+xcd2 clear_n vss vss vdd vdd clear_m sky130_fd_sc_hd__inv_1
+xcd3 clear_m vss vss vdd vdd clear_l sky130_fd_sc_hd__inv_1
+xcd4 clear_l ended vss vss vdd vdd clear_s sky130_fd_sc_hd__nor2_2
+xpf window_s clear_s vss vss vdd vdd pulse_b sky130_fd_sc_hd__nand2_2
 xrs pulse_b rst_n vss vss vdd vdd res_pre sky130_fd_sc_hd__nand2_2
 
-* RING DRIVERS
-* resb carries 0.5 pF of pfet switch gates and res 0.15 pF, and the residue is as short as 200 ps. res and
-* resb must switch within about 10 ps of each other on both edges: with 95 ps of skew the legs of one
-* polarity switched first, every burst started from the same ring state and the phase stopped carrying over.
-* Four stages on res against three on resb, sized for that match at tt (9 ps on, 0 ps off).
-xdr1 res_pre vss vss vdd vdd res_1 sky130_fd_sc_hd__inv_2
-xdr2 res_1 vss vss vdd vdd res_2 sky130_fd_sc_hd__inv_4
-xdr3 res_2 vss vss vdd vdd res_3 sky130_fd_sc_hd__inv_8
-xdr4 res_3 vss vss vdd vdd res sky130_fd_sc_hd__inv_16
-xdr5 res_3 vss vss vdd vdd res sky130_fd_sc_hd__inv_16
-xdb1 res_pre vss vss vdd vdd resb_1 sky130_fd_sc_hd__inv_4
-xdb2 resb_1 vss vss vdd vdd resb_2 sky130_fd_sc_hd__inv_16
-xdb3 resb_2 vss vss vdd vdd resb sky130_fd_sc_hd__inv_16
-xdb4 resb_2 vss vss vdd vdd resb sky130_fd_sc_hd__inv_16
-xdb5 resb_2 vss vss vdd vdd resb sky130_fd_sc_hd__inv_16
-xdb6 resb_2 vss vss vdd vdd resb sky130_fd_sc_hd__inv_16
-xdb7 resb_2 vss vss vdd vdd resb sky130_fd_sc_hd__inv_16
+* END LATCH
+* The window now outlasts Start, so the selected tap falls while it is still open. Once the tap has ended
+* the pulse this latch holds the clear until the delayed window closes, so no second pulse starts. It sits
+* beside the clear path, and the pulse still ends through the nor2 alone. It is set only by a clear that
+* comes while the pulse is high. Set by any clear in the open window, it turned an old selection's clear at
+* the window's start into a lost pulse.
+xes pulse_b clear_n vss vss vdd vdd end_set_b sky130_fd_sc_hd__nand2b_1
+xeq end_set_b ended_b vss vss vdd vdd ended sky130_fd_sc_hd__nand2_1
+xeqb window_d ended vss vss vdd vdd ended_b sky130_fd_sc_hd__nand2_1
+
+* RING DRIVE
+* The ring core drives its own switches, so res is one logic-level pulse with a light load. A buf_2 rose in
+* about 0.35 ns at ss and -40 C (hvt pull-up), so a 0.3 ns pulse peaked at 1.43 V and the ring never saw it.
+xdr res_pre vss vss vdd vdd res sky130_fd_sc_hd__buf_4
 
 * WIRE LOADS
 cw_window window vss 1f
@@ -128,7 +138,8 @@ cw_clear clear_b vss 2f
 cw_pulse_b pulse_b vss 1f
 cw_set set_b vss 1f
 cw_res_pre res_pre vss 2f
-cw_res_3 res_3 vss 2f
-cw_resb_2 resb_2 vss 3f
 cw_window_s window_s vss 1f
+cw_s0_hold s0_hold vss 1f
+cw_clear_s clear_s vss 1f
+cw_ended ended vss 1f
 .ends residue_selector

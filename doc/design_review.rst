@@ -3,7 +3,8 @@ Design review
 
 The plan was reviewed before design work by readers who saw only the requirements and the plan. Each
 finding below was worked as a concrete failing case. The table keeps the case, its severity, the fix that the
-design carries, and the test or run that covers it. A second reading of the plan added R1 to R3.
+design carries, and the test or run that covers it. A second reading of the plan added R1 to R3, and the
+first whole-converter runs on transistors added R4 to R19.
 
 .. list-table::
    :header-rows: 1
@@ -107,6 +108,109 @@ design carries, and the test or run that covers it. A second reading of the plan
      - Once the model lands, no transistor bench exercises C_REP, MUX_CAL or the force decode, so a swapped
        force_sel would pass every row.
      - serious
-     - Both forced-tap transistor runs stay in ``static`` at every corner and feed the logic's calibration.
-       Comparing their G and N2 with the model's waits for the model.
-     - ``static``; the comparison is on the pending list under ``model``.
+     - The forced-tap transistor run stays in ``static`` at every corner and feeds the logic's calibration,
+       and the model's own 16-sample calibration is compared with it.
+     - ``static`` prints ``cal_check_ratio``, the larger of the N2 and 1/G differences over the resolution
+       of two 16-sample sums (2/16 count plus one N2 step); the project row ``forced_tap_check`` holds it to
+       1; ``tests/test_model.py``.
+   * - R4
+     - The ring's averaged count stuck at integers at tt (two intervals 22 ps apart in residue gave 6 in 17 of
+       17 samples): the phase was pulled at the switching edges and not carried over.
+     - serious
+     - The ring core owns its switch drivers (our own devices, split into matched resn and resp legs) and
+       holds its IH bias lines with MiM capacitors. The transfer is still not linear: chord error 7.2 % at
+       tt (doc/notes/ring-transfer.md, three attempts).
+     - ``transfer`` bench, rows ``transfer_chord`` and ``transfer_residual`` at every corner (pending);
+       ``make transfer-fine`` runs 41 intervals at 10 and 5 ps ceilings.
+   * - R5
+     - At ss the kit drivers' hvt pull-ups did not switch resb for residues under about 0.19 ns, a dead zone.
+     - serious
+     - Drivers of standard-threshold devices inside the ring core, and res from a buf_4 in the selector.
+     - ``transfer`` at ss from 0.7 Tc to 3.1 Tc; ``static`` prints ``residue_tap2_ns``.
+   * - R6
+     - The popcount folds at 15 transitions, and the fastest ring of the range passes it in calibration.
+     - serious
+     - The logic decodes the advance from where the arc of changed stages lies against the previous
+       wavefront, unambiguous up to 29 transitions (doc/notes/ring-arc-decode.md).
+     - Logic-bench cases for advances of 14, 15, 16 and 28 and a late sampler flop; ``static`` prints
+       ``count_max`` and the project row ``ring_advance_max`` holds it to 27; ``make crossings`` at ff, -40 C,
+       1.98 V.
+   * - R7
+     - Power 1.70 mW at tt, from 0.65 pF of ring switch gates.
+     - serious
+     - Smaller switches behind the core's own drivers. The core with its drivers still draws 0.57 mW at tt
+       against a 0.2 mW share (0.55 pF of switch gate).
+     - ``static`` prints ``power_mw`` (row ``power``, pending).
+   * - R8
+     - The logic bench listed a cell, so signoff refused its figures, and the reset row stood as a tool fault.
+     - serious
+     - The logic bench lists no cell and prints ``unknown_outputs`` from the Icarus reset test.
+     - Row ``logic_reset``; the planted fault ``dout_reset_missing`` fails it.
+   * - R9
+     - A 2.0 ns Start lost the top residue at ss, and the interface had been narrowed to 2.5 to 3.0 ns.
+     - serious
+     - The Stop window's clear waits a copy of D after Start falls, an end latch keeps a falling tap from
+       starting a second pulse, and the window's set is a one-shot of sd.
+     - ``make start-width-short`` at tt, ss and ff: residues within 1.6 ps over 2.0, 2.5 and 3.0 ns
+       (doc/notes/start-width-window-clear.md). ``make start-width`` (whole converter) was not run.
+   * - R10
+     - CI took 39 minutes, 250 of its 281 core-minutes in the static bench.
+     - minor
+     - Both forced taps run in one transient, and the model's block benches run beside the converter runs.
+     - The README gives each bench's core-minutes and the whole ``.ci/run``.
+   * - R11
+     - A model with a linear ring would overstate SNDR and agree with the transistors only by luck.
+     - serious
+     - The model takes the measured residue-to-advance table of the transfer bench at its corner.
+     - ``static`` prints ``model_err_lsb`` (row ``model_agreement``).
+   * - R12
+     - The selector's pulse shrink differs by corner, and a model looking up the ring with the line's own Tc
+       and 3Tc missed N2 by 0.6 count.
+     - serious
+     - The transfer is measured from the selector's input interval (t2 edge minus Stop edge), and the model
+       takes the Stop path's offsets and the code flops' setup from a front-end run.
+     - ``static`` (``model_stop_offset_ps``, ``model_code_setup_ps``, ``model_err_lsb``).
+   * - R13
+     - The power budget booked 0.15 mW for a ring core whose switch gates alone took 0.42 mW.
+     - serious
+     - Budget of 1.25 mW with the ring core at 0.2 mW. Not met yet (R7).
+     - ``static`` prints ``power_mw``.
+   * - R14
+     - A transfer budget of 0.15 count let through ten times what the SNDR sum and the G budget allow.
+     - serious
+     - The slope over Tc to 2Tc within 1 % of the calibration's chord and the residual within 1 ps rms, each
+       sample's advance read as a continuous phase.
+     - Rows ``transfer_chord`` and ``transfer_residual`` (pending).
+   * - R15
+     - A Stop after Start had fallen read as a valid zero, and a frame without a Stop as a valid stale code.
+     - serious
+     - A flop on Start, sampled by sd, flags a late Stop into over, and a hit flop toggles on a Stop while
+       Start is high; the logic holds valid low when hit did not toggle (doc/notes/late-and-missing-stop.md).
+     - Logic-bench cases for both; the ``dynamic`` bench's piece ``late`` (a Stop at 4.4 ns and a frame
+       without a Stop, each followed by in-range samples) on transistors.
+   * - R16
+     - At ss the new selection can settle after the delayed Stop when the code jumps by two cells or more.
+     - serious
+     - A jump of three cells converts at every corner. A jump of six or more from the bottom of the range
+       still loses its residue at ss, because the old selection's clear outlasts the delayed window
+       (doc/notes/selection-against-delayed-stop.md).
+     - ``make start-width-short`` timing runs; the ``dynamic`` piece ``late`` jumps by four cells at tt.
+   * - R17
+     - fH at ss was 4 % over the row, and the drawn core would drop the loads of its output routes.
+     - minor
+     - fH of 435 MHz at ss and 1.62 V on the schematic. The routes to the sampler stay as 2 fF loads at the
+       top level and in the ring bench. On the extracted core fH falls to 352 MHz (doc/notes/ring-layout.md).
+     - ``ring`` bench; ``signoff/ring.toml`` row ``ring_core_fih`` on the extracted core.
+   * - R18
+     - Stops from 1.6 to 1.8 ns end their residue at the clk edge at ss.
+     - minor
+     - For the latest Stop that converts (1.75 ns) the clk window keeps 0.24 ns after the residue ends at ss
+       and 0.65 ns or more before the next code change at every corner.
+     - ``make start-width-short`` timing runs (doc/notes/clk-after-residue.md); the logic's own setup is not
+       included.
+   * - R19
+     - The forced-tap means in the datasheet came from other windows than the calibration's sums.
+     - minor
+     - ``static`` prints the sums S2 and S4 and the sample count that the calibration used.
+     - ``static`` checks G = 2N / (S4 - S2) and N2 = S2 / N as the logic rounds them;
+       ``tests/test_converter.py``.

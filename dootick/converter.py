@@ -20,6 +20,8 @@ PERIOD_NS = 5.0
 FIRST_START_NS = 4.0
 START_HIGH_NS = 2.5
 STOP_HIGH_NS = 1.0
+# the flops that Stop clocks miss an edge after a shorter low time
+MIN_LOW_NS = 0.5
 # clk rises between the end of the latest residue (4.49 ns after the Start pin at ss, interval 8) with 0.1 ns
 # for the ring to leave IH, and the next code change (Stop + 0.3 ns, 5.4 ns at the earliest)
 CLK_AFTER_START_NS = 4.8
@@ -45,7 +47,9 @@ SAMPLE_BEFORE_PS = 20
 # a sampled level inside this share of the supply is neither 0 nor 1
 UNDECIDED = (0.25, 0.75)
 
-MODES = {"normal": (0, 0, 0), "tap2": (1, 1, 0), "tap4": (1, 1, 1)}
+MODES = {"normal": (0, 0, 0), "tap2": (1, 1, 0), "tap4": (1, 1, 1), "forced": (1, 1, 0)}
+# force_sel rises this long after a clk edge, as the logic's own flop would raise it
+FORCE_SWITCH_AFTER_CLK_NS = 0.5
 
 
 class ConverterError(RuntimeError):
@@ -70,10 +74,19 @@ def sample_count(mode="normal"):
     """Samples simulated: reset and discarded ones, the kept ones, and one that carries the last count.
 
     A forced-tap run takes one sample more, because the logic's calibration switches taps one edge after
-    its last sum.
+    its last sum. The forced run holds tap 2 for that many samples, then tap 4 for as many again and the
+    sample taken while force_sel switches, which the calibration drops.
     """
     first_kept = int(np.ceil((DISCARD_NS - FIRST_START_NS) / PERIOD_NS))
+    if mode == "forced":
+        return first_kept, first_kept + 2 * (KEPT_SAMPLES + 2) + 1
     return first_kept, first_kept + KEPT_SAMPLES + 1 + (mode != "normal")
+
+
+def forced_switch_sample():
+    """The sample of a forced run during which force_sel rises, which the calibration drops."""
+    first_kept, _ = sample_count("forced")
+    return first_kept + KEPT_SAMPLES + 1
 
 
 def _pwl(points):
@@ -89,26 +102,32 @@ def _pulse_train(starts_ns, high_ns, supply):
     edge = EDGE_PS / 1000
     points = [(0.0, 0)]
     for start in starts_ns:
+        if start < points[-1][0] + (MIN_LOW_NS if len(points) > 1 else 0.0):
+            raise ValueError(f"an edge at {start:.3f} ns comes less than {MIN_LOW_NS} ns after the last pulse")
         points += [(start, 0), (start + edge, supply), (start + edge + high_ns, supply),
                    (start + 2 * edge + high_ns, 0)]
     return _pwl(points)
 
 
 def deck(include_text, supply, vtrim, intervals_ns, mode="normal", start_high_ns=START_HIGH_NS):
-    """One transient of the whole converter, with one interval per sample."""
+    """One transient of the whole converter, with one interval per sample (None for a frame without Stop)."""
     first_kept, total = sample_count(mode)
     intervals = list(intervals_ns)
     if len(intervals) != total:
         raise ValueError(f"{len(intervals)} intervals given, {total} samples simulated")
     cal_en, force_en, force_sel = MODES[mode]
     starts = [FIRST_START_NS + k * PERIOD_NS for k in range(total)]
-    stops = [start + x for start, x in zip(starts, intervals)]
+    stops = [start + x for start, x in zip(starts, intervals) if x is not None]
     clocks = [start + CLK_AFTER_START_NS for start in starts]
+    select = _ramp(force_sel * supply)
+    if mode == "forced":
+        switch = clocks[forced_switch_sample() - 1] + FORCE_SWITCH_AFTER_CLK_NS
+        select = _pwl([(0, 0), (switch, 0), (switch + EDGE_PS / 1000, supply)])
     end_ns = clocks[-1] + 0.5
     edge = EDGE_PS / 1000
     codes = " ".join(f"code{k}" for k in range(8, 0, -1))
     phases = " ".join(f"phx{k}" for k in range(14, -1, -1))
-    saved = ["clk", *[f"code{k}" for k in range(1, 9)], "over", *[f"phx{k}" for k in range(15)],
+    saved = ["clk", *[f"code{k}" for k in range(1, 9)], "over", "hit", *[f"phx{k}" for k in range(15)],
              "xdut.res", "vdd"]
 
     lines = [
@@ -135,15 +154,16 @@ def deck(include_text, supply, vtrim, intervals_ns, mode="normal", start_high_ns
         f"rcal cal_source cal_en {SOURCE_OHM}",
         f"vforce force_source 0 {_ramp(force_en * supply)}",
         f"rforce force_source force_en {SOURCE_OHM}",
-        f"vsel sel_source 0 {_ramp(force_sel * supply)}",
+        f"vsel sel_source 0 {select}",
         f"rsel sel_source force_sel {SOURCE_OHM}",
         "",
         "* CONVERTER",
-        f"xdut start stop clk rst_n vtrim ibias cal_en force_en force_sel {codes} over {phases} vdd 0 dootick",
+        f"xdut start stop clk rst_n vtrim ibias cal_en force_en force_sel {codes} over hit {phases} vdd 0 dootick",
         "",
         "* LOGIC LOAD",
         *[f"cload_code{k} code{k} 0 {LOGIC_LOAD_FF}f" for k in range(1, 9)],
         f"cload_over over 0 {LOGIC_LOAD_FF}f",
+        f"cload_hit hit 0 {LOGIC_LOAD_FF}f",
         *[f"cload_phx{k} phx{k} 0 {LOGIC_LOAD_FF}f" for k in range(15)],
         "",
         "* KLU factors this matrix several times faster than the default sparse solver",
@@ -159,6 +179,7 @@ def deck(include_text, supply, vtrim, intervals_ns, mode="normal", start_high_ns
         ".end",
     ]
     return "\n".join(lines) + "\n", {"starts": starts, "clocks": clocks, "first_kept": first_kept,
+                                     "kept": total - first_kept - 1,
                                      "end_ns": end_ns}
 
 
@@ -169,6 +190,7 @@ class Run:
     records: int
     residue_ns: np.ndarray  # width of each kept residue pulse
     residue_end_ns: np.ndarray  # end of each kept residue after its Start pin edge
+    residue_sample: np.ndarray  # the sample each kept residue belongs to
     power_mw: float
     wall_s: float
 
@@ -201,7 +223,11 @@ def _bit(time_s, wave, at_s, supply, name):
 
 
 def extract(table, supply, timing):
-    """Capture lines at each clk edge from the first kept sample on, and the kept residues and power."""
+    """Capture lines at each clk edge from the first kept sample on, the kept residues and power.
+
+    Returns the lines, then the width, end (after its own Start pin edge) and sample of every residue
+    pulse that starts in the kept window, and the mean power over that window.
+    """
     time_s = table["time"]
     level = supply / 2
     clock = _rising(time_s, table["v(clk)"], level)
@@ -214,23 +240,27 @@ def extract(table, supply, timing):
         at = edge - SAMPLE_BEFORE_PS * 1e-12
         code = "".join(_bit(time_s, table[f"v(code{k})"], at, supply, f"code{k}") for k in range(8, 0, -1))
         over = _bit(time_s, table["v(over)"], at, supply, "over")
+        hit = _bit(time_s, table["v(hit)"], at, supply, "hit")
         phase = "".join(_bit(time_s, table[f"v(phx{k})"], at, supply, f"phx{k}") for k in range(14, -1, -1))
-        lines.append(f"{edge * 1e9:.3f} {code} {over} {phase}")
+        lines.append(f"{edge * 1e9:.3f} {code} {over} {hit} {phase}")
 
-    window = (timing["starts"][first_kept] * 1e-9, timing["starts"][first_kept + KEPT_SAMPLES] * 1e-9)
+    last_kept = min(first_kept + timing.get("kept", KEPT_SAMPLES), len(timing["starts"]) - 1)
+    window = (timing["starts"][first_kept] * 1e-9, timing["starts"][last_kept] * 1e-9)
     rises = _rising(time_s, table["v(xdut.res)"], level)
     falls = _falling(time_s, table["v(xdut.res)"], level)
     starts_s = np.array(timing["starts"]) * 1e-9
-    widths, ends = [], []
+    widths, ends, samples = [], [], []
     for rise in rises[(rises >= window[0]) & (rises < window[1])]:
         later = falls[falls > rise]
         if later.size:
+            sample = int(np.flatnonzero(starts_s <= rise)[-1])
             widths.append((later[0] - rise) * 1e9)
             # the end of the residue, timed from the Start pin edge of its own sample
-            ends.append((later[0] - starts_s[starts_s <= rise][-1]) * 1e9)
+            ends.append((later[0] - starts_s[sample]) * 1e9)
+            samples.append(sample)
     inside = (time_s >= window[0]) & (time_s <= window[1])
     current = -np.trapezoid(table["i(vsupply)"][inside], time_s[inside]) / (window[1] - window[0])
-    return lines, np.array(widths), np.array(ends), current * supply * 1e3
+    return lines, np.array(widths), np.array(ends), np.array(samples, dtype=int), current * supply * 1e3
 
 
 def simulate(workdir, include_text, supply, vtrim, intervals_ns, mode="normal", start_high_ns=START_HIGH_NS):
@@ -244,10 +274,12 @@ def simulate(workdir, include_text, supply, vtrim, intervals_ns, mode="normal", 
     table_path = workdir / "converter.txt"
     if not table_path.is_file():
         raise ConverterError(f"ngspice wrote no waveforms in {workdir}")
-    lines, widths, ends, power_mw = extract(_read_table(table_path), supply, timing)
+    lines, widths, ends, samples, power_mw = extract(_read_table(table_path), supply, timing)
     capture = workdir / "capture.txt"
     capture.write_text("\n".join(lines) + "\n")
-    return Run(mode, capture, len(lines), widths, ends, power_mw, time.monotonic() - wall)
+    wall = time.monotonic() - wall
+    print(f"note: ngspice {workdir.name} ({mode}) took {wall:.0f} s", flush=True)
+    return Run(mode, capture, len(lines), widths, ends, samples, power_mw, wall)
 
 
 def run_many(jobs, workers):

@@ -1,5 +1,3 @@
-"""Dynamic bench: intervals that change every sample, across taps both ways and past the range."""
-
 import sys
 import time
 
@@ -9,6 +7,8 @@ from dootick import converter, logic, measure
 from dootick.static import COUNT_MAX, COUNT_MIN, TC_NS, calibrate, corner_settings, trimmed
 
 OVERRANGE_NS = 2.05
+# R15: a Stop after Start has fallen, and a frame without a Stop (None)
+LATE_NS = 4.4
 
 
 def pieces():
@@ -21,7 +21,14 @@ def pieces():
     # an overrange sample must leave the next in-range frames intact
     overrange = [0.7, 0.3, OVERRANGE_NS, 0.7, 0.3, 1.1, 1.45, OVERRANGE_NS, 0.15, 0.95, 1.3, OVERRANGE_NS,
                  OVERRANGE_NS, 0.45, 1.05, 0.85]
-    return {"sweep": sweep, "across": across, "overrange": overrange}
+    # each late or missing Stop is followed by in-range frames; a Stop stays high for 1 ns, so the one after
+    # a late Stop comes 1.1 ns into its frame
+    late = [0.7, 0.3, LATE_NS, 1.1, 0.45, None, 0.45, 1.3, LATE_NS, None, 0.9, 0.2, None, None, 1.5, 0.6]
+    return {"sweep": sweep, "across": across, "overrange": overrange, "late": late}
+
+
+def converts(x):
+    return x is not None and x < 9 * TC_NS
 
 
 def intervals(kept):
@@ -36,33 +43,40 @@ def main(argv=None):
     vtrim = trimmed(workdir, include_text, supply)
 
     settings = dict(include_text=include_text, supply=supply, vtrim=vtrim, start_high_ns=args.start_high)
-    jobs = [(mode, dict(workdir=workdir / mode, intervals_ns=[0.1] * converter.sample_count(mode)[1], mode=mode,
-                        **settings))
-            for mode in ("tap2", "tap4")]
+    jobs = [("forced", dict(workdir=workdir / "forced", intervals_ns=[0.1] * converter.sample_count("forced")[1],
+                            mode="forced", **settings))]
+    chosen = {name: kept for name, kept in pieces().items() if not args.pieces or name in args.pieces}
+    if not chosen:
+        raise SystemExit(f"no piece named {args.pieces}")
     jobs += [(name, dict(workdir=workdir / name, intervals_ns=intervals(kept), **settings))
-             for name, kept in pieces().items()]
+             for name, kept in chosen.items()]
     runs = converter.run_many(jobs, args.workers)
-    calibration = calibrate(runs)
+    calibration, _ = calibrate(runs["forced"])
 
     x_all, code_all = [], []
     misses = 0
-    for name, kept in pieces().items():
+    counts_max = 0
+    for name, kept in chosen.items():
         capture = measure.parse_capture(runs[name].capture, 0, COUNT_MAX)
         result = logic.run_converter(capture, calibration.g, calibration.n2)
         for k, x in enumerate(kept):
-            in_range = x < 9 * TC_NS
-            if result.valid[k] != in_range:
+            if result.valid[k] != converts(x):
                 misses += 1
                 print(f"note: {name} sample {k} at {x} ns has valid={int(result.valid[k])}")
-            elif in_range:
+            elif converts(x):
                 x_all.append(x / TC_NS)
                 code_all.append(result.dout[k])
-        if name != "overrange" and capture.counts.min() < COUNT_MIN:
+        # the advance of sample k is in record k + 1, and a frame without Stop or residue drifts at IL only
+        advances = capture.counts[1:len(kept) + 1]
+        converted = np.array([converts(x) for x in kept])
+        if advances[converted].min() < COUNT_MIN:
             raise RuntimeError(f"{name}: an in-range ring count fell below {COUNT_MIN}")
+        counts_max = max(counts_max, int(capture.counts[1:].max()))
 
     slope, intercept, residuals = measure.best_fit(np.array(x_all), np.array(code_all))
     print(f"samples = {len(x_all)}")
     print(f"valid_misses = {misses}")
+    print(f"count_max = {counts_max}")
     print(f"slope = {slope:.4f}")
     print(f"err_max_lsb = {abs(measure.worst(residuals)):.4f}")
     print(f"bench_s = {time.monotonic() - began:.1f}")

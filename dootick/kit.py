@@ -14,6 +14,8 @@ CORNERS = {
     "ff": ("ff", 1.98, 85, "low"),
 }
 
+RESCAP = ("typical", "high", "low")
+
 # ngspice start-up: the kit's ss bins of some cell devices fail BSIM4's parameter check, so skip it
 SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n"
 
@@ -25,11 +27,17 @@ def write_spiceinit(folder):
     return path
 
 
-def header(corner="tt", vdd=None, temp=None, seed=1, cells=True):
-    """Model includes and options for one corner, as plain ngspice lines."""
+def header(corner="tt", vdd=None, temp=None, seed=1, cells=True, rescap=None):
+    """Model includes and options for one corner, as plain ngspice lines.
+
+    rescap (typical, high or low) overrides the corner's resistor and capacitor models.
+    """
     if corner not in CORNERS:
         raise KeyError(f"unknown corner {corner!r}")
-    process, corner_vdd, corner_temp, rescap = CORNERS[corner]
+    process, corner_vdd, corner_temp, corner_rescap = CORNERS[corner]
+    rescap = corner_rescap if rescap is None else rescap
+    if rescap not in RESCAP:
+        raise KeyError(f"unknown res/cap corner {rescap!r}")
     vdd = corner_vdd if vdd is None else vdd
     temp = corner_temp if temp is None else temp
     if rescap == "typical":

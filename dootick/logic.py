@@ -8,7 +8,7 @@ from typing import NamedTuple
 
 import numpy as np
 
-from dootick.measure import Capture, parse_capture
+from dootick.measure import RING_CYCLE, Capture, parse_capture
 
 ROOT = Path(__file__).resolve().parent.parent
 LOGIC = ROOT / "rtl" / "dootick_logic.sv"
@@ -19,7 +19,8 @@ LATENCY = 2
 G_ONE = 1 << 16   # Q0.16
 N2_ONE = 1 << 8   # 4.8
 DOUT_ONE = 1 << 8
-OUTPUT_FIELDS = 9
+OUTPUT_FIELDS = 11
+BINARY_FIELDS = {1, 4, 5, 6, 7, 8, 10}
 RUN_LIMIT = 120   # seconds for one Icarus step
 
 
@@ -30,6 +31,8 @@ class LogicError(RuntimeError):
 class Conversion(NamedTuple):
     dout: np.ndarray   # cells, one per capture record
     valid: np.ndarray
+    counts: np.ndarray  # ring advance the logic decoded from each record's ph_x
+    locked: np.ndarray
 
 
 class Calibration(NamedTuple):
@@ -79,7 +82,7 @@ def _folder(work):
         with tempfile.TemporaryDirectory(prefix="dootick-logic-") as folder:
             yield Path(folder)
     else:
-        folder = Path(work)
+        folder = Path(work).resolve()
         folder.mkdir(parents=True, exist_ok=True)
         yield folder
 
@@ -106,7 +109,7 @@ def _read_outputs(path):
         if len(fields) != OUTPUT_FIELDS:
             raise LogicError(f"{path.name} line {number}: {len(fields)} fields")
         try:
-            rows.append([int(field, 2) if index >= 4 or index == 1 else int(field)
+            rows.append([int(field, 2) if index in BINARY_FIELDS else int(field)
                          for index, field in enumerate(fields)])
         except ValueError:
             raise LogicError(f"{path.name} line {number}: unknown or garbled {line!r}") from None
@@ -118,7 +121,7 @@ def _read_outputs(path):
 def _capture(item):
     if isinstance(item, Capture):
         return item
-    return parse_capture(item, 0, 15)
+    return parse_capture(item, 0, RING_CYCLE - 1)
 
 
 def _write_vectors(capture, path):
@@ -149,7 +152,9 @@ def run_converter(captures, g, n2, work=None):
             aligned = rows[LATENCY:LATENCY + len(capture)]
             valid = aligned[:, 1].astype(bool)
             valid[-1] = False
-            results.append(Conversion(aligned[:, 0] / DOUT_ONE, valid))
+            decoded = rows[:len(capture)]
+            results.append(Conversion(aligned[:, 0] / DOUT_ONE, valid, decoded[:, 9],
+                                      decoded[:, 10].astype(bool)))
     return results[0] if single else results
 
 
@@ -178,7 +183,7 @@ def run_calibration(capture_tap2, capture_tap4, samples=16, settle=0, work=None)
                          {"mode": "calibrate", "tap2": paths[0], "tap4": paths[1]})
     if rows.shape[0] != 1:
         raise LogicError(f"calibration wrote {rows.shape[0]} lines, expected 1")
-    _, _, gain, offset, _, _, _, done, fail = rows[0]
+    _, _, gain, offset, _, _, _, done, fail, _, _ = rows[0]
     if not done:
         raise LogicError("calibration did not finish")
     return Calibration(gain / G_ONE, offset / N2_ONE, int(gain), int(offset), bool(fail))

@@ -1,5 +1,3 @@
-"""Logic bench: the Icarus reset test of dootick_logic, with its self-checking cases around an ideal converter."""
-
 import os
 import re
 import subprocess
@@ -11,7 +9,7 @@ SOURCES = (ROOT / "rtl" / "dootick_logic.sv", ROOT / "rtl" / "tb" / "dootick_log
 
 
 def run(workdir):
-    workdir = Path(workdir)
+    workdir = Path(workdir).resolve()
     workdir.mkdir(parents=True, exist_ok=True)
     binary = workdir / "dootick_logic_tb.vvp"
     subprocess.run(["iverilog", "-g2012", "-o", str(binary), *map(str, SOURCES)], check=True)

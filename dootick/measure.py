@@ -110,26 +110,133 @@ def sndr(samples, fs, band, fin=None):
     return 10.0 * math.log10(signal / noise)
 
 
+# RING ADVANCE
+
+RING_CYCLE = 2 * RING_BITS
+BUBBLE_ENDS = 1 | 1 << (RING_BITS - 1)
+
+
+def _rotate(bits, shift):
+    """Bit r of the result is stage (shift + r) mod 15."""
+    shift %= RING_BITS
+    return ((bits >> shift) | (bits << (RING_BITS - shift))) & ((1 << RING_BITS) - 1)
+
+
+def _span(low, high):
+    return sum(1 << r for r in range(low, high))
+
+
+def _fit(y):
+    """The advance and bubble flag of an arc seen from the previous wavefront, or None."""
+    ones = bin(y).count("1")
+    if ones == RING_BITS:
+        return RING_BITS, False
+    if ones == 0:
+        return 0, False
+    short = ones
+    long = RING_CYCLE - ones
+    shapes = [
+        (_span(0, short), short, False),
+        (_span(0, short - 1) | 1 << short, short, True),
+        (_span(RING_BITS - ones, RING_BITS), long, False),
+        (1 << (RING_BITS - 1 - ones) | _span(RING_BITS + 1 - ones, RING_BITS), long, True),
+    ]
+    if ones == RING_BITS - 2:
+        # a bubble on the stage the arc started from: every stage flipped, two read late and early
+        shapes.append((_span(1, RING_BITS - 1), RING_BITS, True))
+    for shape, advance, bubble in shapes:
+        if y == shape:
+            return advance, bubble
+    return None
+
+
+@dataclass
+class ArcState:
+    """What the logic keeps between samples: wavefront, bubble flag and the relock guess."""
+    wavefront: int = 0
+    bubble: bool = False
+    guess_long: bool = False
+
+
+def decode_arc(ph_x, state):
+    """Ring advance of one sample from ph_x, as dootick_logic decodes it.
+
+    Returns (advance, locked) and updates state. The arc of changed stages is read
+    against the previous wavefront, then one stage either side of it. An arc that fits
+    none of these is counted as a short advance, then as a long one on the next miss,
+    and the wavefront is put at the arc's end, so the decode locks again.
+    """
+    if ph_x == 0:
+        return 0, True
+    for offset in (0, -1, 1):
+        y = _rotate(ph_x, state.wavefront + offset)
+        if offset == 0 and state.bubble:
+            y ^= BUBBLE_ENDS
+        fit = _fit(y)
+        if fit is not None:
+            advance, bubble = fit
+            state.wavefront = (state.wavefront + offset + advance) % RING_BITS
+            state.bubble = bubble
+            state.guess_long = False
+            return advance, True
+
+    y = _rotate(ph_x, state.wavefront)
+    ones = bin(y).count("1")
+    stage = [(y >> r) & 1 for r in range(RING_BITS)]
+    ends = [r for r in range(RING_BITS) if stage[r] and not stage[(r + 1) % RING_BITS]]
+    starts = [r for r in range(RING_BITS) if stage[r] and not stage[r - 1]]
+    if state.guess_long:
+        advance = RING_CYCLE - ones
+        state.wavefront = (state.wavefront + min(starts)) % RING_BITS
+    else:
+        advance = ones
+        state.wavefront = (state.wavefront + max(ends) + 1) % RING_BITS
+    state.bubble = False
+    state.guess_long = not state.guess_long
+    return advance, False
+
+
+def ring_advances(phases):
+    """Decode a sequence of ph_x from reset: advances and whether each arc fitted."""
+    state = ArcState()
+    decoded = [decode_arc(int(ph), state) for ph in phases]
+    return (np.array([advance for advance, _ in decoded], dtype=np.int64),
+            np.array([locked for _, locked in decoded], dtype=bool))
+
+
 # CAPTURES
+
+CAPTURE_FIELDS = 5
+
 
 @dataclass
 class Capture:
-    """Code, over and ph_x at each rising clk edge, before any flop switches."""
+    """Code, over, hit and ph_x at each rising clk edge, before any flop switches."""
     path: Path
     time_ns: np.ndarray
     code: np.ndarray    # code8..code1 as an integer, code1 in bit 0
     over: np.ndarray
+    hit: np.ndarray
     ph_x: np.ndarray    # ph_x14..ph_x0 as an integer
     ones: np.ndarray    # ones in code
-    counts: np.ndarray  # popcount of ph_x
+    counts: np.ndarray  # ring advance decoded from the arc in ph_x
+    locked: np.ndarray  # the arc fitted the wavefront kept from the record before
 
     def __len__(self):
         return self.time_ns.size
 
+    def part(self, start, stop):
+        """Records start to stop - 1, with the advances decoded over the whole capture."""
+        if not 0 <= start < stop <= len(self):
+            raise CaptureError(f"{self.path.name}: no records {start} to {stop - 1} in {len(self)}")
+        fields = {name: getattr(self, name)[start:stop] for name in
+                  ("time_ns", "code", "over", "hit", "ph_x", "ones", "counts", "locked")}
+        return Capture(path=self.path, **fields)
+
     def vector_lines(self):
-        """The records as 'code over ph_x' binary lines."""
-        return [f"{code:08b} {int(over)} {ph:015b}"
-                for code, over, ph in zip(self.code, self.over, self.ph_x)]
+        """The records as 'code over hit ph_x' binary lines."""
+        return [f"{code:08b} {int(over)} {int(hit)} {ph:015b}"
+                for code, over, hit, ph in zip(self.code, self.over, self.hit, self.ph_x)]
 
 
 def _bits(text, width, name, where):
@@ -141,23 +248,25 @@ def _bits(text, width, name, where):
 
 
 def parse_capture(path, count_min, count_max, records=None, skip=0):
-    """Read a capture: one 'time_ns code over ph_x' line per rising clk edge.
+    """Read a capture: one 'time_ns code over hit ph_x' line per rising clk edge.
 
-    Fails on a missing file, a garbled line, times out of order, a record count
-    other than records (after the skip leading lines), and a popcount of ph_x
-    outside [count_min, count_max] in any kept record.
+    The ring advances are decoded from the first line on, as the logic does from
+    reset. The first line only locks the wavefront, its count belonging to the
+    sample before the first kept one. Fails on a missing file, a garbled line,
+    times out of order, a record count other than records (after the skip leading
+    lines), and an advance outside [count_min, count_max] in any later kept record.
     """
     path = Path(path)
     if not path.is_file():
         raise FileNotFoundError(f"no capture at {path}")
-    times, codes, overs, phases = [], [], [], []
+    times, codes, overs, hits, phases = [], [], [], [], []
     for number, line in enumerate(path.read_text().splitlines(), start=1):
         if not line.strip():
             continue
         where = f"{path.name} line {number}"
         fields = line.split()
-        if len(fields) != 4:
-            raise CaptureError(f"{where}: {len(fields)} fields, not 4")
+        if len(fields) != CAPTURE_FIELDS:
+            raise CaptureError(f"{where}: {len(fields)} fields, not {CAPTURE_FIELDS}")
         try:
             time = float(fields[0])
         except ValueError:
@@ -169,28 +278,33 @@ def parse_capture(path, count_min, count_max, records=None, skip=0):
         times.append(time)
         codes.append(_bits(fields[1], CODE_BITS, "code", where))
         overs.append(_bits(fields[2], 1, "over", where))
-        phases.append(_bits(fields[3], RING_BITS, "ph_x", where))
+        hits.append(_bits(fields[3], 1, "hit", where))
+        phases.append(_bits(fields[4], RING_BITS, "ph_x", where))
 
     if skip < 0 or skip > len(times):
         raise CaptureError(f"{path.name}: cannot skip {skip} of {len(times)} records")
+    counts, locked = ring_advances(phases)
     kept = slice(skip, None)
     capture = Capture(
         path=path,
         time_ns=np.array(times[kept], dtype=float),
         code=np.array(codes[kept], dtype=np.int64),
         over=np.array(overs[kept], dtype=bool),
+        hit=np.array(hits[kept], dtype=bool),
         ph_x=np.array(phases[kept], dtype=np.int64),
         ones=np.array([bin(code).count("1") for code in codes[kept]], dtype=np.int64),
-        counts=np.array([bin(ph).count("1") for ph in phases[kept]], dtype=np.int64),
+        counts=counts[kept],
+        locked=locked[kept],
     )
     if len(capture) == 0:
         raise CaptureError(f"{path.name}: no records")
     if records is not None and len(capture) != records:
         raise CaptureError(f"{path.name}: {len(capture)} records, expected {records}")
-    outside = np.flatnonzero((capture.counts < count_min) | (capture.counts > count_max))
+    judged = np.arange(len(capture)) + skip >= 1
+    outside = np.flatnonzero(judged & ((capture.counts < count_min) | (capture.counts > count_max)))
     if outside.size:
         first = outside[0]
         raise CaptureError(
-            f"{path.name}: ring count {capture.counts[first]} at {capture.time_ns[first]} ns "
+            f"{path.name}: ring advance {capture.counts[first]} at {capture.time_ns[first]} ns "
             f"lies outside {count_min} to {count_max} ({outside.size} records)")
     return capture

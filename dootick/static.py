@@ -1,25 +1,28 @@
-"""Static bench: trim, forced-tap calibration and nine held intervals on the whole converter."""
-
 import argparse
 import os
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
-from dootick import converter, kit, logic, measure, trim
+from dootick import converter, kit, logic, measure, model, trim
 
 TC_NS = 0.2
 INTERVALS_NS = tuple(round((k + 0.5) * 1.6 / 9, 4) for k in range(9))
 # Each converter run holds 1.3 GB, and signoff runs the three corners and the dynamic bench (three workers)
-# side by side, so 15 runs at once stay within 24 GB. Eleven runs a corner make three rounds of four.
-WORKERS = {"ss": 4, "tt": 4, "ff": 4}
+# side by side. Three converter runs a corner and one model block bench beside them keep 15 processes of
+# that size within 24 GB.
+WORKERS = {"ss": 3, "tt": 3, "ff": 3}
 
-# Ring counts a sample can give: fH up to 663 MHz and fL up to 8 MHz from the ring bench, residues
-# from Tc to 3Tc plus the selector's offset, and one count of shaped error either way.
+# Ring advances a sample can give: at most 26 transitions on average over the whole range, the
+# calibration's tap 4 included, and one count of shaped error either way.
 COUNT_MIN = 1
-COUNT_MAX = 14
+COUNT_MAX = 27
+# The calibration drops no record after the switch here. The deck switches taps during the sample whose
+# advance the first record after the switch carries, and the calibration never sums that record.
+CAL_SETTLE = 0
 
 
 def corner_settings(argv=None, workers=None):
@@ -28,6 +31,7 @@ def corner_settings(argv=None, workers=None):
     parser.add_argument("--workdir", default=os.environ.get("SIGNOFF_DIR"))
     parser.add_argument("--workers", type=int, default=workers)
     parser.add_argument("--start-high", type=float, default=converter.START_HIGH_NS)
+    parser.add_argument("--pieces", nargs="+", help="run only these pieces of a bench")
     args = parser.parse_args(argv)
     process = os.environ.get("SIGNOFF_PROCESS", args.corner)
     supply = float(os.environ.get("SIGNOFF_VDD", kit.CORNERS.get(process, kit.CORNERS["tt"])[1]))
@@ -44,23 +48,52 @@ def trimmed(workdir, include_text, supply):
     return result["vtrim"]
 
 
-def calibrate(runs):
-    """G and N2 from the two forced-tap runs, through the logic's own calibration."""
-    tap2 = measure.parse_capture(runs["tap2"].capture, COUNT_MIN, COUNT_MAX)
-    tap4 = measure.parse_capture(runs["tap4"].capture, COUNT_MIN, COUNT_MAX)
-    result = logic.run_calibration(tap2, tap4, samples=converter.KEPT_SAMPLES, settle=0)
-    if result.cal_fail:
-        raise RuntimeError(f"calibration failed: S2 {tap2.counts.sum()}, S4 {tap4.counts.sum()}")
-    return result
+def forced_parts(capture, samples=converter.KEPT_SAMPLES, settle=CAL_SETTLE):
+    """The tap-2 and tap-4 records of a forced run, as the calibration takes them one after the other."""
+    length = settle + samples + 2
+    if len(capture) < 2 * length:
+        raise measure.CaptureError(f"{capture.path.name}: {len(capture)} records, a forced run needs {2 * length}")
+    return capture.part(0, length), capture.part(length, 2 * length)
 
 
-def averaged_code(run, g, n2):
+def forced_sums(tap2, tap4, samples=converter.KEPT_SAMPLES, settle=CAL_SETTLE):
+    """S2 and S4 over the records that the calibration sums: after settle records, past the first."""
+    window = slice(settle + 1, settle + samples + 1)
+    return int(tap2.counts[window].sum()), int(tap4.counts[window].sum())
+
+
+def calibrate(run, samples=converter.KEPT_SAMPLES):
+    """G and N2 from the forced run through the logic's own calibration, checked against its sums."""
     capture = measure.parse_capture(run.capture, COUNT_MIN, COUNT_MAX)
+    tap2, tap4 = forced_parts(capture, samples)
+    sum2, sum4 = forced_sums(tap2, tap4, samples)
+    print(f"cal_samples = {samples}")
+    print(f"s2 = {sum2}")
+    print(f"s4 = {sum4}")
+    result = logic.run_calibration(tap2, tap4, samples=samples, settle=CAL_SETTLE)
+    if result.cal_fail:
+        raise RuntimeError(f"calibration failed: S2 {sum2}, S4 {sum4}")
+    # R19: G = 2N / (S4 - S2) and N2 = S2 / N, both as the logic rounds them
+    difference = sum4 - sum2
+    if (result.g_raw, result.n2_raw) != ((2 * samples * logic.G_ONE + difference // 2) // difference,
+                                         sum2 * logic.N2_ONE // samples):
+        raise RuntimeError(f"the logic's G {result.g_raw} and N2 {result.n2_raw} do not follow S2 {sum2}, S4 {sum4}")
+    return result, capture
+
+
+def averaged_code(capture, g, n2):
     result = logic.run_converter(capture, g, n2)
     valid = result.valid[:converter.KEPT_SAMPLES]
     if not valid.all():
-        raise RuntimeError(f"{run.capture}: {int((~valid).sum())} kept samples not valid")
+        raise RuntimeError(f"{capture.path}: {int((~valid).sum())} kept samples not valid")
+    if not np.array_equal(result.counts, capture.counts):
+        raise RuntimeError(f"{capture.path}: the logic decoded other ring advances than the capture parser")
     return float(np.mean(result.dout[:converter.KEPT_SAMPLES]))
+
+
+def judged_counts(capture):
+    """Advances and locks of every record after the first, which only locks the wavefront."""
+    return capture.counts[1:], capture.locked[1:]
 
 
 def main(argv=None):
@@ -70,19 +103,27 @@ def main(argv=None):
     began = time.monotonic()
     vtrim = trimmed(workdir, include_text, supply)
 
-    jobs = [(mode, dict(workdir=workdir / mode, include_text=include_text, supply=supply, vtrim=vtrim,
-                        intervals_ns=[INTERVALS_NS[0]] * converter.sample_count(mode)[1], mode=mode,
-                        start_high_ns=args.start_high))
-            for mode in ("tap2", "tap4")]
+    # R10: both forced taps in one transient
+    jobs = [("forced", dict(workdir=workdir / "forced", include_text=include_text, supply=supply, vtrim=vtrim,
+                            intervals_ns=[INTERVALS_NS[0]] * converter.sample_count("forced")[1], mode="forced",
+                            start_high_ns=args.start_high))]
     total = converter.sample_count()[1]
     jobs += [(f"x{k}", dict(workdir=workdir / f"x{k}", include_text=include_text, supply=supply, vtrim=vtrim,
                             intervals_ns=[x] * total, start_high_ns=args.start_high))
              for k, x in enumerate(INTERVALS_NS)]
-    runs = converter.run_many(jobs, workers)
+    # the model's block benches run beside the converter runs, one at a time
+    with ThreadPoolExecutor(max_workers=1) as side:
+        parameters = side.submit(model.model_parameters, workdir / "model", include_text, supply, vtrim)
+        runs = converter.run_many(jobs, workers)
+        parameters = parameters.result()
 
     # DR1: residues of the forced taps, Tc and 3Tc plus the selector offset
-    print(f"residue_tap2_ns = {np.mean(runs['tap2'].residue_ns):.4f}")
-    print(f"residue_tap4_ns = {np.mean(runs['tap4'].residue_ns):.4f}")
+    forced = runs["forced"]
+    switch = converter.forced_switch_sample()
+    for tap, chosen in ((2, forced.residue_sample < switch), (4, forced.residue_sample > switch)):
+        if not chosen.any():
+            raise RuntimeError(f"no residue pulse at forced tap {tap}")
+        print(f"residue_tap{tap}_ns = {np.mean(forced.residue_ns[chosen]):.4f}")
     # R2 of the design review: clk samples the ring after the latest residue has ended, all timed from
     # the Start pin edge
     ends = np.concatenate([runs[f"x{k}"].residue_end_ns for k in range(9)])
@@ -90,11 +131,15 @@ def main(argv=None):
         raise RuntimeError(f"{ends.size} residue pulses ended in the kept samples, expected {9 * converter.KEPT_SAMPLES}")
     print(f"residue_end_max_ns = {ends.max():.4f}")
     print(f"clk_margin_ns = {converter.CLK_AFTER_START_NS - ends.max():.4f}")
-    calibration = calibrate(runs)
+    calibration, forced_capture = calibrate(forced)
     print(f"g_cells_per_count = {calibration.g:.5f}")
     print(f"n2_counts = {calibration.n2:.4f}")
 
-    codes = np.array([averaged_code(runs[f"x{k}"], calibration.g, calibration.n2) for k in range(9)])
+    captures = [measure.parse_capture(runs[f"x{k}"].capture, COUNT_MIN, COUNT_MAX) for k in range(9)]
+    judged = [judged_counts(capture) for capture in [forced_capture] + captures]
+    print(f"count_max = {max(int(counts.max()) for counts, _ in judged)}")
+    print(f"arc_relocks = {sum(int((~locked).sum()) for _, locked in judged)}")
+    codes = np.array([averaged_code(capture, calibration.g, calibration.n2) for capture in captures])
     x_lsb = np.array(INTERVALS_NS) / TC_NS
     for k, (x, code) in enumerate(zip(INTERVALS_NS, codes)):
         print(f"code_{k} = {code:.4f}")
@@ -102,6 +147,15 @@ def main(argv=None):
     print(f"gain_err_pct = {abs(measure.gain_error_pct(np.array(INTERVALS_NS) * 1e3, codes)):.3f}")
     print(f"offset_lsb = {measure.best_fit(x_lsb, codes)[1]:.4f}")
     print(f"power_mw = {np.mean([runs[f'x{k}'].power_mw for k in range(9)]):.4f}")
+
+    # the model at this corner against these codes, and the forced-tap check of design review R3. A model
+    # that refuses its parameters (an interval off its transfer table, say) leaves model_err_lsb and
+    # cal_check_ratio unprinted, so their rows fail, while the transistor figures above still stand.
+    try:
+        model.agreement(workdir / "model", include_text, supply, vtrim, calibration, codes, INTERVALS_NS,
+                        parameters=parameters)
+    except model.ModelError as error:
+        print(f"model refused: {error}", file=sys.stderr)
     print(f"run_s = {max(run.wall_s for run in runs.values()):.1f}")
     print(f"bench_s = {time.monotonic() - began:.1f}")
     return 0

@@ -1,5 +1,4 @@
 import re
-import shutil
 import subprocess
 from pathlib import Path
 
@@ -7,7 +6,7 @@ import numpy as np
 import pytest
 
 from dootick import logic
-from dootick.measure import CaptureError, parse_capture
+from dootick.measure import CaptureError, parse_capture, ring_advances
 
 ROOT = Path(__file__).resolve().parent.parent
 TC = 200.0      # ps
@@ -21,18 +20,24 @@ def ring_state(transitions):
     return sum((((transitions + 14 - i) // 15) % 2) << i for i in range(15))
 
 
-def ideal_capture(path, intervals, residues=None, phase=0.37):
-    """Ideal converter records: line j holds code(j) and the ring count of sample j - 1."""
+def ideal_capture(path, intervals, residues=None, phase=0.37, missing=()):
+    """Ideal converter records: line j holds code(j) and the ring advance of sample j - 1.
+
+    A sample listed in missing has no Stop: code, over and hit keep their last values.
+    """
     states = [ring_state(int(np.floor(phase)))] * 2
     lines = []
+    code, over, hit = 0, False, 0
     for index, x in enumerate(intervals):
         n = min(int(np.floor(x / TC)), 8)
-        over = x >= 9 * TC
-        residue = 0.0 if over else (n + 2) * TC - x
+        residue = 0.0 if x >= 9 * TC else (n + 2) * TC - x
+        if index in missing:
+            residue = 0.0
+        else:
+            code, over, hit = (1 << n) - 1, x >= 9 * TC, hit ^ 1
         if residues is not None:
             residue = residues[index]
-        code = (1 << n) - 1
-        lines.append(f"{4.0 + 5.0 * index:.3f} {code:08b} {int(over)} "
+        lines.append(f"{4.0 + 5.0 * index:.3f} {code:08b} {int(over)} {hit} "
                      f"{states[-1] ^ states[-2]:015b}")
         phase += 30 * (F_LOW * TS + (F_HIGH - F_LOW) * residue) * 1e-12
         states.append(ring_state(int(np.floor(phase))))
@@ -93,8 +98,8 @@ def test_calibration_known_answer(tmp_path):
     # unsettled records at the start and a long tail make a shifted window visible
     residues2 = [0.0] * settle + [TC] * samples + [6 * TC] * 4
     residues4 = [0.0] * settle + [3 * TC] * samples + [0.0] * 4
-    tap2 = parse_capture(ideal_capture(tmp_path / "tap2.txt", [TC] * length, residues2), 0, 15)
-    tap4 = parse_capture(ideal_capture(tmp_path / "tap4.txt", [TC] * length, residues4), 0, 15)
+    tap2 = parse_capture(ideal_capture(tmp_path / "tap2.txt", [TC] * length, residues2), 0, 29)
+    tap4 = parse_capture(ideal_capture(tmp_path / "tap4.txt", [TC] * length, residues4), 0, 29)
     result = logic.run_calibration(tap2, tap4, samples=samples, settle=settle,
                                    work=tmp_path / "work")
 
@@ -137,3 +142,65 @@ def test_unknown_output_fails(tmp_path):
     path.write_text("x 0 0 0 0 0 0 0 0\n")
     with pytest.raises(logic.LogicError):
         logic._read_outputs(path)
+
+
+def test_missing_stop_holds_valid_low(tmp_path):
+    intervals = [700.0, 300.0, 300.0, 1100.0, 1100.0, 500.0, 500.0]
+    path = ideal_capture(tmp_path / "missing.txt", intervals, missing=(2, 4))
+    result = logic.run_converter(path, 1 / GAIN, N2, work=tmp_path / "work")
+    assert list(result.valid) == [True, True, False, True, False, True, False]
+    assert abs(result.dout[5] - 2.5) < 0.35
+
+
+def random_arcs(count, seed):
+    """ph_x of a ring advancing 1 to 28 transitions a sample, with bubbles and stray records."""
+    rng = np.random.default_rng(seed)
+    transitions = 0
+    state = 0
+    phases = []
+    for _ in range(count):
+        transitions += int(rng.integers(1, 29))
+        sampled = ring_state(transitions)
+        if rng.random() < 0.2:
+            sampled ^= 1 << ((transitions - 1) % 15) | 1 << (transitions % 15)
+        if rng.random() < 0.05:
+            sampled ^= int(rng.integers(1, 1 << 15))
+        phases.append(sampled ^ state)
+        state = sampled
+    return phases
+
+
+def test_logic_decodes_arcs_as_the_parser(tmp_path):
+    phases = random_arcs(600, seed=3)
+    path = tmp_path / "arcs.txt"
+    path.write_text("".join(f"{4.0 + 5.0 * k:.3f} 00000011 0 {k % 2} {ph:015b}\n"
+                            for k, ph in enumerate(phases)))
+    capture = parse_capture(path, 0, 29)
+    result = logic.run_converter(capture, 1 / GAIN, N2, work=tmp_path / "work")
+    counts, locked = ring_advances(phases)
+    assert (~locked).sum() > 20
+    assert counts.max() >= 26
+    np.testing.assert_array_equal(result.counts, counts)
+    np.testing.assert_array_equal(result.locked, locked)
+
+
+def test_logic_elaborates_for_synthesis(tmp_path):
+    # Icarus runs loops that synthesis cannot unroll, so the RTL also goes through yosys
+    script = f"read_slang {ROOT / 'rtl' / 'dootick_logic.sv'}; hierarchy -check -top dootick_logic; proc; check -assert"
+    result = subprocess.run(["yosys", "-q", "-p", script], cwd=tmp_path, capture_output=True, text=True,
+                            timeout=300)
+    assert result.returncode == 0, (result.stdout + result.stderr)[-2000:]
+
+
+def test_first_record_converts_whichever_hit_it_carries(tmp_path):
+    path = ideal_capture(tmp_path / "first.txt", [700.0] * 6)
+    flipped = tmp_path / "flipped.txt"
+    lines = []
+    for line in path.read_text().splitlines():
+        fields = line.split()
+        fields[3] = str(1 - int(fields[3]))
+        lines.append(" ".join(fields))
+    flipped.write_text("\n".join(lines) + "\n")
+    for item in (path, flipped):
+        result = logic.run_converter(item, 1 / GAIN, N2, work=tmp_path / "work")
+        assert list(result.valid) == [True] * 5 + [False]

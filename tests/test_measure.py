@@ -4,8 +4,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from dootick.measure import (CaptureError, best_fit, gain_error_pct, highest, inl, lowest,
-                             parse_capture, sndr, worst)
+from dootick.measure import (ArcState, CaptureError, best_fit, decode_arc, gain_error_pct, highest,
+                             inl, lowest, parse_capture, ring_advances, sndr, worst)
 
 CASES = Path(__file__).resolve().parent / "cases"
 FS = 200e6
@@ -121,6 +121,100 @@ def test_sndr_bad_input_fails():
         sndr(np.full(RECORD, math.nan), FS, BAND)
 
 
+# RING ADVANCE
+
+def stages(*positions):
+    return sum(1 << (position % 15) for position in positions)
+
+
+def test_arc_advances_both_sides_of_half_a_cycle():
+    # 14 stages starting at the wavefront, and 14 ending just before it, read as 14 and 16
+    state = ArcState(wavefront=5)
+    assert decode_arc(stages(*range(5, 19)), state) == (14, True)
+    assert state.wavefront == 4
+    assert decode_arc(stages(*range(15)), state) == (15, True)
+    assert state.wavefront == 4
+    assert decode_arc(stages(*range(5, 19)), state) == (16, True)
+    assert state.wavefront == 5
+    assert decode_arc(stages(3, 4), state) == (28, True)
+    assert state.wavefront == 3
+
+
+def test_bubble_at_far_end_is_undone_on_next_arc():
+    # stage 8 resolved late and stage 9 early: the arc reads 6, and the next one 4
+    state = ArcState(wavefront=3)
+    assert decode_arc(stages(3, 4, 5, 6, 7, 9), state) == (6, True)
+    assert (state.wavefront, state.bubble) == (9, True)
+    assert decode_arc(stages(8, 10, 11, 12), state) == (4, True)
+    assert (state.wavefront, state.bubble) == (13, False)
+
+
+def test_long_arc_with_bubble():
+    # advance 20 from wavefront 0: the arc is stages 5 to 14, with 5 read late and 4 early
+    state = ArcState(wavefront=0)
+    assert decode_arc(stages(4, *range(6, 15)), state) == (20, True)
+    assert (state.wavefront, state.bubble) == (5, True)
+    assert decode_arc(stages(4, 6, 7, 8), state) == (4, True)
+    assert state.wavefront == 9
+
+
+def test_arc_one_stage_off_the_wavefront_fits():
+    state = ArcState(wavefront=6)
+    assert decode_arc(stages(7, 8, 9), state) == (3, True)
+    assert state.wavefront == 10
+    assert decode_arc(stages(9, 10, 11, 12), state) == (4, True)
+    assert state.wavefront == 13
+
+
+def test_stray_arc_relocks_short_then_long():
+    state = ArcState(wavefront=0)
+    assert decode_arc(stages(4, 5, 6), state) == (3, False)
+    assert state.wavefront == 7
+    assert decode_arc(stages(11, 12), state) == (28, False)
+    assert state.wavefront == 11
+    assert decode_arc(stages(9, 10), state) == (28, True)
+    assert decode_arc(stages(9, 10, 11), state) == (3, True)
+    assert decode_arc(0, state) == (0, True)
+    assert state.wavefront == 12
+
+
+def sampled_ring(advances, width, spread, seed):
+    """Sampled stage states of a ring that advances by the given transitions each sample.
+
+    Transition j flips stage j mod 15 and each sampler flop reads it once its progress
+    passes a random threshold, so neighbouring flops can resolve out of order. Returns
+    ph_x of each sample and the transitions each sampled state holds.
+    """
+    rng = np.random.default_rng(seed)
+    phase = 40.3
+    states, held = [], []
+    for advance in [0.0] + list(advances):
+        phase += advance
+        last = int(np.floor(phase)) + 4
+        state = 0
+        flips = 0
+        for j in range(last):
+            if j < last - 8 or (phase - j) / width > 0.5 + rng.normal(0, spread):
+                state ^= 1 << (j % 15)
+                flips += 1
+        states.append(state)
+        held.append(flips)
+    ph_x = [a ^ b for a, b in zip(states[1:], states[:-1])]
+    return ph_x, np.diff(held)
+
+
+@pytest.mark.parametrize("low, high", [(3, 14), (16, 26), (1, 26), (14, 16)])
+def test_decoded_advances_follow_the_sampled_ring(low, high):
+    rng = np.random.default_rng(11)
+    advances = rng.uniform(low, high, 400)
+    ph_x, truth = sampled_ring(advances, width=1.6, spread=0.15, seed=5)
+    decoded, locked = ring_advances(ph_x)
+    # the first arc only locks the wavefront, and a short-then-long guess may take a second
+    assert np.array_equal(decoded[2:], truth[2:])
+    assert locked[2:].all()
+    assert np.abs(np.cumsum(decoded[2:] - truth[2:])).max() == 0
+
+
 # CAPTURES
 
 def test_capture_reads_known_case():
@@ -129,8 +223,9 @@ def test_capture_reads_known_case():
     assert capture.time_ns[1] == 9.0
     assert list(capture.ones) == [3] * 6
     assert list(capture.counts) == [0, 4, 2, 3, 3, 3]
+    assert list(capture.hit) == [False, True] * 3
     assert not capture.over.any()
-    assert capture.vector_lines()[1] == "00000111 0 000000001111000"
+    assert capture.vector_lines()[1] == "00000111 0 1 000000001111000"
 
 
 def test_capture_counts_and_skip():
@@ -140,10 +235,20 @@ def test_capture_counts_and_skip():
 
 
 def test_capture_count_outside_band_fails():
+    # the first record only locks the wavefront, so its advance of 0 is not judged
+    parse_capture(CASES / "capture_x700.txt", 2, 4)
     with pytest.raises(CaptureError, match="outside"):
-        parse_capture(CASES / "capture_x700.txt", 2, 4)
+        parse_capture(CASES / "capture_x700.txt", 2, 3)
     with pytest.raises(CaptureError, match="outside"):
         parse_capture(CASES / "capture_x700.txt", 3, 4, skip=1)
+
+
+def test_capture_long_arcs():
+    capture = parse_capture(CASES / "capture_arcs.txt", 4, 28, records=10)
+    assert list(capture.counts) == [0, 5, 14, 15, 16, 28, 6, 4, 4, 7]
+    assert capture.locked.all()
+    with pytest.raises(CaptureError, match="advance 28"):
+        parse_capture(CASES / "capture_arcs.txt", 4, 27)
 
 
 def test_capture_missing_file_fails(tmp_path):
@@ -162,18 +267,20 @@ def test_capture_missing_record_fails():
 
 
 @pytest.mark.parametrize("line, message", [
-    ("4.000 00000111 0", "fields"),
-    ("four 00000111 0 000000000000000", "not a number"),
-    ("4.000 0000111 0 000000000000000", "code has 7 bits"),
-    ("4.000 00000111 01 000000000000000", "over has 2 bits"),
-    ("4.000 00000111 0 0000000000000000", "ph_x has 16 bits"),
-    ("4.000 00000111 2 000000000000000", "other than 0 and 1"),
-    ("4.000 00000111 0 00000000000000x", "other than 0 and 1"),
-    ("1.000 00000111 0 000000000000000", "does not increase"),
+    ("4.000 00000111 0 000000000000000", "fields"),
+    ("four 00000111 0 1 000000000000000", "not a number"),
+    ("4.000 0000111 0 1 000000000000000", "code has 7 bits"),
+    ("4.000 00000111 01 1 000000000000000", "over has 2 bits"),
+    ("4.000 00000111 0 10 000000000000000", "hit has 2 bits"),
+    ("4.000 00000111 0 1 0000000000000000", "ph_x has 16 bits"),
+    ("4.000 00000111 2 1 000000000000000", "other than 0 and 1"),
+    ("4.000 00000111 0 x 000000000000000", "other than 0 and 1"),
+    ("4.000 00000111 0 1 00000000000000x", "other than 0 and 1"),
+    ("1.000 00000111 0 1 000000000000000", "does not increase"),
 ])
 def test_capture_bad_line_fails(tmp_path, line, message):
     path = tmp_path / "capture.txt"
-    path.write_text("2.000 00000111 0 000000000000000\n" + line + "\n")
+    path.write_text("2.000 00000111 0 0 000000000000000\n" + line + "\n")
     with pytest.raises(CaptureError, match=message):
         parse_capture(path, 0, 15)
 

@@ -1,4 +1,4 @@
-// Replays captured code, over and ph_x vectors through the Dootick logic.
+// Replays captured code, over, hit and ph_x vectors through the Dootick logic.
 `timescale 1ns / 1ps
 
 module capture_tb;
@@ -13,6 +13,7 @@ module capture_tb;
   logic        rst_n = 1'b0;
   logic [8:1]  code = '0;
   logic        over = 1'b0;
+  logic        hit = 1'b0;
   logic [14:0] ph_x = '0;
   logic [15:0] g_in = '0;
   logic [11:0] n2_in = '0;
@@ -25,14 +26,14 @@ module capture_tb;
   logic [11:0] n2;
   logic        cal_done, cal_fail;
 
-  logic [23:0] vectors[2][VECTORS];  // {code, over, ph_x}
+  logic [24:0] vectors[2][VECTORS];  // {code, over, hit, ph_x}
   int          lines[2];
   int          output_file;
 
   always #2.5 clk = ~clk;
 
   dootick_logic #(.CAL_SAMPLES(CAL_SAMPLES), .SETTLE(SETTLE)) dut (
-    .clk, .rst_n, .code, .over, .ph_x, .g_in, .n2_in, .cal_load, .cal_start,
+    .clk, .rst_n, .code, .over, .hit, .ph_x, .g_in, .n2_in, .cal_load, .cal_start,
     .cal_en, .force_en, .force_sel, .dout, .valid, .g, .n2, .cal_done, .cal_fail
   );
 
@@ -41,6 +42,7 @@ module capture_tb;
     int fields;
     logic [7:0] code_bits;
     logic over_bit;
+    logic hit_bit;
     logic [14:0] ph_bits;
     file = $fopen(path, "r");
     if (file == 0) begin
@@ -49,13 +51,13 @@ module capture_tb;
     end
     lines[slot] = 0;
     while (!$feof(file)) begin
-      fields = $fscanf(file, "%b %b %b\n", code_bits, over_bit, ph_bits);
-      if (fields == 3) begin
+      fields = $fscanf(file, "%b %b %b %b\n", code_bits, over_bit, hit_bit, ph_bits);
+      if (fields == 4) begin
         if (lines[slot] == VECTORS) begin
           $display("ERROR more than %0d lines in %s", VECTORS, path);
           $finish;
         end
-        vectors[slot][lines[slot]] = {code_bits, over_bit, ph_bits};
+        vectors[slot][lines[slot]] = {code_bits, over_bit, hit_bit, ph_bits};
         lines[slot]++;
       end else if (fields != -1) begin
         $display("ERROR line %0d of %s", lines[slot] + 1, path);
@@ -66,14 +68,14 @@ module capture_tb;
   endtask
 
   // Inputs change at the falling edge, half a period before the edge that takes them.
-  task automatic apply(input logic [23:0] vector);
+  task automatic apply(input logic [24:0] vector);
     @(negedge clk);
-    {code, over, ph_x} = vector;
+    {code, over, hit, ph_x} = vector;
   endtask
 
   task automatic record();
-    $fdisplay(output_file, "%0d %b %0d %0d %b %b %b %b %b", dout, valid, g, n2, cal_en,
-              force_en, force_sel, cal_done, cal_fail);
+    $fdisplay(output_file, "%0d %b %0d %0d %b %b %b %b %b %0d %b", dout, valid, g, n2, cal_en,
+              force_en, force_sel, cal_done, cal_fail, dut.count, dut.locked);
   endtask
 
   initial begin
@@ -98,6 +100,8 @@ module capture_tb;
         $finish;
       end
       read_vectors(vector_path, 0);
+      // The frame before the first record had a Stop too, so hit starts out opposite to the first record's.
+      hit = ~vectors[0][0][15];
       @(negedge clk);
       g_in = 16'(gain);
       n2_in = 12'(offset_counts);
@@ -135,13 +139,13 @@ module capture_tb;
       cycles = 0;
       while (!cal_done && cycles < TIMEOUT_CYCLES) begin
         if (force_en && used[force_sel] < lines[force_sel]) begin
-          {code, over, ph_x} = vectors[force_sel][used[force_sel]];
+          {code, over, hit, ph_x} = vectors[force_sel][used[force_sel]];
           used[force_sel]++;
         end else if (force_en) begin
           $display("ERROR tap-%0d vectors ran out after %0d lines", force_sel ? 4 : 2,
                    lines[force_sel]);
           $finish;
-        end else {code, over, ph_x} = 24'h0;
+        end else {code, over, hit, ph_x} = 25'h0;
         @(negedge clk);
         cycles++;
       end

@@ -11,11 +11,14 @@ module ideal_converter #(
   input  logic        force_sel,
   output logic [8:1]  code,
   output logic        over,
+  output logic        hit,
   output logic [14:0] ph_x
 );
 
-  localparam real TC = 200.0;   // ps
-  localparam real TS = 5000.0;  // ps
+  localparam real TC = 200.0;          // ps
+  localparam real TS = 5000.0;         // ps
+  localparam real START_HIGH = 2500.0; // ps
+  localparam int  HISTORY = 8192;
 
   real   x_ps = 700.0;
   real   f_high = 500.0e6;
@@ -24,6 +27,14 @@ module ideal_converter #(
   bit    unknown = 1'b1;        // drive X, as before power-up
   logic [14:0] ring_now = '0;
   logic [14:0] ring_previous = '0;
+  bit    hit_state = 1'b0;
+  bit    stop_missing = 1'b0;   // the next frame has no Stop
+  int    advance_override = -1; // transitions the next frames advance instead
+  int    flop_fault = 0;        // next sample: 1 last flop late, 2 last two out of order
+  int    edges = 0;
+  int    held = 0;              // transitions the sampled ring state holds
+  int    expected_count[HISTORY];
+  int    code_ones[HISTORY];
 
   // Calibration samples the logic should sum, and a replica that has not
   // settled for the first SETTLE samples after each switch.
@@ -36,6 +47,8 @@ module ideal_converter #(
     for (int i = 0; i < 15; i++) ring_state[i] = ((transitions + 14 - i) / 15) % 2;
   endfunction
 
+  // The code flops see the taps that are high when Stop comes, and a Stop after
+  // Start has fallen reads as overrange. A frame without a Stop clocks no flop.
   task automatic next_sample();
     real interval;
     real residue;
@@ -48,28 +61,51 @@ module ideal_converter #(
     interval = cal_en ? TC : x_ps;
     n = $rtoi($floor(interval / TC));
     if (n > 8) n = 8;
-    over = interval >= 9.0 * TC;
-    tap = force_en ? (force_sel ? 4 : 2) : n + 2;
-    residue = over ? 0.0 : tap * TC - interval;
+    if (stop_missing) residue = 0.0;
+    else begin
+      hit_state = ~hit_state;
+      for (int i = 1; i <= 8; i++) code[i] = interval >= i * TC && interval < START_HIGH + i * TC;
+      over = interval >= 9.0 * TC;
+      tap = force_en ? (force_sel ? 4 : 2) : n + 2;
+      residue = over ? 0.0 : tap * TC - interval;
+    end
     if (cal_en && since_switch < SETTLE) residue = 0.0;
-    for (int i = 1; i <= 8; i++) code[i] = (i <= n);
     count = $rtoi($floor(phase));
-    phase = phase + 30.0 * (f_low * TS + (f_high - f_low) * residue) * 1.0e-12;
+    if (advance_override >= 0) phase = phase + advance_override;
+    else phase = phase + 30.0 * (f_low * TS + (f_high - f_low) * residue) * 1.0e-12;
     count = $rtoi($floor(phase)) - count;
     if (cal_en && force_en && since_switch >= SETTLE && since_switch < SETTLE + CAL_SAMPLES)
       expected_sum[force_sel] += count;
+    code_ones[edges + 1] = $countones(code);
+    hit = hit_state;
     if (unknown) begin
       code = 'x;
       over = 1'bx;
+      hit = 1'bx;
     end
   endtask
 
   // RING SAMPLER AND CODE
   // ph_x settles 1.25 ns after the edge that samples the ring, and the next
-  // sample's code arrives after that.
+  // sample's code arrives after that. A late flop at the wavefront leaves the state
+  // one transition short, and two flops out of order leave a bubble, whose
+  // transitions still add up to the wavefront's.
   always @(posedge clk) begin
+    int transitions;
+    int now_held;
+    edges++;
+    transitions = $rtoi($floor(phase));
     ring_previous = ring_now;
-    ring_now = ring_state(longint'($floor(phase)));
+    ring_now = ring_state(longint'(transitions));
+    now_held = transitions;
+    if (flop_fault == 1) begin
+      ring_now = ring_state(longint'(transitions - 1));
+      now_held = transitions - 1;
+    end else if (flop_fault == 2)
+      ring_now = ring_now ^ (15'd1 << ((transitions - 1) % 15)) ^ (15'd1 << (transitions % 15));
+    flop_fault = 0;
+    expected_count[edges] = now_held - held;
+    held = now_held;
     #1.25 ph_x = unknown ? 'x : ring_now ^ ring_previous;
     #0.25 next_sample();
   end
@@ -86,11 +122,13 @@ module dootick_logic_tb;
   localparam int IGNORE = 0;
   localparam int IN_RANGE = 1;
   localparam int INVALID = 2;
+  localparam int EXACT = 3;  // dout from the ring's own advance, whatever the interval
 
   logic        clk = 1'b0;
   logic        rst_n = 1'b0;
   logic [8:1]  code;
   logic        over;
+  logic        hit;
   logic [14:0] ph_x;
   logic [15:0] g_in = 'x;
   logic [11:0] n2_in = 'x;
@@ -106,6 +144,7 @@ module dootick_logic_tb;
   // second unit: short calibration and a narrow upper band
   logic [8:1]  code_short;
   logic        over_short;
+  logic        hit_short;
   logic [14:0] ph_x_short;
   logic        cal_start_short = 1'bx;
   logic        cal_en_short, force_en_short, force_sel_short;
@@ -130,21 +169,21 @@ module dootick_logic_tb;
   always #2.5 clk = ~clk;
 
   ideal_converter conv (
-    .clk, .cal_en, .force_en, .force_sel, .code, .over, .ph_x
+    .clk, .cal_en, .force_en, .force_sel, .code, .over, .hit, .ph_x
   );
 
   dootick_logic dut (
-    .clk, .rst_n, .code, .over, .ph_x, .g_in, .n2_in, .cal_load, .cal_start,
+    .clk, .rst_n, .code, .over, .hit, .ph_x, .g_in, .n2_in, .cal_load, .cal_start,
     .cal_en, .force_en, .force_sel, .dout, .valid, .g, .n2, .cal_done, .cal_fail
   );
 
   ideal_converter #(.CAL_SAMPLES(16), .SETTLE(2)) conv_short (
     .clk, .cal_en(cal_en_short), .force_en(force_en_short), .force_sel(force_sel_short),
-    .code(code_short), .over(over_short), .ph_x(ph_x_short)
+    .code(code_short), .over(over_short), .hit(hit_short), .ph_x(ph_x_short)
   );
 
   dootick_logic #(.CAL_SAMPLES(16), .SETTLE(2), .DIFF_MAX(640)) dut_short (
-    .clk, .rst_n, .code(code_short), .over(over_short), .ph_x(ph_x_short),
+    .clk, .rst_n, .code(code_short), .over(over_short), .hit(hit_short), .ph_x(ph_x_short),
     .g_in, .n2_in, .cal_load(1'b0), .cal_start(cal_start_short),
     .cal_en(cal_en_short), .force_en(force_en_short), .force_sel(force_sel_short),
     .dout(dout_short), .valid(valid_short), .g(g_short), .n2(n2_short),
@@ -157,6 +196,19 @@ module dootick_logic_tb;
 
   function automatic real ideal_n2(input real f_high, input real f_low);
     return 30.0 * f_low * 5000.0e-12 + ring_gain(f_high, f_low);
+  endfunction
+
+  // dout exactly as the logic computes it from n and the ring's advance
+  function automatic int exact_dout(input int ones, input int count, input logic [15:0] gain,
+                                    input logic [11:0] offset_counts);
+    longint level;
+    longint rounded;
+    level = longint'(ones + 1) * 65536 + ((longint'(gain) * offset_counts + 128) >>> 8)
+            - longint'(gain) * count;
+    rounded = (level + 128) >>> 8;
+    if (rounded < 0) return 0;
+    if (rounded > 4095) return 4095;
+    return int'(rounded);
   endfunction
 
   task automatic fail(input string message);
@@ -194,15 +246,20 @@ module dootick_logic_tb;
   // dout at edge c belongs to the sample whose code was registered at edge c - 2.
   always @(posedge clk) begin
     int sample;
+    int expected;
     real error;
     #0.5;
     sample = cycle - 2;
     if (sample >= 0 && rst_n) begin
       case (kind[sample])
-        IN_RANGE: begin
+        IN_RANGE, EXACT: begin
           error = dout / 256.0 - x_history[sample] / TC;
+          expected = exact_dout(conv.code_ones[sample], conv.expected_count[sample], g, n2);
           if (!valid) fail($sformatf("sample %0d x=%0.1f: valid low", sample, x_history[sample]));
-          else if (error > SAMPLE_TOLERANCE || error < -SAMPLE_TOLERANCE)
+          else if (dout !== 12'(expected))
+            fail($sformatf("sample %0d x=%0.1f: dout %0d, ring advance %0d gives %0d", sample,
+                           x_history[sample], dout, conv.expected_count[sample], expected));
+          else if (kind[sample] == IN_RANGE && (error > SAMPLE_TOLERANCE || error < -SAMPLE_TOLERANCE))
             fail($sformatf("sample %0d x=%0.1f: dout %0.4f error %0.4f", sample,
                            x_history[sample], dout / 256.0, error));
           if (group_of[sample] >= 0) begin
@@ -221,6 +278,8 @@ module dootick_logic_tb;
     @(posedge clk);
     #0.2;
     conv.x_ps = x;
+    conv.stop_missing = 1'b0;
+    conv.advance_override = -1;
     kind[cycle + 1] = expected;
     x_history[cycle + 1] = x;
     group_of[cycle + 1] = group;
@@ -229,6 +288,33 @@ module dootick_logic_tb;
   task automatic hold(input real x, input int samples);
     group_x[groups] = x;
     for (int i = 0; i < samples; i++) convert(x, IN_RANGE, groups);
+    groups++;
+  endtask
+
+  task automatic missing(input int samples);
+    for (int i = 0; i < samples; i++) begin
+      convert(conv.x_ps, INVALID, -1);
+      conv.stop_missing = 1'b1;
+    end
+  endtask
+
+  // at the top code, so that dout does not saturate at 28 transitions
+  task automatic advance(input int transitions, input int samples);
+    for (int i = 0; i < samples; i++) begin
+      convert(1700.0, EXACT, -1);
+      conv.advance_override = transitions;
+    end
+  endtask
+
+  // The faulty sample and the next one carry the moved quantization step, so they are
+  // held to the exact dout and the group mean only.
+  task automatic late_flop(input real x, input int fault);
+    group_x[groups] = x;
+    for (int i = 0; i < 2; i++) convert(x, IN_RANGE, groups);
+    convert(x, EXACT, groups);
+    conv.flop_fault = fault;
+    convert(x, EXACT, groups);
+    for (int i = 0; i < 4; i++) convert(x, IN_RANGE, groups);
     groups++;
   endtask
 
@@ -356,6 +442,49 @@ module dootick_logic_tb;
     hold(90.0, 4);
     idle(4);
     check_groups("overrange", first);
+
+    // R15: a Stop after Start has fallen reads as overrange, and a frame without a
+    // Stop leaves hit and the code as they were
+    first = groups;
+    hold(900.0, 4);
+    convert(4400.0, INVALID, -1);
+    hold(500.0, 4);
+    missing(1);
+    hold(1300.0, 4);
+    missing(2);
+    convert(2050.0, INVALID, -1);
+    missing(1);
+    hold(300.0, 4);
+    convert(4400.0, INVALID, -1);
+    missing(1);
+    hold(1500.0, 4);
+    idle(4);
+    check_groups("late and missing Stop", first);
+
+    // R6: advances either side of half a ring cycle and near a whole one
+    advance(14, 4);
+    advance(15, 4);
+    advance(16, 4);
+    advance(28, 4);
+    advance(14, 1);
+    advance(28, 1);
+    advance(16, 1);
+    advance(15, 1);
+    advance(26, 2);
+    first = groups;
+    hold(1700.0, 4);
+    hold(700.0, 4);
+    idle(4);
+    check_groups("after long advances", first);
+
+    // sampler flops that resolve late at the arc's end, alone and out of order
+    first = groups;
+    late_flop(700.0, 1);
+    late_flop(1310.0, 2);
+    late_flop(450.0, 1);
+    late_flop(450.0, 2);
+    idle(4);
+    check_groups("late sampler flops", first);
 
     // calibration at the nominal ring
     calibrate(cycles);

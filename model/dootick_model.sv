@@ -1,0 +1,277 @@
+// Real-number model of the Dootick analog blocks around the same logic.
+`timescale 1ns / 1fs
+
+// TIMING ASSUMED
+// Every time is from the Start pin edge. Frames are 5 ns and clk rises 4.8 ns after Start, after the
+// latest residue has ended and the ring is back at IL. The code flops settle at the Stop edge, long
+// before the logic takes them at clk. The transfer table was measured on 5 ns frames, so a longer or
+// shorter clk period only changes the IL part of the advance.
+module dootick_model #(
+  parameter int CAL_SAMPLES = 256,
+  parameter int SETTLE = 8
+) (
+  input  logic        start,
+  input  logic        stop,
+  input  logic        clk,
+  input  logic        rst_n,
+  input  logic [15:0] g_in,
+  input  logic [11:0] n2_in,
+  input  logic        cal_load,
+  input  logic        cal_start,
+  output logic [11:0] dout,
+  output logic        valid,
+  output logic [15:0] g,
+  output logic [11:0] n2,
+  output logic        cal_done,
+  output logic        cal_fail,
+  output logic [8:1]  code,
+  output logic        over,
+  output logic        hit,
+  output logic [14:0] ph_x,
+  output logic        cal_en,
+  output logic        force_en,
+  output logic        force_sel,
+  output real         interval,     // selected tap minus sd, ns; negative for no pulse
+  output real         phase,        // ring phase, transitions
+  output int          transitions   // ring transitions of the last frame
+);
+
+  localparam int TAPS = 10;
+  localparam int STAGES = 15;
+  localparam int CYCLE = 2 * STAGES;
+  localparam int MAX_POINTS = 64;
+  localparam real FRAME_NS = 5.0;
+  localparam real EXTEND_NS = 0.02;
+
+  // PARAMETERS FROM THE BLOCK BENCHES
+  real tap[1:TAPS];            // tap rise after s0, ns
+  real stop_offset;            // sd - s0 for equal pin times, normal operation, ns
+  real cal_offset;             // sd - s0 in calibration (C_REP and MUX_CAL), ns
+  real code_setup;             // a tap reads 1 when it rose this long before sd, ns
+  real f_low;                  // ring at IL, GHz
+  real stage_delay[STAGES];    // ring stages at IH, ns
+  real table_interval[MAX_POINTS];  // selector input interval, ns
+  real table_advance[MAX_POINTS];   // transitions per 5 ns frame, IL part included
+  int  points;
+  real jitter;                 // transitions rms per sample, zero until the .noise estimate
+  int  jitter_seed;
+  real threshold[CYCLE];       // transition positions within one cycle
+  real f_high;
+
+  // PARAMETER FILE
+  // Lines of "name value" or "name index value" (tap, stage) or "transfer interval advance"; '#' starts
+  // a comment. Every entry must be present once, or the model stops.
+  function automatic void read_parameters(input string path);
+    int file, fields, index, line_number;
+    string line, name, extra;
+    real first, second;
+    int seen_tap[1:TAPS];
+    int seen_stage[STAGES];
+    int seen_scalar[4];
+
+    file = $fopen(path, "r");
+    if (file == 0) $fatal(1, "model parameters: cannot open %s", path);
+    foreach (seen_tap[k]) seen_tap[k] = 0;
+    foreach (seen_stage[k]) seen_stage[k] = 0;
+    foreach (seen_scalar[k]) seen_scalar[k] = 0;
+    points = 0;
+    line_number = 0;
+    while ($fgets(line, file)) begin
+      line_number++;
+      name = "";
+      fields = $sscanf(line, "%s %f %f %s", name, first, second, extra);
+      if (fields <= 0 || name.len() == 0 || name.substr(0, 0) == "#") continue;
+      if (fields == 4) $fatal(1, "model parameters line %0d: trailing '%s'", line_number, extra);
+      if (name == "tap" || name == "stage") begin
+        index = int'(first);
+        if (fields != 3 || real'(index) != first)
+          $fatal(1, "model parameters line %0d: '%s' needs an index and a value", line_number, name);
+        if (name == "tap") begin
+          if (index < 1 || index > TAPS) $fatal(1, "model parameters line %0d: tap %0d", line_number, index);
+          tap[index] = second;
+          seen_tap[index]++;
+        end else begin
+          if (index < 0 || index >= STAGES) $fatal(1, "model parameters line %0d: stage %0d", line_number, index);
+          stage_delay[index] = second;
+          seen_stage[index]++;
+        end
+      end else if (name == "transfer") begin
+        if (fields != 3) $fatal(1, "model parameters line %0d: transfer needs two values", line_number);
+        if (points == MAX_POINTS) $fatal(1, "model parameters: more than %0d transfer points", MAX_POINTS);
+        table_interval[points] = first;
+        table_advance[points] = second;
+        points++;
+      end else begin
+        if (name == "stop_offset") begin stop_offset = first; seen_scalar[0]++; end
+        else if (name == "cal_offset") begin cal_offset = first; seen_scalar[1]++; end
+        else if (name == "f_low") begin f_low = first; seen_scalar[2]++; end
+        else if (name == "code_setup") begin code_setup = first; seen_scalar[3]++; end
+        else $fatal(1, "model parameters line %0d: unknown entry '%s'", line_number, name);
+        if (fields != 2) $fatal(1, "model parameters line %0d: '%s' needs one value", line_number, name);
+      end
+    end
+    $fclose(file);
+
+    // completeness and sense
+    foreach (seen_tap[k])
+      if (seen_tap[k] != 1) $fatal(1, "model parameters: tap %0d given %0d times", k, seen_tap[k]);
+    foreach (seen_stage[k])
+      if (seen_stage[k] != 1) $fatal(1, "model parameters: stage %0d given %0d times", k, seen_stage[k]);
+    foreach (seen_scalar[k])
+      if (seen_scalar[k] != 1) $fatal(1, "model parameters: stop_offset, cal_offset, code_setup and f_low once each");
+    if (points < 2) $fatal(1, "model parameters: the transfer table needs two or more points");
+    for (int k = 1; k < points; k++)
+      if (!(table_interval[k] > table_interval[k - 1]))
+        $fatal(1, "model parameters: transfer intervals must rise");
+    if (!(tap[1] > 0.0)) $fatal(1, "model parameters: tap 1 must come after s0");
+    for (int k = 2; k <= TAPS; k++)
+      if (!(tap[k] > tap[k - 1])) $fatal(1, "model parameters: tap %0d does not follow tap %0d", k, k - 1);
+    foreach (stage_delay[k])
+      if (!(stage_delay[k] > 0.0)) $fatal(1, "model parameters: stage %0d delay must be positive", k);
+    if (!(f_low > 0.0)) $fatal(1, "model parameters: f_low must be positive");
+  endfunction
+
+  // RING THRESHOLDS
+  // Transition j moves stage j mod 15. Its position within the cycle is the share of the IH cycle that
+  // has passed when it happens, so the phase counts transitions of an evenly running ring.
+  function automatic void place_thresholds();
+    real elapsed, cycle;
+    cycle = 0.0;
+    foreach (stage_delay[k]) cycle += 2.0 * stage_delay[k];
+    elapsed = 0.0;
+    for (int j = 0; j < CYCLE; j++) begin
+      threshold[j] = CYCLE * elapsed / cycle;
+      elapsed += stage_delay[j % STAGES];
+    end
+    f_high = 1.0 / cycle;
+  endfunction
+
+  // transitions of stage s at or below phase p, counted from an arbitrary origin
+  function automatic longint flips(input int s, input real p);
+    return longint'($floor((p - threshold[s]) / CYCLE)) + longint'($floor((p - threshold[s + STAGES]) / CYCLE));
+  endfunction
+
+  function automatic logic [14:0] ring_state(input real p);
+    for (int s = 0; s < STAGES; s++) ring_state[s] = flips(s, p) % 2 != 0;
+  endfunction
+
+  function automatic int crossed(input real earlier, input real later);
+    crossed = 0;
+    for (int s = 0; s < STAGES; s++) crossed += int'(flips(s, later) - flips(s, earlier));
+  endfunction
+
+  // TRANSFER
+  // The end segments are extended by at most EXTEND_NS, because the calibration interval at tap 2 can sit a
+  // few ps under the table's first point (C_REP's path against s0 and cell 1).
+  function automatic real advance_at(input real x);
+    int k;
+    if (x < table_interval[0] - EXTEND_NS || x > table_interval[points - 1] + EXTEND_NS)
+      $fatal(1, "model: interval %.4f ns lies outside the transfer table (%.4f to %.4f ns)", x,
+             table_interval[0], table_interval[points - 1]);
+    k = 1;
+    while (k < points - 1 && table_interval[k] < x) k++;
+    return table_advance[k - 1] + (table_advance[k] - table_advance[k - 1])
+           * (x - table_interval[k - 1]) / (table_interval[k] - table_interval[k - 1]);
+  endfunction
+
+  function automatic real gaussian();
+    return $dist_normal(jitter_seed, 0, 1000000) / 1.0e6;
+  endfunction
+
+  initial begin
+    string path;
+    if (!$value$plusargs("model_parameters=%s", path)) $fatal(1, "model: no +model_parameters file");
+    read_parameters(path);
+    place_thresholds();
+    jitter = 0.0;
+    jitter_seed = 1;
+  end
+
+  // FRONT END AND LINE
+  real start_at;
+  real high_time;              // Start pin high time of this frame, once it has fallen
+  logic calibrating, forced, forced_tap4;
+  logic pending;
+
+  initial begin
+    code = '0;
+    over = 1'b0;
+    hit = 1'b0;
+    pending = 1'b0;
+    interval = -1.0;
+    start_at = 0.0;
+    high_time = 0.0;
+  end
+
+  // sd is s0 plus the Stop path's offset: the Stop pin's interval in normal operation, C_REP's cell in
+  // calibration (MUX_CAL then ignores the Stop pin). late is a Stop after Start has fallen. A code flop
+  // takes its tap as risen only when it came code_setup before sd, so the residue can start below Tc.
+  task automatic sample_stop(input real sd, input logic late);
+    int boundary, selected;
+    real decided;
+    decided = sd - code_setup;
+    for (int k = 1; k <= 8; k++) code[k] <= tap[k] < decided && !(late && high_time + tap[k] < decided);
+    over <= tap[9] < decided || late;
+    hit <= ~hit;
+
+    boundary = 0;
+    for (int k = 1; k <= 8; k++) if (tap[k] < decided) boundary = k;
+    selected = forced ? (forced_tap4 ? 4 : 2) : boundary + 2;
+    if (forced || !(tap[9] < decided || late)) begin
+      interval = tap[selected] - sd;
+      pending = 1'b1;
+    end else begin
+      interval = -1.0;
+      pending = 1'b0;
+    end
+  endtask
+
+  always @(posedge start) begin
+    start_at = $realtime;
+    calibrating = cal_en;
+    forced = force_en;
+    forced_tap4 = force_sel;
+    if (calibrating) sample_stop(cal_offset, 1'b0);
+  end
+
+  always @(negedge start) high_time = $realtime - start_at;
+
+  always @(posedge stop) if (!calibrating) sample_stop($realtime - start_at + stop_offset, !start);
+
+  // RING AND PHASE SAMPLER
+  // While rst_n is low res is held high, so the ring runs at IH for the whole frame.
+  real last_clk;
+  logic [14:0] sampled;
+
+  initial begin
+    phase = 0.0;
+    last_clk = -FRAME_NS;
+    transitions = 0;
+    ph_x = '0;
+    sampled = '0;
+  end
+
+  always @(posedge clk) begin
+    real frame, advance, previous;
+    frame = $realtime - last_clk;
+    last_clk = $realtime;
+    if (!rst_n) advance = CYCLE * f_high * frame;
+    else if (pending) advance = advance_at(interval) + CYCLE * f_low * (frame - FRAME_NS);
+    else advance = CYCLE * f_low * frame;
+    if (jitter > 0.0) advance += jitter * gaussian();
+    pending = 1'b0;
+
+    previous = phase;
+    phase = phase + advance;
+    transitions = crossed(previous, phase);
+    sampled <= ring_state(phase);
+    ph_x <= ring_state(phase) ^ sampled;
+  end
+
+  // LOGIC
+  dootick_logic #(.CAL_SAMPLES(CAL_SAMPLES), .SETTLE(SETTLE)) logic_core (
+    .clk, .rst_n, .code, .over, .hit, .ph_x, .g_in, .n2_in, .cal_load, .cal_start,
+    .cal_en, .force_en, .force_sel, .dout, .valid, .g, .n2, .cal_done, .cal_fail
+  );
+
+endmodule

@@ -13,23 +13,28 @@ with G in cells per count and N2 the count of a residue of exactly Tc. Both come
 calibration: Stop is replaced by a replica of cell 1, and the selection is forced to tap 2 (residue Tc) and then
 tap 4 (residue 3Tc), so G = 2 / (c4 - c2).
 
+The ring count c is the ring's phase advance in transitions, 30 to a ring cycle. The logic reads it from where
+the arc of stages that changed between two samples lies against the previous wavefront, so it is unambiguous
+up to 29 transitions.
+
 ## Pins
 
 | pin | direction | description |
 |---|---|---|
-| start | in | Start edge, 200 MHz, high 2.5 to 3.0 ns (2.5 ns nominal; the planned 2.0 ns fails at ss, see below) |
-| stop | in | Stop edge, 0 to 1.6 ns after Start; only its rising edge is used |
+| start | in | Start edge, 200 MHz, high 2.0 to 3.0 ns (2.5 ns nominal) |
+| stop | in | Stop edge, 0 to 1.6 ns after Start; only its rising edge is used, and it stays low 0.5 ns or more between Stops |
 | clk | in | 200 MHz sample clock, rising 4.8 ns after Start |
 | rst_n | in | low holds the ring at IH (start-up) |
 | vtrim | in | delay-line trim voltage, about 1.0 V at tt |
 | ibias | in | 40 uA into the pin, ring bias |
 | cal_en, force_en, force_sel | in | calibration controls from the logic |
-| code[8:1], over | out | thermometer code and overrange flag, valid from Stop + 0.7 ns to the next Stop |
-| ph_x[14:0] | out | xor of two successive ring samples; its popcount is the ring count |
+| code[8:1], over | out | thermometer code and overrange flag, valid from Stop + 0.7 ns to the next Stop; over is also set by a Stop while Start is low |
+| hit | out | toggles on every Stop while Start is high; a frame without a Stop leaves it as it was |
+| ph_x[14:0] | out | xor of two successive ring samples; the changed stages form the arc of the ring's advance |
 | vdd, vss | supply | 1.62 to 1.98 V |
 
-The logic, `dootick_logic`, takes code, over and ph_x and gives dout (4.8 fixed point, cells) and valid two
-clk cycles later. G (Q0.16) and N2 (4.8) can be loaded as pins or set by its calibration.
+The logic, `dootick_logic`, takes code, over, hit and ph_x and gives dout (4.8 fixed point, cells) and valid two
+clk cycles later. valid is low for an overrange sample and for a frame in which hit did not toggle. G (Q0.16) and N2 (4.8) can be loaded as pins or set by its calibration.
 
 ## Timing of one sample
 

@@ -21,3 +21,13 @@ count, and a last stage that adds n to the integer bits and saturates. The offse
 divider and the band checks move to one digit-serial adder of 4-bit digits, and the calibration sums use a
 split accumulator with a registered carry. Latency then grows to about five cycles, and `LATENCY` in the Python
 runner must follow the RTL.
+
+## The arc decode
+
+The arc decode (doc/notes/ring-arc-decode.md) adds a loop that pipelining cannot cut: the wavefront for the
+next arc comes from the current arc and the current wavefront, through a 15-bit rotation, a popcount and the
+template compares, and must settle within one cycle. The advance itself, the relock guess and everything behind
+them can be registered later. Only elaboration was checked here (yosys read_slang, proc and check, which
+tests/test_logic.py runs); the decode has not been timed at ss. If it does not close at 200 MHz, the templates
+can be matched against precomputed rotations of the three candidate wavefronts, which takes the rotation out of
+the loop.

@@ -1,0 +1,70 @@
+# Selection against the delayed Stop at ss (R16, open)
+
+The delay D on the Stop window and on the taps must cover the code flops' clock-to-Q, the decode and the tap
+gating, so that the previous sample's selection is gone before the delayed Stop opens the window. We measured
+it on the short front-end bench (`python -m dootick.start_width --short --corner CORNER --runs timing`,
+schematic, build/logic_part/sw7_tt, sw7_ss and sw7_ff) with the Start-width and late-Stop fixes in place.
+
+| case | tt | ss | ff |
+|---|---|---|---|
+| code up three cells (0.25 to 0.95 ns), width against the same interval held | +0.1 ps | +0.1 ps | -0.1 ps |
+| code down three cells (0.95 to 0.25 ns) | 0.0 ps | -0.1 ps | 0.0 ps |
+| code up seven cells (0.0 to 1.511 ns) | -83 ps | pulse lost | -24 ps |
+| code up seven cells (0.25 to 1.75 ns), against the same Stop after 1.75 ns | | -106 ps | |
+| code up six cells after a late Stop left the code at zero (1.3 ns) | | pulse lost | |
+
+The whole converter at tt lost the residue of a Stop at 1.3 ns after one at 0.45 ns, a jump of four cells,
+while jumps of four and six cells from lower taps converted (the dynamic bench's piece `late`, build/logic_part/
+dyn2_tt, doc/notes/late-and-missing-stop.md).
+
+A jump of three cells converts, so the plan's case holds, but a jump of six or more from the bottom of the
+range loses its residue at ss, and a jump of seven cuts it by 83 ps at tt. The old selection's delayed tap
+rises before the new code is decoded, because the tap is low in the line (tap 2 at s0 + 0.4 ns + D) while the
+new Stop is late. The clear it starts then outlasts the old selection. At ss the code settles about 0.5 ns
+after sd, sel2 falls 0.86 ns after sd, but the clear only recovers 0.67 ns later, mostly in the nor4_1's four
+stacked pfets, so the delayed window opens 0.2 to 0.23 ns before the clear is over (a debug run of the same
+deck with the selector's inner nodes saved, before the clear gained its two inverters,
+build/logic_part/dbg_timing). The end latch held the clear in that run and the pulse was lost. It is now set
+only by a clear that comes while the pulse is high, so a late clear delays the pulse's start instead, but once
+the delay reaches the residue nothing is left.
+
+A longer D is no fix, since at ss the latest residue already ends 4.46 ns after Start, 0.34 ns before clk
+(doc/notes/clk-after-residue.md). Two fixes remain to be tried:
+
+- blank the tap selection from the Stop until the new code is decoded, so that an old delayed tap cannot start
+  a clear. The blank must not depend on Stop's high time, which can be as short as 0.5 ns, and must end before
+  a new selection is needed, at the delayed window plus Tc;
+- recover the clear faster, with a nor2 and nand2 tree in place of the nor4_1.
+
+The dynamic bench's sweep piece steps about one tap a sample and does not cover this. The short bench now
+has a jump run beside its timing run: the code walks up and down by one to eight cells, each code held for a
+second frame, and two late Stops precede jumps up by five and eight cells. It prints each jump's width against
+the held frame and fails on a lost pulse or a shift over 2 ps.
+
+## Attempts
+
+Every attempt blanks the decode from Stop until the new code is decoded. The runs are schematic, at ss, on the
+front-end bench with the vtrim of the last trim (1.1055 V), with the selector in a scratch copy. The selector
+itself is unchanged.
+
+- A blank from the window latch (window_b and a copy delayed by one clkdlybuf4s50) and sd through a nor3_1 and
+  a buf_4. The jump of seven cells converted, but the nor3's stacked hvt pfets rose 0.52 ns after the blank
+  ended, so the selection came back after the selected tap. Held residues grew by up to 0.14 ns and the latest
+  residue ended 4.706 ns after Start (clk early margin -0.006 ns).
+- The same from a clkdlybuf4s25, with nor3_2 and nor2_1 enables and o21a gates on sel2 and sel4. The kill
+  was fast (sel2 0.2 ns after sd), but the enables still rose 0.5 ns late, and the load on window_b slowed
+  the window latch: the window's edge moved 31 ps and sd 17 ps. Latest residue end 4.638 ns.
+- A latch of its own, set by a one-shot of sd, with sd_b in the enable and a clkdlybuf4s50 to clear it. sd_b
+  kept the blank until sd fell, so its end followed Stop's 1 ns high time, against the requirement. Held
+  residues grew by 25 to 270 ps.
+- The same latch with a clkdlybuf4s25, and each enable a nand and an inverter driven by the one-shot and the
+  latch. Held residues moved by -4.5 to +3.9 ps against the selector as it stands, the latest residue ends
+  4.474 ns after Start (clk early margin 0.227 ns), the timing run's jump of seven cells and the late case
+  convert (0.3594 and 0.3542 ns), and every pulse count holds. In the jump run eleven of nineteen jumps stay
+  within 0.3 ps, but six fail: up by six from code 1 is cut by 86 ps, and up by seven and eight from code 0,
+  down by eight, and both jumps after a late Stop lose 4 to 9 ps.
+
+None of these is in the selector yet. The last one is the base for the next step, which is to find the
+86 ps cut (the blank ends 1.03 ns after sd and the enables follow within 0.16 ns, so the clear it leaves is
+the suspect) and the few-ps losses after jumps from the ends of the range. It was not run at tt or ff, nor on
+the whole converter.
