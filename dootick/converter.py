@@ -70,7 +70,7 @@ def includes(corner="tt"):
     return "\n".join(lines) + "\n"
 
 
-def sample_count(mode="normal"):
+def sample_count(mode="normal", kept=KEPT_SAMPLES):
     """Samples simulated: reset and discarded ones, the kept ones, and one that carries the last count.
 
     A forced-tap run takes one sample more, because the logic's calibration switches taps one edge after
@@ -80,7 +80,7 @@ def sample_count(mode="normal"):
     first_kept = int(np.ceil((DISCARD_NS - FIRST_START_NS) / PERIOD_NS))
     if mode == "forced":
         return first_kept, first_kept + 2 * (KEPT_SAMPLES + 2) + 1
-    return first_kept, first_kept + KEPT_SAMPLES + 1 + (mode != "normal")
+    return first_kept, first_kept + kept + 1 + (mode != "normal")
 
 
 def forced_switch_sample():
@@ -109,9 +109,10 @@ def _pulse_train(starts_ns, high_ns, supply):
     return _pwl(points)
 
 
-def deck(include_text, supply, vtrim, intervals_ns, mode="normal", start_high_ns=START_HIGH_NS):
+def deck(include_text, supply, vtrim, intervals_ns, mode="normal", start_high_ns=START_HIGH_NS,
+         kept=KEPT_SAMPLES):
     """One transient of the whole converter, with one interval per sample (None for a frame without Stop)."""
-    first_kept, total = sample_count(mode)
+    first_kept, total = sample_count(mode, kept)
     intervals = list(intervals_ns)
     if len(intervals) != total:
         raise ValueError(f"{len(intervals)} intervals given, {total} samples simulated")
@@ -263,11 +264,12 @@ def extract(table, supply, timing):
     return lines, np.array(widths), np.array(ends), np.array(samples, dtype=int), current * supply * 1e3
 
 
-def simulate(workdir, include_text, supply, vtrim, intervals_ns, mode="normal", start_high_ns=START_HIGH_NS):
+def simulate(workdir, include_text, supply, vtrim, intervals_ns, mode="normal", start_high_ns=START_HIGH_NS,
+             kept=KEPT_SAMPLES):
     """Run one converter transient and write its capture; raise when anything is missing."""
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
-    text, timing = deck(include_text, supply, vtrim, intervals_ns, mode, start_high_ns)
+    text, timing = deck(include_text, supply, vtrim, intervals_ns, mode, start_high_ns, kept)
     wall = time.monotonic()
     log = run_ngspice(text, workdir, "converter.sp")
     (workdir / "converter.log").write_text(log)

@@ -12,9 +12,13 @@ from dootick import converter, kit, logic, measure, model, trim
 TC_NS = 0.2
 INTERVALS_NS = tuple(round((k + 0.5) * 1.6 / 9, 4) for k in range(9))
 # Each converter run holds 1.3 GB, and signoff runs the three corners and the dynamic bench (three workers)
-# side by side. Three converter runs a corner and one model block bench beside them keep 15 processes of
-# that size within 24 GB.
-WORKERS = {"ss": 3, "tt": 3, "ff": 3}
+# side by side. Four converter runs a corner, and the model's block benches beside them, keep the 15 large
+# processes within 24 GB.
+WORKERS = {"ss": 4, "tt": 4, "ff": 4}
+# Three neighbouring intervals share one transient, 16 kept samples each, so the power-up and the discarded
+# samples are paid three times a corner instead of nine. Neighbours differ by under one cell, so the code
+# never jumps by more than one cell at a change.
+GROUPS = ((0, 1, 2), (3, 4, 5), (6, 7, 8))
 
 # Ring advances a sample can give: at most 26 transitions on average over the whole range, the
 # calibration's tap 4 included, and one count of shaped error either way.
@@ -81,14 +85,22 @@ def calibrate(run, samples=converter.KEPT_SAMPLES):
     return result, capture
 
 
-def averaged_code(capture, g, n2):
+def averaged_codes(capture, g, n2, segments=1):
+    """Mean output over each run of KEPT_SAMPLES samples at one held interval, in the order simulated."""
+    kept = segments * converter.KEPT_SAMPLES
     result = logic.run_converter(capture, g, n2)
-    valid = result.valid[:converter.KEPT_SAMPLES]
+    valid = result.valid[:kept]
+    if valid.size != kept:
+        raise RuntimeError(f"{capture.path}: {valid.size} outputs, expected {kept}")
     if not valid.all():
         raise RuntimeError(f"{capture.path}: {int((~valid).sum())} kept samples not valid")
     if not np.array_equal(result.counts, capture.counts):
         raise RuntimeError(f"{capture.path}: the logic decoded other ring advances than the capture parser")
-    return float(np.mean(result.dout[:converter.KEPT_SAMPLES]))
+    return [float(np.mean(dout)) for dout in np.split(np.asarray(result.dout[:kept]), segments)]
+
+
+def run_name(group):
+    return f"x{group[0]}_{group[-1]}"
 
 
 def judged_counts(capture):
@@ -107,10 +119,14 @@ def main(argv=None):
     jobs = [("forced", dict(workdir=workdir / "forced", include_text=include_text, supply=supply, vtrim=vtrim,
                             intervals_ns=[INTERVALS_NS[0]] * converter.sample_count("forced")[1], mode="forced",
                             start_high_ns=args.start_high))]
-    total = converter.sample_count()[1]
-    jobs += [(f"x{k}", dict(workdir=workdir / f"x{k}", include_text=include_text, supply=supply, vtrim=vtrim,
-                            intervals_ns=[x] * total, start_high_ns=args.start_high))
-             for k, x in enumerate(INTERVALS_NS)]
+    first_kept = converter.sample_count()[0]
+    for group in GROUPS:
+        held = [INTERVALS_NS[k] for k in group]
+        intervals = [held[0]] * first_kept + [x for x in held for _ in range(converter.KEPT_SAMPLES)] + [held[-1]]
+        jobs.append((run_name(group), dict(workdir=workdir / run_name(group), include_text=include_text,
+                                           supply=supply, vtrim=vtrim, intervals_ns=intervals,
+                                           start_high_ns=args.start_high,
+                                           kept=len(group) * converter.KEPT_SAMPLES)))
     # the model's block benches run beside the converter runs, one at a time
     with ThreadPoolExecutor(max_workers=1) as side:
         parameters = side.submit(model.model_parameters, workdir / "model", include_text, supply, vtrim)
@@ -126,7 +142,8 @@ def main(argv=None):
         print(f"residue_tap{tap}_ns = {np.mean(forced.residue_ns[chosen]):.4f}")
     # R2 of the design review: clk samples the ring after the latest residue has ended, all timed from
     # the Start pin edge
-    ends = np.concatenate([runs[f"x{k}"].residue_end_ns for k in range(9)])
+    held = [runs[run_name(group)] for group in GROUPS]
+    ends = np.concatenate([run.residue_end_ns for run in held])
     if ends.size != 9 * converter.KEPT_SAMPLES:
         raise RuntimeError(f"{ends.size} residue pulses ended in the kept samples, expected {9 * converter.KEPT_SAMPLES}")
     print(f"residue_end_max_ns = {ends.max():.4f}")
@@ -135,18 +152,19 @@ def main(argv=None):
     print(f"g_cells_per_count = {calibration.g:.5f}")
     print(f"n2_counts = {calibration.n2:.4f}")
 
-    captures = [measure.parse_capture(runs[f"x{k}"].capture, COUNT_MIN, COUNT_MAX) for k in range(9)]
+    captures = [measure.parse_capture(run.capture, COUNT_MIN, COUNT_MAX) for run in held]
     judged = [judged_counts(capture) for capture in [forced_capture] + captures]
     print(f"count_max = {max(int(counts.max()) for counts, _ in judged)}")
     print(f"arc_relocks = {sum(int((~locked).sum()) for _, locked in judged)}")
-    codes = np.array([averaged_code(capture, calibration.g, calibration.n2) for capture in captures])
+    codes = np.array([code for capture, group in zip(captures, GROUPS)
+                      for code in averaged_codes(capture, calibration.g, calibration.n2, len(group))])
     x_lsb = np.array(INTERVALS_NS) / TC_NS
     for k, (x, code) in enumerate(zip(INTERVALS_NS, codes)):
         print(f"code_{k} = {code:.4f}")
     print(f"inl_lsb = {measure.inl(x_lsb, codes):.4f}")
     print(f"gain_err_pct = {abs(measure.gain_error_pct(np.array(INTERVALS_NS) * 1e3, codes)):.3f}")
     print(f"offset_lsb = {measure.best_fit(x_lsb, codes)[1]:.4f}")
-    print(f"power_mw = {np.mean([runs[f'x{k}'].power_mw for k in range(9)]):.4f}")
+    print(f"power_mw = {np.mean([run.power_mw for run in held]):.4f}")
 
     # the model at this corner against these codes, and the forced-tap check of design review R3. A model
     # that refuses its parameters (an interval off its transfer table, say) leaves model_err_lsb and
