@@ -49,8 +49,9 @@ test: venv rtl
 converter: all
 	$(PYTHON) -m dootick.static --corner $(CORNER) --workdir build/converter/$(CORNER)
 
+# PIECES (sweep across overrange late jumps) narrows the run, as in make dynamic CORNER=ss PIECES=jumps
 dynamic: all
-	$(PYTHON) -m dootick.dynamic --corner $(CORNER) --workdir build/dynamic/$(CORNER)
+	$(PYTHON) -m dootick.dynamic --corner $(CORNER) --workdir build/dynamic/$(CORNER) $(if $(PIECES),--pieces $(PIECES))
 
 # the top interval with Start high for 2.0, 2.5 and 3.0 ns (design review DR2)
 start-width: all

@@ -24,7 +24,9 @@ def pieces():
     # each late or missing Stop is followed by in-range frames; a Stop stays high for 1 ns, so the one after
     # a late Stop comes 1.1 ns into its frame
     late = [0.7, 0.3, LATE_NS, 1.1, 0.45, None, 0.45, 1.3, LATE_NS, None, 0.9, 0.2, None, None, 1.5, 0.6]
-    return {"sweep": sweep, "across": across, "overrange": overrange, "late": late}
+    # R16: the code rises and falls by three cells from one sample to the next
+    jumps = [0.25, 0.85, 0.25, 0.85, 1.45, 0.85, 1.45, 0.85, 0.25, 0.85, 1.45, 0.85, 0.55, 1.15, 0.55, 1.15]
+    return {"sweep": sweep, "across": across, "overrange": overrange, "late": late, "jumps": jumps}
 
 
 def converts(x):

@@ -36,7 +36,12 @@ A longer D is no fix, since at ss the latest residue already ends 4.46 ns after 
   a new selection is needed, at the delayed window plus Tc;
 - recover the clear faster, with a nor2 and nand2 tree in place of the nor4_1.
 
-The dynamic bench's sweep piece steps about one tap a sample and does not cover this. The short bench now
+The whole converter at ss converts jumps of three cells. The dynamic bench's piece `jumps` steps the interval
+by 0.6 ns up and down (codes 1, 4, 7, 2 and 5), and `make dynamic CORNER=ss PIECES=jumps` (schematic,
+build/dynamic/ss) gave all 16 samples valid, the largest error 0.411 LSB from the best-fit line and a slope of
+0.968. The piece also runs at tt in every sign-off run.
+
+The dynamic bench's sweep piece steps about one tap a sample and does not cover the larger jumps. The short bench now
 has a jump run beside its timing run: the code walks up and down by one to eight cells, each code held for a
 second frame, and two late Stops precede jumps up by five and eight cells. It prints each jump's width against
 the held frame and fails on a lost pulse or a shift over 2 ps.
