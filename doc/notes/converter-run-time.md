@@ -41,3 +41,18 @@ pool then ran all eleven converter runs of a corner at once. Under `signoff run`
 dynamic bench started 36 ngspice processes of 1.3 GB each on 24 GB, and the machine swapped. Fix: the bench
 takes its count from the table, and `converter.run_many` refuses a pool with no positive count
 (tests/test_converter.py).
+
+## Three intervals to a run
+
+Each converter run pays for the supply ramp, the reset and five discarded samples (25 ns of its 114 ns) before
+its first kept sample. The static bench now holds three neighbouring intervals in one run, 16 kept samples each,
+so a corner takes the forced run and three runs of 54 samples in place of the forced run and nine of 22. The
+simulated time of a corner falls from 1,240 ns to 1,020 ns, and with four workers the corner's wall time is one
+long run. Neighbouring intervals are 0.18 ns apart, so the code changes by one cell at most where the held
+interval changes, and the first sample at the new interval is a sample like any other, because the ring's phase
+carries over.
+
+At tt (`python -m dootick.static --corner tt`, schematic, with two other benches sharing the 8 cores) the three
+runs took 1,448 to 1,473 s each and the forced run 1,216 s, and the bench 1,498 s. The codes gave an INL of
+0.061 LSB and a power of 1.590 mW, the same as the nine-run bench gave at tt in the whole sign-off run before
+(1.590 mW).
