@@ -47,7 +47,7 @@ takes its count from the table, and `converter.run_many` refuses a pool with no 
 Each converter run pays for the supply ramp, the reset and five discarded samples (25 ns of its 114 ns) before
 its first kept sample. The static bench now holds three neighbouring intervals in one run, 16 kept samples each,
 so a corner takes the forced run and three runs of 54 samples in place of the forced run and nine of 22. The
-simulated time of a corner falls from 1,240 ns to 1,020 ns, and with four workers the corner's wall time is one
+simulated time of a corner falls from 1,240 ns to 1,040 ns, and with four workers the corner's wall time is one
 long run. Neighbouring intervals are 0.18 ns apart, so the code changes by one cell at most where the held
 interval changes, and the first sample at the new interval is a sample like any other, because the ring's phase
 carries over.
