@@ -152,7 +152,8 @@ first whole-converter runs on transistors added R4 to R19.
      - The Stop window's clear waits a copy of D after Start falls, an end latch keeps a falling tap from
        starting a second pulse, and the window's set is a one-shot of sd.
      - ``make start-width-short`` at tt, ss and ff: residues within 1.6 ps over 2.0, 2.5 and 3.0 ns
-       (doc/notes/start-width-window-clear.md). ``make start-width`` (whole converter) was not run.
+       (doc/notes/start-width-window-clear.md). ``make start-width`` (whole converter) at tt, ss and ff:
+       the same code, residues within 1.5 ps.
    * - R10
      - CI took 39 minutes, 250 of its 281 core-minutes in the static bench.
      - minor

@@ -50,5 +50,15 @@ frame, are the ones that differ (build/logic_part/sw7_tt, sw7_ss and sw7_ff, the
 set gained a one-shot and a nand3 for late Stops (doc/notes/late-and-missing-stop.md), which made every pulse 60
 to 85 ps shorter (forced tap 2 at 0.156 ns at ss). The clear now passes two inverters more than the window to
 make up for it, and the end latch's set input on pulse_b widens the pulse by another 40 ps at ss, so the
-shortest pulse at the former's output is now 0.289 ns at ss. `make start-width` (the whole converter at 2.0,
-2.5 and 3.0 ns at each corner) was not run.
+shortest pulse at the former's output is now 0.289 ns at ss. 
+
+The whole converter gives the same result. `make start-width CORNER=...` (schematic, build/start_width/CORNER,
+the top interval 1.511 ns held for 16 kept samples, Start high for 2.0, 2.5 and 3.0 ns in three runs):
+
+| corner | code | mean ring count, 2.0 / 2.5 / 3.0 ns | residue, 2.0 / 2.5 / 3.0 ns |
+|---|---|---|---|
+| tt | 7 | 7.625 / 7.625 / 7.625 | 0.3692 / 0.3702 / 0.3701 ns |
+| ss | 7 | 5.4375 / 5.5 / 5.5 | 0.4008 / 0.4017 / 0.4014 ns |
+| ff | 7 | 9.375 / 9.375 / 9.375 | 0.3627 / 0.3638 / 0.3642 ns |
+
+The code never differs, the residue moves by 1.5 ps at most (ff), and the count by one sample in 16 at ss.
