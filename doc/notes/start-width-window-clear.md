@@ -50,7 +50,7 @@ frame, are the ones that differ (build/logic_part/sw7_tt, sw7_ss and sw7_ff, the
 set gained a one-shot and a nand3 for late Stops (doc/notes/late-and-missing-stop.md), which made every pulse 60
 to 85 ps shorter (forced tap 2 at 0.156 ns at ss). The clear now passes two inverters more than the window to
 make up for it, and the end latch's set input on pulse_b widens the pulse by another 40 ps at ss, so the
-shortest pulse at the former's output is now 0.289 ns at ss. 
+shortest pulse at the former's output is now 0.289 ns at ss.
 
 The whole converter gives the same result. `make start-width CORNER=...` (schematic, build/start_width/CORNER,
 the top interval 1.511 ns held for 16 kept samples, Start high for 2.0, 2.5 and 3.0 ns in three runs):
