@@ -1,4 +1,4 @@
-.subckt ring_stage in out resn resp vbnh vbph vbnl vbpl vcn vcp vdd vss
+.subckt ring_stage in out resn resp vbnl vbpl vcn vcp vdd vss
 
 * INVERTER
 xinvn out in sn vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58                     $ small, its gate is most of the next node's load
@@ -11,12 +11,10 @@ xlpc sp vcp lp vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 nf=1 ad=0.2436 as=0.2436
 xlpm lp vbpl vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1.45 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42             $ 0.4x the IL reference
 
 * IH LEGS
-* The switches sit at the cascode, so the mirrors stay at their bias and the switch charge lands on sn and
-* sp, not on the ring node.
-xhns sn resn hn vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58                   $ switch, sets fH at ss 1.62 V
-xhnm hn vbnh vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58                 $ in triode at IH, static gate load only
-xhps sp resp hp vdd sky130_fd_pr__pfet_01v8 w=13 l=0.15 nf=1 ad=3.77 as=3.77 pd=26.58 ps=26.58                  $ switch, twice the nfet for the weak ss pfet
-xhpm hp vbph vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58                 $ in triode at IH, static gate load only
+* Each leg is its switch alone. A mirror in series would sit in triode at IH and only add resistance and
+* junction charge, so IH is set by the switch widths and the supply.
+xhn sn resn vss vss sky130_fd_pr__nfet_01v8 w=4.5 l=0.15 nf=1 ad=1.305 as=1.305 pd=9.58 ps=9.58                 $ about 1.5 mA at ss cold by the table
+xhp sp resp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58                    $ about 0.84 mA at ss cold, the slower edge, sets fH
 .ends
 
 .subckt ring res ibias p14 p13 p12 p11 p10 p9 p8 p7 p6 p5 p4 p3 p2 p1 p0 vdd vss
@@ -31,26 +29,20 @@ xd2n split_n res_b vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as
 xd2p split_n res_b vdd vdd sky130_fd_pr__pfet_01v8 w=4.5 l=0.15 nf=1 ad=1.305 as=1.305 pd=9.58 ps=9.58
 xtgn split_p vdd res_b vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58              $ resp leg, always on, stands in for the inverter
 xtgp split_p vss res_b vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xd3an mid_n split_n vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58         $ fan-out about 4
-xd3ap mid_n split_n vdd vdd sky130_fd_pr__pfet_01v8 w=7.5 l=0.15 nf=1 ad=2.175 as=2.175 pd=15.58 ps=15.58
-xd3bn mid_p split_p vss vss sky130_fd_pr__nfet_01v8 w=3.5 l=0.15 nf=1 ad=1.015 as=1.015 pd=7.58 ps=7.58         $ fan-out about 4
-xd3bp mid_p split_p vdd vdd sky130_fd_pr__pfet_01v8 w=10.5 l=0.15 nf=1 ad=3.045 as=3.045 pd=21.58 ps=21.58
-xd4an resn mid_n vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58              $ 15 nfet switch gates
-xd4ap resn mid_n vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58             $ rise sets IH turn-on at ss cold
-xd4bn resp mid_p vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58             $ fall sets IH turn-on at ss cold
-xd4bp resp mid_p vdd vdd sky130_fd_pr__pfet_01v8 w=36 l=0.15 nf=1 ad=10.44 as=10.44 pd=72.58 ps=72.58           $ 15 pfet switch gates
-
-* IH BIAS
-xrhn ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42         $ diode, high vgs so the nfet mirrors stay short
-xrhm vbph ibias vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42          $ ibias again for the pfet side
-xrhp vbph vbph vdd vdd sky130_fd_pr__pfet_01v8 w=0.63 l=0.15 nf=1 ad=0.1827 as=0.1827 pd=1.84 ps=1.84           $ diode, high vgs so the pfet mirrors stay short
-* Start-up: the mirror gates (about 1 pF a line) would follow the wrong rail through the supply ramp and
-* then slew on 40 uA. Each line gets a MiM capacitor to the rail that turns its mirrors on, so it starts near
-* its bias and the diode settles it.
-xkickn ibias vdd sky130_fd_pr__cap_mim_m3_1 w=20 l=20
-xkickp vbph vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+xd3an mid_n split_n vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58         $ fan-out about 3
+xd3ap mid_n split_n vdd vdd sky130_fd_pr__pfet_01v8 w=4.5 l=0.15 nf=1 ad=1.305 as=1.305 pd=9.58 ps=9.58
+xd3bn mid_p split_p vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58         $ fan-out about 4
+xd3bp mid_p split_p vdd vdd sky130_fd_pr__pfet_01v8 w=7.5 l=0.15 nf=1 ad=2.175 as=2.175 pd=15.58 ps=15.58
+xd4an resn mid_n vss vss sky130_fd_pr__nfet_01v8 w=4.5 l=0.15 nf=1 ad=1.305 as=1.305 pd=9.58 ps=9.58            $ fan-out about 3 into 15 nfet switch gates
+xd4ap resn mid_n vdd vdd sky130_fd_pr__pfet_01v8 w=13.5 l=0.15 nf=1 ad=3.915 as=3.915 pd=27.58 ps=27.58         $ rise sets IH turn-on at ss cold
+xd4bn resp mid_p vss vss sky130_fd_pr__nfet_01v8 w=9 l=0.15 nf=1 ad=2.61 as=2.61 pd=18.58 ps=18.58              $ fall sets IH turn-on at ss cold
+xd4bp resp mid_p vdd vdd sky130_fd_pr__pfet_01v8 w=27 l=0.15 nf=1 ad=7.83 as=7.83 pd=54.58 ps=54.58             $ fan-out about 4 into 15 pfet switch gates
 
 * IL BIAS
+xrhn ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42         $ diode, reference for the IL and cascode lines
+* A MiM capacitor to vdd starts ibias near its bias through the supply ramp and steadies it while the
+* ring switches.
+xkickn ibias vdd sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 xrlt vbpl ibias vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42           $ about 6 uA from ibias
 xrlpc vbpl vcp mp vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26             $ cascode
 xrlp mp vbpl vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=1 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26                $ IL pfet reference
@@ -66,21 +58,21 @@ xrcm vcp ibias vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.
 xrcp vcp vcp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42                $ weak diode puts vcp one vdsat below
 
 * STAGES
-xs0 p14 p0 resn resp ibias vbph vbnl vbpl vcn vcp vdd vss ring_stage
-xs1 p0 p1 resn resp ibias vbph vbnl vbpl vcn vcp vdd vss ring_stage
-xs2 p1 p2 resn resp ibias vbph vbnl vbpl vcn vcp vdd vss ring_stage
-xs3 p2 p3 resn resp ibias vbph vbnl vbpl vcn vcp vdd vss ring_stage
-xs4 p3 p4 resn resp ibias vbph vbnl vbpl vcn vcp vdd vss ring_stage
-xs5 p4 p5 resn resp ibias vbph vbnl vbpl vcn vcp vdd vss ring_stage
-xs6 p5 p6 resn resp ibias vbph vbnl vbpl vcn vcp vdd vss ring_stage
-xs7 p6 p7 resn resp ibias vbph vbnl vbpl vcn vcp vdd vss ring_stage
-xs8 p7 p8 resn resp ibias vbph vbnl vbpl vcn vcp vdd vss ring_stage
-xs9 p8 p9 resn resp ibias vbph vbnl vbpl vcn vcp vdd vss ring_stage
-xs10 p9 p10 resn resp ibias vbph vbnl vbpl vcn vcp vdd vss ring_stage
-xs11 p10 p11 resn resp ibias vbph vbnl vbpl vcn vcp vdd vss ring_stage
-xs12 p11 p12 resn resp ibias vbph vbnl vbpl vcn vcp vdd vss ring_stage
-xs13 p12 p13 resn resp ibias vbph vbnl vbpl vcn vcp vdd vss ring_stage
-xs14 p13 p14 resn resp ibias vbph vbnl vbpl vcn vcp vdd vss ring_stage
+xs0 p14 p0 resn resp vbnl vbpl vcn vcp vdd vss ring_stage
+xs1 p0 p1 resn resp vbnl vbpl vcn vcp vdd vss ring_stage
+xs2 p1 p2 resn resp vbnl vbpl vcn vcp vdd vss ring_stage
+xs3 p2 p3 resn resp vbnl vbpl vcn vcp vdd vss ring_stage
+xs4 p3 p4 resn resp vbnl vbpl vcn vcp vdd vss ring_stage
+xs5 p4 p5 resn resp vbnl vbpl vcn vcp vdd vss ring_stage
+xs6 p5 p6 resn resp vbnl vbpl vcn vcp vdd vss ring_stage
+xs7 p6 p7 resn resp vbnl vbpl vcn vcp vdd vss ring_stage
+xs8 p7 p8 resn resp vbnl vbpl vcn vcp vdd vss ring_stage
+xs9 p8 p9 resn resp vbnl vbpl vcn vcp vdd vss ring_stage
+xs10 p9 p10 resn resp vbnl vbpl vcn vcp vdd vss ring_stage
+xs11 p10 p11 resn resp vbnl vbpl vcn vcp vdd vss ring_stage
+xs12 p11 p12 resn resp vbnl vbpl vcn vcp vdd vss ring_stage
+xs13 p12 p13 resn resp vbnl vbpl vcn vcp vdd vss ring_stage
+xs14 p13 p14 resn resp vbnl vbpl vcn vcp vdd vss ring_stage
 
 * WIRE LOAD
 cw0 p0 vss 1f                                                  $ stage to stage

@@ -138,9 +138,10 @@ first whole-converter runs on transistors added R4 to R19.
    * - R7
      - Power 1.70 mW at tt, from 0.65 pF of ring switch gates.
      - serious
-     - Smaller switches behind the core's own drivers. The core with its drivers still draws 0.57 mW at tt
-       against a 0.2 mW share (0.55 pF of switch gate).
-     - ``static`` prints ``power_mw`` (row ``power``, pending).
+     - Gate-switched IH legs with no IH mirrors, and drivers sized to the smaller gate load: the whole
+       converter draws 1.454 mW at tt in place of 1.603 mW (one converter run at 0.5 ns, schematic,
+       doc/notes/ring-power.md). The switches still hold about 0.42 pF against the 0.3 pF budget.
+     - ``static`` prints ``power_mw`` (row ``power``).
    * - R8
      - The logic bench listed a cell, so signoff refused its figures, and the reset row stood as a tool fault.
      - serious
@@ -174,7 +175,8 @@ first whole-converter runs on transistors added R4 to R19.
    * - R13
      - The power budget booked 0.15 mW for a ring core whose switch gates alone took 0.42 mW.
      - serious
-     - Budget of 1.25 mW with the ring core at 0.2 mW. Not met yet (R7).
+     - Budget of 1.25 mW with the ring core at 0.2 mW. The row's 1.5 mW is met, the budget is not: the
+       gate-switched core draws 0.418 mW at tt (R7).
      - ``static`` prints ``power_mw``.
    * - R14
      - A transfer budget of 0.15 count let through ten times what the SNDR sum and the G budget allow.
@@ -201,8 +203,9 @@ first whole-converter runs on transistors added R4 to R19.
    * - R17
      - fH at ss was 4 % over the row, and the drawn core would drop the loads of its output routes.
      - minor
-     - fH of 435 MHz at ss and 1.62 V on the schematic. The routes to the sampler stay as 2 fF loads at the
-       top level and in the ring bench. On the extracted core fH falls to 352 MHz (doc/notes/ring-layout.md).
+     - fH of 456 MHz at ss and 1.62 V on the schematic of the gate-switched core. The routes to the sampler
+       stay as 2 fF loads at the top level and in the ring bench. The extracted core alone gives 418.5 MHz
+       (ring_core bench); the ring bench has not run on it yet (doc/notes/ring-layout.md).
      - ``ring`` bench; ``signoff/ring.toml`` row ``ring_core_fih`` on the extracted core.
    * - R18
      - Stops from 1.6 to 1.8 ns end their residue at the clk edge at ss.

@@ -57,3 +57,8 @@ The converter benches still simulate the ring schematic, whose 1 fF inner wire e
 the drawn 5.7 fF. Until the ring meets ring_fih on the extracted core, the ring's layout key stays out of
 signoff/dootick.toml. The next step is a stage whose ring nodes carry less wire, for example both inverter
 halves in one well row with the sources above and below, and sizes taken again with the extracted loads.
+
+The ring core now has gate-switched IH legs and no IH mirrors (the note on ring core power, section Core E).
+Drawn by the same script, it gives 418.5 MHz on the extracted core at ss and 1.62 V (ring_core bench), so the
+ring's own row is met. The ring bench with the phase sampler has not been run on this extracted core yet,
+and the converter benches still simulate the schematic.
