@@ -205,7 +205,7 @@ first whole-converter runs on transistors added R4 to R19.
      - minor
      - fH of 456 MHz at ss and 1.62 V on the schematic of the gate-switched core. The routes to the sampler
        stay as 2 fF loads at the top level and in the ring bench. The extracted core alone gives 418.5 MHz
-       (ring_core bench); the ring bench has not run on it yet (doc/notes/ring-layout.md).
+       (ring_core bench), and 380 MHz with the phase sampler in the ring bench (doc/notes/ring-layout.md).
      - ``ring`` bench; ``signoff/ring.toml`` row ``ring_core_fih`` on the extracted core.
    * - R18
      - Stops from 1.6 to 1.8 ns end their residue at the clk edge at ss.

@@ -60,5 +60,7 @@ halves in one well row with the sources above and below, and sizes taken again w
 
 The ring core now has gate-switched IH legs and no IH mirrors (the note on ring core power, section Core E).
 Drawn by the same script, it gives 418.5 MHz on the extracted core at ss and 1.62 V (ring_core bench), so the
-ring's own row is met. The ring bench with the phase sampler has not been run on this extracted core yet,
-and the converter benches still simulate the schematic.
+ring's own row is met. The ring bench, with the phase sampler as schematic beside the extracted core, gives
+380 MHz at ss and 1.62 V and 593 MHz at 1.98 V (`signoff sim` of the ring deck with the ring's layout key,
+against 352 MHz for the mirrored core), still under the 400 MHz of ring_fih. The sampler's first flop rank
+loads every node on top of the drawn wire. The converter benches therefore still simulate the schematic.
