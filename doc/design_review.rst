@@ -198,8 +198,8 @@ first whole-converter runs on transistors added R4 to R19.
        still loses its residue at ss, because the old selection's clear outlasts the delayed window
        (doc/notes/selection-against-delayed-stop.md).
      - ``make start-width-short`` timing runs; the ``dynamic`` piece ``jumps`` (three cells up and down)
-       converts at ss (``make dynamic CORNER=ss PIECES=jumps``, error 0.41 LSB) and at tt in sign-off; the
-       piece ``late`` jumps by four cells at tt.
+       converts at ss (``make dynamic CORNER=ss PIECES=jumps``, error 0.41 LSB); the piece ``late`` jumps by
+       four cells at tt.
    * - R17
      - fH at ss was 4 % over the row, and the drawn core would drop the loads of its output routes.
      - minor

@@ -7,6 +7,8 @@ from dootick import converter, logic, measure
 from dootick.static import COUNT_MAX, COUNT_MIN, TC_NS, calibrate, corner_settings, trimmed
 
 OVERRANGE_NS = 2.05
+# pieces that run only when named, outside sign-off
+NAMED_ONLY = ("jumps",)
 # R15: a Stop after Start has fallen, and a frame without a Stop (None)
 LATE_NS = 4.4
 
@@ -47,7 +49,8 @@ def main(argv=None):
     settings = dict(include_text=include_text, supply=supply, vtrim=vtrim, start_high_ns=args.start_high)
     jobs = [("forced", dict(workdir=workdir / "forced", intervals_ns=[0.1] * converter.sample_count("forced")[1],
                             mode="forced", **settings))]
-    chosen = {name: kept for name, kept in pieces().items() if not args.pieces or name in args.pieces}
+    chosen = {name: kept for name, kept in pieces().items()
+              if (name in args.pieces if args.pieces else name not in NAMED_ONLY)}
     if not chosen:
         raise SystemExit(f"no piece named {args.pieces}")
     jobs += [(name, dict(workdir=workdir / name, intervals_ns=intervals(kept), **settings))

@@ -22,6 +22,9 @@ MODEL_BENCH = ROOT / "model" / "dootick_model_tb.sv"
 TOP = ROOT / "circuit" / "dootick.sp"
 
 TAPS = 10
+# taps a normal sample can select, and the two that calibration forces
+PATH_TAPS = tuple(range(2, 11))
+CAL_TAPS = (2, 4)
 STAGES = 15
 TRANSITIONS_PER_CYCLE = 30
 PERIOD_NS = 5.0
@@ -54,6 +57,17 @@ class Parameters:
     transfer_advance: list     # transitions per 5 ns frame, IL part included
     code_setup_ns: float = 0.0  # a tap reads 1 when it rose this long before sd
     sources: dict = field(default_factory=dict)
+    transfer_width_ns: list = None  # res width at the ring core, one a table row; None: the interval
+    path_shift_ns: dict = None      # tap 2 to 10: res width of that tap's path less the table's
+    cal_shift_ns: dict = None       # forced taps 2 and 4 in calibration, likewise
+
+    def __post_init__(self):
+        if self.transfer_width_ns is None:
+            self.transfer_width_ns = list(self.transfer_ns)
+        if self.path_shift_ns is None:
+            self.path_shift_ns = {tap: 0.0 for tap in PATH_TAPS}
+        if self.cal_shift_ns is None:
+            self.cal_shift_ns = {tap: 0.0 for tap in CAL_TAPS}
 
     @property
     def f_high_ghz(self):
@@ -63,8 +77,13 @@ class Parameters:
         taps = np.asarray(self.taps_ns, dtype=float)
         stages = np.asarray(self.stages_ns, dtype=float)
         intervals = np.asarray(self.transfer_ns, dtype=float)
+        widths = np.asarray(self.transfer_width_ns, dtype=float)
         advances = np.asarray(self.transfer_advance, dtype=float)
-        values = np.concatenate([taps, stages, intervals, advances,
+        if sorted(self.path_shift_ns) != list(PATH_TAPS) or sorted(self.cal_shift_ns) != list(CAL_TAPS):
+            raise ModelError(f"path shifts for taps {sorted(self.path_shift_ns)} and calibration taps "
+                             f"{sorted(self.cal_shift_ns)}, expected {list(PATH_TAPS)} and {list(CAL_TAPS)}")
+        shifts = list(self.path_shift_ns.values()) + list(self.cal_shift_ns.values())
+        values = np.concatenate([taps, stages, intervals, widths, advances, shifts,
                                  [self.stop_offset_ns, self.cal_offset_ns, self.f_low_ghz, self.code_setup_ns]])
         if not np.all(np.isfinite(values)):
             raise ModelError("a model parameter is not finite")
@@ -74,8 +93,10 @@ class Parameters:
             raise ModelError("tap times must rise from s0 on")
         if np.any(stages <= 0) or self.f_low_ghz <= 0:
             raise ModelError("stage delays and fL must be positive")
-        if intervals.size != advances.size or intervals.size < 2 or np.any(np.diff(intervals) <= 0):
-            raise ModelError("the transfer table needs two or more rising intervals, one advance each")
+        if intervals.size != advances.size or intervals.size != widths.size or intervals.size < 2:
+            raise ModelError("the transfer table needs two or more rows of interval, width and advance")
+        if np.any(np.diff(intervals) <= 0) or np.any(np.diff(widths) <= 0):
+            raise ModelError("the transfer table's intervals and widths must rise")
 
     def text(self):
         self.check()
@@ -83,7 +104,10 @@ class Parameters:
         lines += [f"stop_offset {self.stop_offset_ns:.6f}", f"cal_offset {self.cal_offset_ns:.6f}",
                   f"code_setup {self.code_setup_ns:.6f}", f"f_low {self.f_low_ghz:.7f}"]
         lines += [f"stage {k} {value:.6f}" for k, value in enumerate(self.stages_ns)]
-        lines += [f"transfer {x:.6f} {y:.6f}" for x, y in zip(self.transfer_ns, self.transfer_advance)]
+        lines += [f"transfer {x:.6f} {w:.6f} {y:.6f}"
+                  for x, w, y in zip(self.transfer_ns, self.transfer_width_ns, self.transfer_advance)]
+        lines += [f"path {tap} {self.path_shift_ns[tap]:.6f}" for tap in PATH_TAPS]
+        lines += [f"cal_path {tap} {self.cal_shift_ns[tap]:.6f}" for tap in CAL_TAPS]
         notes = [f"# {key}: {value}" for key, value in self.sources.items()]
         return "\n".join(notes + lines) + "\n"
 
@@ -313,8 +337,9 @@ def _first_after(times, at, name):
 
 # FRONT END AND LINE
 # One short run of the whole top at the trimmed vtrim, with rst_n high so that the ring idles: a frame
-# with Stop and Start at the same pin time, frames whose Stop follows tap 3 by a stepped margin, and a
-# calibration frame in which sd comes from C_REP.
+# with Stop and Start at the same pin time, frames whose Stop follows tap 3 by a stepped margin, one frame
+# with sd in the middle of each cell, and calibration frames in which sd comes from C_REP and tap 2, then
+# tap 4, is forced.
 # vtrim comes through 100 ohm here, not the converter runs' 1 kohm, so that the line's footer gates
 # settle within a few ns of the supply ramp and the first frame already sees the trimmed delay.
 FRONT_FIRST_NS = 8.0
@@ -322,24 +347,47 @@ FRONT_TRIM_OHM = 100
 # the first and last frames' tap times must agree this well
 FRONT_SETTLED_NS = 0.002
 FRONT_STEP_PS = 5
-# sd after tap 3 in the setup frames; the code flop's decision point lies inside this span
+# sd after tap 3 in the setup frames. The Stop path's own offset (30 to 45 ps) adds to these, so the span
+# brackets the code flops' decision point at every corner, and the 5 ps steps place it to 2.5 ps.
 SETUP_TAP = 3
-SETUP_MARGINS_NS = tuple(round(-0.02 + 0.02 * k, 3) for k in range(9))
+SETUP_MARGINS_NS = tuple(round(-0.025 + 0.005 * k, 3) for k in range(15))
+# Stop pin interval of the frame for cell n is (n + PATH_STOP_CELLS) Tc, which puts sd near the middle of
+# the cell with the Stop path's offset added
+PATH_STOP_CELLS = 0.3
 # a flop output is read this long before the clk pin edge of its frame
 READ_BEFORE_NS = 0.02
 EDGE_PS = 60
 SOURCE_OHM = 100
 
 
+class Frame(NamedTuple):
+    kind: str          # offset, setup, path, cal, or switch (dropped while force_sel rises)
+    stop_ns: float     # Stop pin after Start, None in calibration
+    tap: int           # tap the frame selects (path, cal), else 0
+
+
+def front_end_frames(tap_ns=SETUP_TAP * TC_NS):
+    """The front-end frames in run order; tap_ns is the expected tap-3 time that places the setup Stops."""
+    frames = [Frame("offset", 0.0, 0)]
+    frames += [Frame("setup", round(tap_ns + margin, 4), 0) for margin in SETUP_MARGINS_NS]
+    # the last path frame has the earliest residue, which has ended before cal_en and force_en rise
+    frames += [Frame("path", round((n + PATH_STOP_CELLS) * TC_NS, 4), n + 2) for n in reversed(range(TAPS - 1))]
+    frames += [Frame("cal", None, 2), Frame("switch", None, 4), Frame("cal", None, 4)]
+    return frames
+
+
 def front_end_deck(include_text, supply, vtrim, top=TOP, tap_ns=SETUP_TAP * TC_NS):
-    """The front-end deck; tap_ns is the expected tap-3 time that places the setup frames' Stops."""
+    """The front-end deck, the Start pin times of its frames and the frames."""
     ports = subckt_ports(top, "dootick")
-    frames = 2 + len(SETUP_MARGINS_NS)
-    starts = [FRONT_FIRST_NS + k * PERIOD_NS for k in range(frames)]
-    stops = [(starts[0], 1.0)] + [(start + tap_ns + margin, 1.0)
-                                  for start, margin in zip(starts[1:-1], SETUP_MARGINS_NS)]
-    cal_at = starts[-1] - PERIOD_NS + START_HIGH_NS + 0.5
+    frames = front_end_frames(tap_ns)
+    starts = [FRONT_FIRST_NS + k * PERIOD_NS for k in range(len(frames))]
+    stops = [start + frame.stop_ns for start, frame in zip(starts, frames) if frame.stop_ns is not None]
     edge = EDGE_PS / 1000
+    first_cal = next(k for k, frame in enumerate(frames) if frame.kind == "cal")
+    cal_at = starts[first_cal] - PERIOD_NS + START_HIGH_NS + 0.5
+    # force_sel rises 0.5 ns after a clk edge, as the logic raises it, and the frame it rises in is dropped
+    switch = next(k for k, frame in enumerate(frames) if frame.kind == "switch")
+    select_at = starts[switch] - PERIOD_NS + 4.8 + 0.5
 
     def pulses(times, high_ns):
         points = [(0, 0)]
@@ -347,10 +395,14 @@ def front_end_deck(include_text, supply, vtrim, top=TOP, tap_ns=SETUP_TAP * TC_N
             points += [(at, 0), (at + edge, supply), (at + edge + high_ns, supply), (at + 2 * edge + high_ns, 0)]
         return _pwl(points)
 
+    def step(at):
+        return _pwl([(0, 0), (at, 0), (at + edge, supply)])
+
     nets = {port: port for port in ports}
     nets["vss"] = "0"
-    saved = ["clk", f"code{SETUP_TAP}", "xdut.s0", "xdut.sd"] + [f"xdut.t{k}" for k in range(1, TAPS + 1)]
-    end_ns = starts[-1] + 3.0
+    saved = (["clk", "xdut.s0", "xdut.sd", "xdut.res"] + [f"code{k}" for k in range(1, 9)]
+             + [f"xdut.t{k}" for k in range(1, TAPS + 1)])
+    end_ns = starts[-1] + 5.0
     lines = [
         "Dootick front end and trimmed line",
         include_text.rstrip("\n"),
@@ -366,17 +418,18 @@ def front_end_deck(include_text, supply, vtrim, top=TOP, tap_ns=SETUP_TAP * TC_N
         "* PINS THROUGH THEIR SOURCE IMPEDANCE",
         f"vstart start_source 0 {pulses(starts, START_HIGH_NS)}",
         f"rstart start_source start {SOURCE_OHM}",
-        "* Stop with Start, then after tap 3 by a stepped margin, then none (calibration)",
-        f"vstop stop_source 0 {pulses([at for at, _ in stops], 1.0)}",
+        f"vstop stop_source 0 {pulses(stops, 1.0)}",
         f"rstop stop_source stop {SOURCE_OHM}",
         f"vclk clk_source 0 {pulses([at + 4.8 for at in starts], PERIOD_NS / 2)}",
         f"rclk clk_source clk {SOURCE_OHM}",
         f"vrst rst_source 0 {_pwl([(0, 0), (3.0, supply)])}",
         f"rrst rst_source rst_n {SOURCE_OHM}",
-        f"vcal cal_source 0 {_pwl([(0, 0), (cal_at, 0), (cal_at + edge, supply)])}",
+        f"vcal cal_source 0 {step(cal_at)}",
         f"rcal cal_source cal_en {SOURCE_OHM}",
-        f"rforce force_en 0 {SOURCE_OHM}",
-        f"rsel force_sel 0 {SOURCE_OHM}",
+        f"vforce force_source 0 {step(cal_at)}",
+        f"rforce force_source force_en {SOURCE_OHM}",
+        f"vsel sel_source 0 {step(select_at)}",
+        f"rsel sel_source force_sel {SOURCE_OHM}",
         "",
         "* CONVERTER",
         "xdut " + " ".join(nets[port] for port in ports) + " dootick",
@@ -398,70 +451,106 @@ def front_end_deck(include_text, supply, vtrim, top=TOP, tap_ns=SETUP_TAP * TC_N
         ".endc",
         ".end",
     ]
-    return "\n".join(lines) + "\n", starts, [at - start for (at, _), start in zip(stops, starts)]
+    return "\n".join(lines) + "\n", starts, frames
 
 
-def front_end_figures(waves, supply, starts, intervals):
-    """Tap times, Stop path offsets and the code flops' setup (ns) from the front-end waveforms.
+def _pulse_in(rises, falls, begin_s, end_s, name):
+    """Width of the first pulse that rises inside [begin_s, end_s)."""
+    inside = rises[(rises >= begin_s) & (rises < end_s)]
+    if not inside.size:
+        raise ModelError(f"no {name} pulse between {begin_s * 1e9:.3f} and {end_s * 1e9:.3f} ns")
+    later = falls[falls > inside[0]]
+    if not later.size:
+        raise ModelError(f"the {name} pulse at {inside[0] * 1e9:.3f} ns never ends")
+    return later[0] - inside[0]
 
-    The first frame has Stop with Start, the last is a calibration frame, and the ones between have sd
-    after tap 3 by stepped margins; intervals holds the Stop pin's delay after Start in every frame but
-    the last. The Stop path's offset is averaged over those frames. The setup is the middle of the gap
-    between the largest margin that code 3 missed and the smallest it caught.
+
+def front_end_figures(waves, supply, starts, frames):
+    """Tap times, Stop path offsets, the code flops' setup and the residue widths (ns) from the front end.
+
+    The Stop path's offset is averaged over the frames with a Stop, the calibration offset over the
+    calibration frames. The setup is the middle of the gap between the largest sd - t3 margin that code 3
+    missed and the smallest it caught. Each path frame gives the interval (selected tap less sd) and the
+    res width of its tap's path, each calibration frame those of its forced tap.
     """
     time_s, level = waves["time"], supply / 2
     s0 = rising(time_s, waves["v(xdut.s0)"], level)
     sd = rising(time_s, waves["v(xdut.sd)"], level)
     clock = rising(time_s, waves["v(clk)"], level)
+    res_rises = rising(time_s, waves["v(xdut.res)"], level)
+    res_falls = rising(time_s, -waves["v(xdut.res)"], -level)
     taps = [rising(time_s, waves[f"v(xdut.t{k})"], level) for k in range(1, TAPS + 1)]
+    if len(starts) != len(frames):
+        raise ModelError(f"{len(starts)} Start times for {len(frames)} frames")
     edges = []
     for start in starts:
         s0_at = _first_after(s0, start * 1e-9, "s0")
         sd_at = _first_after(sd, start * 1e-9, "sd")
         edges.append((s0_at, sd_at, [_first_after(tap, s0_at, f"t{k}") for k, tap in enumerate(taps, 1)]))
-    frames = np.array([[at - s0_at for at in tap_at] for s0_at, _, tap_at in edges]) * 1e9
-    drift = np.max(np.abs(frames[-1] - frames[0]))
+    tap_times = np.array([[at - s0_at for at in tap_at] for s0_at, _, tap_at in edges]) * 1e9
+    drift = np.max(np.abs(tap_times[-1] - tap_times[0]))
     if drift > FRONT_SETTLED_NS:
         raise ModelError(f"tap times move by {drift * 1e3:.1f} ps between the first and last frames; "
                          "the line has not settled")
 
-    missed, caught = [], []
-    for start, (s0_at, sd_at, tap_at) in zip(starts[1:-1], edges[1:-1]):
+    def codes(start):
         read = _first_after(clock, start * 1e-9, "clk") - READ_BEFORE_NS * 1e-9
-        value = float(np.interp(read, time_s, waves[f"v(code{SETUP_TAP})"]))
-        if 0.25 * supply < value < 0.75 * supply:
-            raise ModelError(f"code{SETUP_TAP} reads {value:.3f} V, neither 0 nor 1")
-        margin = (sd_at - tap_at[SETUP_TAP - 1]) * 1e9
-        (caught if value > level else missed).append(margin)
+        values = [float(np.interp(read, time_s, waves[f"v(code{k})"])) for k in range(1, 9)]
+        for k, value in enumerate(values, 1):
+            if 0.25 * supply < value < 0.75 * supply:
+                raise ModelError(f"code{k} reads {value:.3f} V, neither 0 nor 1")
+        return [value > level for value in values]
+
+    # code flops' setup
+    missed, caught = [], []
+    for start, frame, (s0_at, sd_at, tap_at) in zip(starts, frames, edges):
+        if frame.kind == "setup":
+            margin = (sd_at - tap_at[SETUP_TAP - 1]) * 1e9
+            (caught if codes(start)[SETUP_TAP - 1] else missed).append(margin)
     if not missed or not caught or max(missed) > min(caught):
         raise ModelError(f"code{SETUP_TAP} does not switch once across sd - t{SETUP_TAP} margins: "
                          f"missed {np.round(missed, 4).tolist()}, caught {np.round(caught, 4).tolist()}")
-    if len(intervals) != len(starts) - 1:
-        raise ModelError(f"{len(intervals)} Stop intervals for {len(starts) - 1} frames with a Stop")
-    offsets = [(sd_at - s0_at) * 1e9 - interval for (s0_at, sd_at, _), interval in zip(edges, intervals)]
-    calibration = edges[-1]
+
+    # offsets and residues
+    offsets, cal_offsets, paths, cal_paths = [], [], {}, {}
+    for start, frame, (s0_at, sd_at, tap_at) in zip(starts, frames, edges):
+        if frame.stop_ns is not None:
+            offsets.append((sd_at - s0_at) * 1e9 - frame.stop_ns)
+        elif frame.kind == "cal":
+            cal_offsets.append((sd_at - s0_at) * 1e9)
+        if frame.kind not in ("path", "cal"):
+            continue
+        if frame.kind == "path" and sum(codes(start)) != frame.tap - 2:
+            raise ModelError(f"the frame for tap {frame.tap} reads code {codes(start)}, "
+                             f"not {frame.tap - 2} ones")
+        width = _pulse_in(res_rises, res_falls, sd_at, (start + PERIOD_NS) * 1e-9, "res") * 1e9
+        pair = ((tap_at[frame.tap - 1] - sd_at) * 1e9, width)
+        (paths if frame.kind == "path" else cal_paths)[frame.tap] = pair
     return {
-        "taps_ns": frames.mean(axis=0).tolist(),
+        "taps_ns": tap_times.mean(axis=0).tolist(),
         "stop_offset_ns": float(np.mean(offsets)),
-        "cal_offset_ns": (calibration[1] - calibration[0]) * 1e9,
+        "cal_offset_ns": float(np.mean(cal_offsets)),
         "code_setup_ns": (max(missed) + min(caught)) / 2,
+        "paths": paths,
+        "cal_paths": cal_paths,
     }
 
 
 def front_end(workdir, include_text, supply, vtrim, top=TOP):
-    """Tap times after s0, the Stop path's offsets and the code flops' setup (ns), from one run of the top.
+    """Tap times after s0, the Stop path's offsets, the code flops' setup and the residue widths of every
+    tap's path (ns), from one run of the top.
 
     top is the file whose dootick subcircuit the include text brings in; its port list is read from there.
     """
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
-    text, starts, intervals = front_end_deck(include_text, supply, vtrim, top)
+    text, starts, frames = front_end_deck(include_text, supply, vtrim, top)
     began = time.monotonic()
     log = run_ngspice(text, workdir, "front_end.sp")
     (workdir / "front_end.log").write_text(log)
     _progress("front end", began)
     try:
-        result = front_end_figures(_read_waves(workdir / "front_end.txt"), supply, starts, intervals)
+        result = front_end_figures(_read_waves(workdir / "front_end.txt"), supply, starts, frames)
     except ModelError as error:
         raise ModelError(f"{error} (see {workdir})") from None
     result["wall_s"] = time.monotonic() - began
@@ -578,14 +667,121 @@ def _progress(name, began):
 
 
 # TRANSFER
+# The transfer bench holds each interval for a few samples, as the static intervals and the calibration do,
+# and the model takes the mean of the samples after the first. Consecutive advances telescope, so their
+# mean carries the phase read's error once rather than once a sample. A held width also locks the ring to
+# the frame at integer and half-integer advances, as it does in the converter, and a table can follow those
+# steps only where it was measured. The first sample after a change is dropped, because the IH bias lines
+# still remember the previous width. The span reaches down to 0.5 Tc, because the shortest residue at the
+# ring comes from a Stop just inside a code flop's setup (0.15 ns of interval at ss).
+TRANSFER_POINTS_TC = (0.5, 0.7, 0.9, 1.1, 1.3, 1.5, 1.7, 1.9, 2.1, 2.7, 3.2)
+TRANSFER_HOLD = (4, 1)
+# The forced-tap widths are held longer, because a lock can take six frames to pull in (tap 2 at tt went
+# 5.73, 5.77, 5.83, 5.88, 5.95 before it settled at 6.00), and the forced-tap check allows 0.13 count.
+CAL_HOLD = (12, 6)
 
-def transfer_table(workdir, include_text, supply):
-    """Mean advance against the selector's input interval, from the transfer bench on transistors."""
+
+def transfer_schedule(points_tc=TRANSFER_POINTS_TC, hold=TRANSFER_HOLD):
+    """Holds of (interval, frames, frames dropped) over the span."""
+    return [(round(point * TC_NS, 6), *hold) for point in points_tc]
+
+
+def held_means(intervals, widths, advances, holds):
+    """Mean interval, res width and advance of each hold after its dropped frames.
+
+    The samples come in hold order; holds lists (interval, frames, frames dropped).
+    """
+    intervals, widths, advances = (np.asarray(values, dtype=float) for values in (intervals, widths, advances))
+    total = sum(frames for _, frames, _ in holds)
+    if not intervals.size == widths.size == advances.size == total:
+        raise ModelError(f"{intervals.size} intervals, {widths.size} widths and {advances.size} advances "
+                         f"for holds of {total} frames")
+    rows, begin = [], 0
+    for _, frames, dropped in holds:
+        if not 1 <= dropped < frames:
+            raise ModelError(f"a hold of {frames} frames cannot drop {dropped}")
+        if np.ptp(intervals[begin:begin + frames]) > 0.002:
+            raise ModelError(f"the hold at {intervals[begin]:.4f} ns does not hold its interval")
+        kept = slice(begin + dropped, begin + frames)
+        rows.append((intervals[kept].mean(), widths[kept].mean(), advances[kept].mean()))
+        begin += frames
+    rows = np.array(rows)
+    return rows[:, 0].tolist(), rows[:, 1].tolist(), rows[:, 2].tolist()
+
+
+def transfer_table(workdir, include_text, supply, holds=None):
+    """Interval, res width and mean advance of each hold, from the transfer bench on transistors."""
     from dootick import transfer
 
-    measurement = transfer.measure(Path(workdir), include_text, supply)
-    intervals, advances = transfer.table(measurement)
-    return [float(x) for x in intervals], [float(y) for y in advances]
+    workdir = Path(workdir)
+    holds = transfer_schedule() if holds is None else list(holds)
+    schedule = [interval for interval, frames, _ in holds for _ in range(frames)]
+    measurement = transfer.measure(workdir, include_text, supply, schedule)
+    table = transfer.read_table(workdir / "transfer.txt")
+    time_s, level = table["time"], supply / 2
+    rises = rising(time_s, table["v(res)"], level)
+    falls = rising(time_s, -table["v(res)"], -level)
+    starts, first_kept = transfer.frames(schedule)
+    widths = [_pulse_in(rises, falls, start * 1e-9, (start + PERIOD_NS) * 1e-9, "res") * 1e9
+              for start in starts[first_kept:first_kept + len(schedule)]]
+    return held_means(measurement.intervals_ns, widths, measurement.advances, holds)
+
+
+def path_shifts(line, intervals, widths):
+    """Res width of each path in the top less the transfer bench's width at the same interval (ns)."""
+    def shift(pair):
+        interval, width = pair
+        if not intervals[0] - 0.02 <= interval <= intervals[-1] + 0.02:
+            raise ModelError(f"a front-end interval of {interval:.4f} ns lies outside the transfer table")
+        return width - float(np.interp(interval, intervals, widths))
+    paths = {tap: shift(line["paths"][tap]) for tap in PATH_TAPS}
+    cal = {tap: shift(line["cal_paths"][tap]) for tap in CAL_TAPS}
+    return paths, cal
+
+
+def residue_widths(line, intervals, widths, stops_ns):
+    """Res widths that the model's equations give for Stops at stops_ns, then for forced taps 2 and 4."""
+    paths, _ = path_shifts(line, intervals, widths)
+    taps = line["taps_ns"]
+    found = []
+    for stop in stops_ns:
+        sd = stop + line["stop_offset_ns"]
+        boundary = sum(1 for tap in taps[:8] if tap < sd - line["code_setup_ns"])
+        found.append(float(np.interp(taps[boundary + 1] - sd, intervals, widths)) + paths[boundary + 2])
+    return found + [line["cal_paths"][tap][1] for tap in CAL_TAPS]
+
+
+def target_holds(line, intervals, widths, stops_ns, resolution_ns=0.001):
+    """Transfer bench holds whose res widths equal those of the Stops at stops_ns and of the forced taps.
+
+    Returns (interval, frames, frames dropped) in interval order, the forced taps held for CAL_HOLD.
+    """
+    found = residue_widths(line, intervals, widths, stops_ns)
+    holds = {}
+    for index, width in enumerate(found):
+        if not widths[0] - 0.02 <= width <= widths[-1] + 0.02:
+            raise ModelError(f"a res width of {width:.4f} ns lies outside the transfer table")
+        if width < widths[0]:
+            interval = intervals[0] + (width - widths[0]) * (intervals[1] - intervals[0]) / (widths[1] - widths[0])
+        elif width > widths[-1]:
+            interval = intervals[-1] + (width - widths[-1]) * (intervals[-1] - intervals[-2]) / (widths[-1] - widths[-2])
+        else:
+            interval = float(np.interp(width, widths, intervals))
+        key = round(round(interval / resolution_ns) * resolution_ns, 6)
+        hold = CAL_HOLD if index >= len(found) - len(CAL_TAPS) else TRANSFER_HOLD
+        holds[key] = max(holds.get(key, hold), hold)
+    return [(interval, *holds[interval]) for interval in sorted(holds)]
+
+
+def merged_table(coarse, fine, apart_ns=0.002):
+    """Rows of both tables in interval order; a coarse row this close to a fine one gives way."""
+    rows = [row for row in zip(*fine)]
+    rows += [row for row in zip(*coarse) if min(abs(row[0] - other[0]) for other in rows) > apart_ns]
+    rows.sort()
+    table = [list(column) for column in zip(*rows)]
+    if np.any(np.diff(table[0]) <= 0) or np.any(np.diff(table[1]) <= 0):
+        raise ModelError("the merged transfer table's intervals and widths do not both rise")
+    return table
 
 
 # INCLUDES
@@ -653,14 +849,21 @@ def check_calibration(transistor_g, transistor_n2, reference, samples=CHECK_SAMP
     return max(offset, inverse)
 
 
-def model_parameters(workdir, include_text, supply, vtrim, transfer=None, sources=None, workers=1):
+def model_parameters(workdir, include_text, supply, vtrim, transfer=None, sources=None, workers=1,
+                     stops_ns=None):
     """Model parameters of the trimmed converter from its block benches on transistors.
 
-    The front-end, ring core and transfer runs go on a pool of `workers` ngspice processes.
+    transfer, when given, is (intervals, advances) or (intervals, res widths, advances) in place of the
+    transfer bench. Otherwise the transfer bench runs twice: held intervals over the whole span, then held
+    intervals that give the res widths of Stops at stops_ns (the static bench's nine by default) and of
+    the forced taps. The front-end, ring core and first transfer runs go on a pool of `workers` ngspice
+    processes, and the second transfer run follows them.
     """
     workdir = Path(workdir)
     if not isinstance(workers, int) or workers < 1:
         raise ValueError(f"the number of ngspice workers must be a positive count, not {workers!r}")
+    if stops_ns is None:
+        from dootick.static import INTERVALS_NS as stops_ns
     with ThreadPoolExecutor(max_workers=workers) as pool:
         line = pool.submit(front_end, workdir / "front_end", include_text, supply, vtrim)
         ring = pool.submit(ring_core, workdir / "ring_core", include_text, supply)
@@ -668,12 +871,22 @@ def model_parameters(workdir, include_text, supply, vtrim, transfer=None, source
                                                                 include_text, supply)
         line, ring = line.result(), ring.result()
         if table is not None:
-            transfer = table.result()
-    origin = "given table" if table is None else "transfer bench"
+            coarse = table.result()
+    if table is None:
+        origin = "given table"
+        intervals, widths, advances = transfer if len(transfer) == 3 else (transfer[0], transfer[0], transfer[1])
+    else:
+        origin = "transfer bench, held intervals over the span and at the static and forced-tap residues"
+        fine = transfer_table(workdir / "transfer_targets", include_text, supply,
+                              target_holds(line, coarse[0], coarse[1], stops_ns))
+        intervals, widths, advances = merged_table(coarse, fine)
+    paths, cal = path_shifts(line, intervals, widths)
     parameters = Parameters(line["taps_ns"], line["stop_offset_ns"], line["cal_offset_ns"], ring["f_low_ghz"],
-                            ring["stages_ns"], list(transfer[0]), list(transfer[1]), line["code_setup_ns"],
+                            ring["stages_ns"], list(intervals), list(advances), line["code_setup_ns"],
                             sources={"line": "front-end run of the trimmed top", "ring": "ring core run",
-                                     "transfer": origin, **(sources or {})})
+                                     "transfer": origin, "paths": "front-end run against the transfer table",
+                                     **(sources or {})},
+                            transfer_width_ns=list(widths), path_shift_ns=paths, cal_shift_ns=cal)
     parameters.write(workdir / "model.par")
     return parameters
 

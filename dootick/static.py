@@ -19,6 +19,9 @@ WORKERS = {"ss": 4, "tt": 4, "ff": 4}
 # samples are paid three times a corner instead of nine. Neighbours differ by under one cell, so the code
 # never jumps by more than one cell at a change.
 GROUPS = ((0, 1, 2), (3, 4, 5), (6, 7, 8))
+# The model's front-end and first transfer runs each take about as long as the converter runs, so they go side
+# by side; they are small decks.
+MODEL_WORKERS = 2
 
 # Ring advances a sample can give: at most 26 transitions on average over the whole range, the
 # calibration's tap 4 included, and one count of shaped error either way.
@@ -127,9 +130,10 @@ def main(argv=None):
                                            supply=supply, vtrim=vtrim, intervals_ns=intervals,
                                            start_high_ns=args.start_high,
                                            kept=len(group) * converter.KEPT_SAMPLES)))
-    # the model's block benches run beside the converter runs, one at a time
+    # the model's block benches run beside the converter runs, two at a time
     with ThreadPoolExecutor(max_workers=1) as side:
-        parameters = side.submit(model.model_parameters, workdir / "model", include_text, supply, vtrim)
+        parameters = side.submit(model.model_parameters, workdir / "model", include_text, supply, vtrim,
+                                 workers=MODEL_WORKERS)
         runs = converter.run_many(jobs, workers)
         parameters = parameters.result()
 

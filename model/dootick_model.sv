@@ -51,22 +51,35 @@ module dootick_model #(
   real f_low;                  // ring at IL, GHz
   real stage_delay[STAGES];    // ring stages at IH, ns
   real table_interval[MAX_POINTS];  // selector input interval, ns
+  real table_width[MAX_POINTS];     // res width at the ring core, ns
   real table_advance[MAX_POINTS];   // transitions per 5 ns frame, IL part included
   int  points;
+  real path_shift[2:TAPS];     // res width of a tap's path less the table's at the same interval, ns
+  real cal_shift[2:TAPS];      // the same for a tap forced in calibration (2 and 4)
   real jitter;                 // transitions rms per sample, zero until the .noise estimate
   int  jitter_seed;
   real threshold[CYCLE];       // transition positions within one cycle
   real f_high;
 
   // PARAMETER FILE
-  // Lines of "name value" or "name index value" (tap, stage) or "transfer interval advance"; '#' starts
-  // a comment. Every entry must be present once, or the model stops.
+  // Lines of "name value", "name index value" (tap, stage, path, cal_path) or "transfer interval width
+  // advance"; '#' starts a comment. Every entry must be present once, or the model stops.
+  function automatic real number(input string word, input int line_number);
+    real value;
+    string rest;
+    if ($sscanf(word, "%f%s", value, rest) != 1)
+      $fatal(1, "model parameters line %0d: '%s' is not a number", line_number, word);
+    return value;
+  endfunction
+
   function automatic void read_parameters(input string path);
     int file, fields, index, line_number;
-    string line, name, extra;
-    real first, second;
+    string line, name, extra, word1, word2, word3;
+    real first, second, third;
     int seen_tap[1:TAPS];
     int seen_stage[STAGES];
+    int seen_path[2:TAPS];
+    int seen_cal[2:TAPS];
     int seen_scalar[4];
 
     file = $fopen(path, "r");
@@ -74,15 +87,20 @@ module dootick_model #(
     foreach (seen_tap[k]) seen_tap[k] = 0;
     foreach (seen_stage[k]) seen_stage[k] = 0;
     foreach (seen_scalar[k]) seen_scalar[k] = 0;
+    foreach (seen_path[k]) seen_path[k] = 0;
+    foreach (seen_cal[k]) seen_cal[k] = 0;
     points = 0;
     line_number = 0;
     while ($fgets(line, file)) begin
       line_number++;
       name = "";
-      fields = $sscanf(line, "%s %f %f %s", name, first, second, extra);
+      fields = $sscanf(line, "%s %s %s %s %s", name, word1, word2, word3, extra);
       if (fields <= 0 || name.len() == 0 || name.substr(0, 0) == "#") continue;
-      if (fields == 4) $fatal(1, "model parameters line %0d: trailing '%s'", line_number, extra);
-      if (name == "tap" || name == "stage") begin
+      if (fields == 5) $fatal(1, "model parameters line %0d: trailing '%s'", line_number, extra);
+      if (fields >= 2) first = number(word1, line_number);
+      if (fields >= 3) second = number(word2, line_number);
+      if (fields >= 4) third = number(word3, line_number);
+      if (name == "tap" || name == "stage" || name == "path" || name == "cal_path") begin
         index = int'(first);
         if (fields != 3 || real'(index) != first)
           $fatal(1, "model parameters line %0d: '%s' needs an index and a value", line_number, name);
@@ -90,16 +108,25 @@ module dootick_model #(
           if (index < 1 || index > TAPS) $fatal(1, "model parameters line %0d: tap %0d", line_number, index);
           tap[index] = second;
           seen_tap[index]++;
-        end else begin
+        end else if (name == "stage") begin
           if (index < 0 || index >= STAGES) $fatal(1, "model parameters line %0d: stage %0d", line_number, index);
           stage_delay[index] = second;
           seen_stage[index]++;
+        end else if (name == "path") begin
+          if (index < 2 || index > TAPS) $fatal(1, "model parameters line %0d: path %0d", line_number, index);
+          path_shift[index] = second;
+          seen_path[index]++;
+        end else begin
+          if (index != 2 && index != 4) $fatal(1, "model parameters line %0d: cal_path %0d", line_number, index);
+          cal_shift[index] = second;
+          seen_cal[index]++;
         end
       end else if (name == "transfer") begin
-        if (fields != 3) $fatal(1, "model parameters line %0d: transfer needs two values", line_number);
+        if (fields != 4) $fatal(1, "model parameters line %0d: transfer needs three values", line_number);
         if (points == MAX_POINTS) $fatal(1, "model parameters: more than %0d transfer points", MAX_POINTS);
         table_interval[points] = first;
-        table_advance[points] = second;
+        table_width[points] = second;
+        table_advance[points] = third;
         points++;
       end else begin
         if (name == "stop_offset") begin stop_offset = first; seen_scalar[0]++; end
@@ -119,10 +146,13 @@ module dootick_model #(
       if (seen_stage[k] != 1) $fatal(1, "model parameters: stage %0d given %0d times", k, seen_stage[k]);
     foreach (seen_scalar[k])
       if (seen_scalar[k] != 1) $fatal(1, "model parameters: stop_offset, cal_offset, code_setup and f_low once each");
+    foreach (seen_path[k])
+      if (seen_path[k] != 1) $fatal(1, "model parameters: path %0d given %0d times", k, seen_path[k]);
+    if (seen_cal[2] != 1 || seen_cal[4] != 1) $fatal(1, "model parameters: cal_path 2 and 4 once each");
     if (points < 2) $fatal(1, "model parameters: the transfer table needs two or more points");
     for (int k = 1; k < points; k++)
-      if (!(table_interval[k] > table_interval[k - 1]))
-        $fatal(1, "model parameters: transfer intervals must rise");
+      if (!(table_interval[k] > table_interval[k - 1]) || !(table_width[k] > table_width[k - 1]))
+        $fatal(1, "model parameters: transfer intervals and widths must rise");
     if (!(tap[1] > 0.0)) $fatal(1, "model parameters: tap 1 must come after s0");
     for (int k = 2; k <= TAPS; k++)
       if (!(tap[k] > tap[k - 1])) $fatal(1, "model parameters: tap %0d does not follow tap %0d", k, k - 1);
@@ -161,17 +191,30 @@ module dootick_model #(
   endfunction
 
   // TRANSFER
-  // The end segments are extended by at most EXTEND_NS, because the calibration interval at tap 2 can sit a
-  // few ps under the table's first point (C_REP's path against s0 and cell 1).
-  function automatic real advance_at(input real x);
+  // The selector turns the interval into a res width, which sets the ring's advance. The table carries
+  // both steps as the transfer bench's selector measured them, and the path shifts move the width to
+  // that of the tap path actually selected. Either lookup extends its end segments by at most EXTEND_NS.
+  function automatic void check_range(input string name, input real x, input real low, input real high);
+    if (x < low - EXTEND_NS || x > high + EXTEND_NS)
+      $fatal(1, "model: %s %.4f ns lies outside the transfer table (%.4f to %.4f ns)", name, x, low, high);
+  endfunction
+
+  function automatic real width_at(input real x);
     int k;
-    if (x < table_interval[0] - EXTEND_NS || x > table_interval[points - 1] + EXTEND_NS)
-      $fatal(1, "model: interval %.4f ns lies outside the transfer table (%.4f to %.4f ns)", x,
-             table_interval[0], table_interval[points - 1]);
+    check_range("interval", x, table_interval[0], table_interval[points - 1]);
     k = 1;
     while (k < points - 1 && table_interval[k] < x) k++;
-    return table_advance[k - 1] + (table_advance[k] - table_advance[k - 1])
+    return table_width[k - 1] + (table_width[k] - table_width[k - 1])
            * (x - table_interval[k - 1]) / (table_interval[k] - table_interval[k - 1]);
+  endfunction
+
+  function automatic real advance_at(input real w);
+    int k;
+    check_range("res width", w, table_width[0], table_width[points - 1]);
+    k = 1;
+    while (k < points - 1 && table_width[k] < w) k++;
+    return table_advance[k - 1] + (table_advance[k] - table_advance[k - 1])
+           * (w - table_width[k - 1]) / (table_width[k] - table_width[k - 1]);
   endfunction
 
   function automatic real gaussian();
@@ -192,6 +235,7 @@ module dootick_model #(
   real high_time;              // Start pin high time of this frame, once it has fallen
   logic calibrating, forced, forced_tap4;
   logic pending;
+  real width;                  // res width at the ring core, ns
 
   initial begin
     code = '0;
@@ -199,6 +243,7 @@ module dootick_model #(
     hit = 1'b0;
     pending = 1'b0;
     interval = -1.0;
+    width = 0.0;
     start_at = 0.0;
     high_time = 0.0;
   end
@@ -219,9 +264,11 @@ module dootick_model #(
     selected = forced ? (forced_tap4 ? 4 : 2) : boundary + 2;
     if (forced || !(tap[9] < decided || late)) begin
       interval = tap[selected] - sd;
+      width = width_at(interval) + (forced ? cal_shift[selected] : path_shift[selected]);
       pending = 1'b1;
     end else begin
       interval = -1.0;
+      width = 0.0;
       pending = 1'b0;
     end
   endtask
@@ -256,7 +303,7 @@ module dootick_model #(
     frame = $realtime - last_clk;
     last_clk = $realtime;
     if (!rst_n) advance = CYCLE * f_high * frame;
-    else if (pending) advance = advance_at(interval) + CYCLE * f_low * (frame - FRAME_NS);
+    else if (pending) advance = advance_at(width) + CYCLE * f_low * (frame - FRAME_NS);
     else advance = CYCLE * f_low * frame;
     if (jitter > 0.0) advance += jitter * gaussian();
     pending = 1'b0;

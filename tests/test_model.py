@@ -67,6 +67,32 @@ def test_known_transfer_gives_its_mean_advance(tmp_path):
     assert np.mean(counts) == pytest.approx(5.5, abs=2 * gap / 64)
 
 
+def test_path_shift_moves_the_width_at_the_ring(tmp_path):
+    # 0.55 ns selects tap 4 at an interval of 0.25 ns; the table's selector adds 0.1 ns and tap 4's path
+    # 0.05 ns more, so the ring sees 0.40 ns and advances 4 + 10 (0.40 - 0.2) = 6.0 transitions a frame
+    parameters = ideal(transfer=([0.1, 0.7], [4.0, 10.0]))
+    parameters.transfer_width_ns = [0.2, 0.8]
+    parameters.path_shift_ns[4] = 0.05
+    parameters.path_shift_ns[5] = -0.05
+    stages = parameters.stages_ns
+    gap = 30 * max(stages) / (2 * sum(stages))
+    records, _ = model.simulate(parameters, [0.55] * 64, "load", g=0.3, n2=4.0, work=tmp_path)
+    counts = [record.transitions for record in records if record.line >= 0]
+    assert np.mean(counts) == pytest.approx(6.0, abs=2 * gap / 64)
+
+
+def test_calibration_takes_its_own_path_shifts(tmp_path):
+    _, reference = model.convert(ideal(), INTERVALS_NS[:1], cal_samples=16, settle=8, work=tmp_path)
+    shifted = ideal()
+    shifted.cal_shift_ns[2] = 0.02
+    shifted.path_shift_ns[2] = -0.02
+    _, moved = model.convert(shifted, INTERVALS_NS[:1], cal_samples=16, settle=8, work=tmp_path, name="moved")
+    # 20 ps more at tap 2 is 30 (fH - fL) 0.02 = 0.28 transition more in N2, and 1/G falls by half that
+    slope = 30 * (F_HIGH - F_LOW)
+    assert moved.n2 - reference.n2 == pytest.approx(slope * 0.02, abs=2 / 16 + 1 / 256)
+    assert 1 / moved.g - 1 / reference.g == pytest.approx(-slope * 0.01, abs=2 / 16)
+
+
 def test_frame_without_stop_advances_at_il(tmp_path):
     records, _ = model.simulate(ideal(), [None] * 40, "load", g=0.3, n2=4.0, work=tmp_path)
     counts = [record.transitions for record in records if record.line >= 0]
@@ -132,6 +158,9 @@ def test_good_file_runs(tmp_path):
     lambda text: text + "tap 2 0.4\n",
     lambda text: text.replace("tap 5 1.000000", "tap 5 0.100000"),
     lambda text: "\n".join(line for line in text.splitlines() if not line.startswith("transfer")),
+    lambda text: text.replace("path 7 ", "# path 7 "),
+    lambda text: text.replace("cal_path 4 ", "cal_path 3 "),
+    lambda text: text.replace("transfer 0.180000 0.180000", "transfer 0.180000"),
 ])
 def test_garbled_file_fails(tmp_path, edit):
     with pytest.raises(model.ModelError):
@@ -152,6 +181,64 @@ def test_interval_outside_the_table_fails(tmp_path):
                                 n2=4.0, work=tmp_path)
     counts = [record.transitions for record in records if record.line >= 0]
     assert np.mean(counts) == pytest.approx(7.5, abs=2 / 20)
+
+
+# TRANSFER TABLE
+
+def test_held_means_drop_the_first_frames_of_each_hold():
+    intervals = [0.2] * 4 + [0.4] * 6
+    widths = [0.39, 0.38, 0.38, 0.38, 0.6, 0.6, 0.6, 0.58, 0.58, 0.58]
+    advances = [9.0, 5.0, 5.2, 5.4, 1.0, 2.0, 3.0, 8.0, 8.0, 8.3]
+    holds = [(0.2, 4, 1), (0.4, 6, 3)]
+    x, w, a = model.held_means(intervals, widths, advances, holds)
+    assert x == pytest.approx([0.2, 0.4])
+    assert w == pytest.approx([0.38, 0.58])
+    assert a == pytest.approx([5.2, 8.1])
+    with pytest.raises(model.ModelError, match="for holds of 10 frames"):
+        model.held_means(intervals[:-1], widths[:-1], advances[:-1], holds)
+    with pytest.raises(model.ModelError, match="does not hold"):
+        model.held_means([0.2, 0.2, 0.3, 0.2] + [0.4] * 6, widths, advances, holds)
+    with pytest.raises(model.ModelError, match="cannot drop"):
+        model.held_means(intervals, widths, advances, [(0.2, 4, 4), (0.4, 6, 3)])
+
+
+def test_merged_table_prefers_the_fine_rows():
+    coarse = ([0.1, 0.2, 0.3], [0.3, 0.4, 0.5], [4.0, 6.0, 8.0])
+    fine = ([0.201, 0.25], [0.401, 0.45], [6.4, 7.0])
+    x, w, a = model.merged_table(coarse, fine)
+    assert x == pytest.approx([0.1, 0.201, 0.25, 0.3])
+    assert a == pytest.approx([4.0, 6.4, 7.0, 8.0])
+    with pytest.raises(model.ModelError, match="do not both rise"):
+        model.merged_table(coarse, ([0.25], [0.39], [7.0]))
+
+
+def _line(setup=0.04):
+    paths = {tap: (0.3, 0.3 + 0.15 + 0.01 * (tap % 3)) for tap in range(2, 11)}
+    return {"taps_ns": [0.2 * k for k in range(1, 11)], "stop_offset_ns": 0.03, "code_setup_ns": setup,
+            "paths": paths, "cal_paths": {2: (0.17, 0.3), 4: (0.57, 0.74)}}
+
+
+def test_residue_widths_follow_the_selected_path():
+    intervals, widths = [0.1, 0.7], [0.29, 0.89]
+    # 0.45 ns: sd at 0.48 selects tap 4 (interval 0.32, path shift 0.15 + 0.01 - 0.19 = -0.03)
+    # 0.8 ns: sd at 0.83 lies 30 ps after tap 4, inside a 40 ps setup, so tap 5 (interval 0.17)
+    found = model.residue_widths(_line(), intervals, widths, [0.45, 0.8])
+    assert found[0] == pytest.approx(0.32 + 0.19 - 0.03)
+    assert found[1] == pytest.approx(0.17 + 0.19 + 0.15 + 0.02 - 0.19)
+    assert found[2:] == pytest.approx([0.3, 0.74])
+    later = model.residue_widths(_line(setup=0.02), intervals, widths, [0.8])
+    assert later[0] == pytest.approx(0.37 + 0.19 + 0.15 - 0.19)
+
+
+def test_target_holds_give_those_widths_on_the_bench():
+    intervals, widths = [0.1, 0.4, 0.7], [0.29, 0.59, 0.89]
+    holds = model.target_holds(_line(), intervals, widths, [0.45])
+    assert [hold[0] for hold in holds] == pytest.approx(sorted([0.32 - 0.03, 0.3 - 0.19, 0.74 - 0.19]),
+                                                         abs=0.0011)
+    # the forced taps' widths (0.30 and 0.74 ns) are held longer
+    assert [hold[1:] for hold in holds] == [model.CAL_HOLD, model.TRANSFER_HOLD, model.CAL_HOLD]
+    with pytest.raises(model.ModelError, match="outside the transfer table"):
+        model.target_holds(_line(), [0.1, 0.2], [0.29, 0.39], [0.45])
 
 
 # BLOCK BENCH READING
@@ -198,50 +285,85 @@ def test_subckt_ports_join_continuation_lines(tmp_path):
         model.subckt_ports(path, "other")
 
 
+PATH_OFFSETS = {tap: 0.14 + 0.015 * ((tap - 2) % 3) for tap in range(2, 11)}
+
+
 def _front_end_waves(setup_ns=0.05, stop_offset_ns=0.01, cal_offset_ns=0.21, flip=None, supply=1.8):
-    """Front-end waves with known edges: taps every 0.2 ns after s0, code 3 set when sd follows t3 by setup."""
-    _, starts, intervals = model.front_end_deck("", supply, 1.0)
-    time_ns = np.arange(0.0, starts[-1] + 3.0, 0.002)
-    edges = {name: [] for name in ["clk", "code3", "xdut.s0", "xdut.sd"] + [f"xdut.t{k}" for k in range(1, 11)]}
-    for index, start in enumerate(starts):
+    """Front-end waves with known edges: taps every 0.2 ns after s0, code k set when sd follows tap k by
+    the setup, and res from 1 ns after sd for the selected tap's interval plus its path offset."""
+    _, starts, frames = model.front_end_deck("", supply, 1.0)
+    time_ns = np.arange(0.0, starts[-1] + 5.0, 0.002)
+    names = ["clk", "xdut.s0", "xdut.sd", "xdut.res"] + [f"code{k}" for k in range(1, 9)]
+    edges = {name: [] for name in names + [f"xdut.t{k}" for k in range(1, 11)]}
+    for index, (start, frame) in enumerate(zip(starts, frames)):
         s0 = start + 0.4
         edges["xdut.s0"].append((s0, s0 + 2.5))
         for k in range(1, 11):
             edges[f"xdut.t{k}"].append((s0 + 0.2 * k, s0 + 2.5 + 0.2 * k))
-        if index == len(starts) - 1:
+        if frame.stop_ns is None:
             sd = s0 + cal_offset_ns
         else:
-            sd = s0 + intervals[index] + stop_offset_ns
+            sd = s0 + frame.stop_ns + stop_offset_ns
         edges["xdut.sd"].append((sd, sd + 1.0))
         edges["clk"].append((start + 4.8, start + 7.3))
-        caught = sd - (s0 + 0.6) > setup_ns
+        caught = [sd - (s0 + 0.2 * k) > setup_ns for k in range(1, 9)]
         if flip == index:
-            caught = not caught
-        if caught:
-            edges["code3"].append((sd + 0.3, start + 4.9))
+            caught[2] = not caught[2]
+        for k, bit in enumerate(caught, 1):
+            if bit:
+                edges[f"code{k}"].append((sd + 0.3, start + 4.9))
+        if frame.kind == "cal" or frame.kind == "switch":
+            selected, offset = frame.tap, 0.12 + 0.03 * (frame.tap == 4)
+        else:
+            selected = sum(caught) + 2
+            offset = PATH_OFFSETS[selected]
+        # the 20 ps ramps take 20 ps off a pulse's width at mid-level
+        edges["xdut.res"].append((sd + 1.0, sd + 1.0 + s0 + 0.2 * selected - sd + offset + 0.02))
     waves = {"time": time_ns * 1e-9}
     for name, pairs in edges.items():
         level = np.zeros_like(time_ns)
         for rise, fall in pairs:
             level = np.maximum(level, np.clip((time_ns - rise) / 0.02, 0, 1) * np.clip((fall - time_ns) / 0.02, 0, 1))
         waves[f"v({name})"] = level * supply
-    return waves, starts, intervals
+    return waves, starts, frames
 
 
 def test_front_end_figures_read_offsets_and_setup():
-    waves, starts, intervals = _front_end_waves()
-    found = model.front_end_figures(waves, 1.8, starts, intervals)
+    waves, starts, frames = _front_end_waves()
+    found = model.front_end_figures(waves, 1.8, starts, frames)
     assert np.allclose(found["taps_ns"], [0.2 * k for k in range(1, 11)], atol=0.001)
     assert found["stop_offset_ns"] == pytest.approx(0.01, abs=0.001)
     assert found["cal_offset_ns"] == pytest.approx(0.21, abs=0.001)
-    assert found["code_setup_ns"] == pytest.approx(0.05, abs=0.011)
-    later, _, _ = _front_end_waves(setup_ns=0.09, stop_offset_ns=-0.01)
-    found = model.front_end_figures(later, 1.8, starts, intervals)
-    assert found["code_setup_ns"] == pytest.approx(0.09, abs=0.011)
+    assert found["code_setup_ns"] == pytest.approx(0.05, abs=0.003)
+    later, _, _ = _front_end_waves(setup_ns=0.02, stop_offset_ns=-0.01)
+    found = model.front_end_figures(later, 1.8, starts, frames)
+    assert found["code_setup_ns"] == pytest.approx(0.02, abs=0.003)
     assert found["stop_offset_ns"] == pytest.approx(-0.01, abs=0.001)
 
 
+def test_front_end_figures_read_every_path_width():
+    waves, starts, frames = _front_end_waves()
+    found = model.front_end_figures(waves, 1.8, starts, frames)
+    assert sorted(found["paths"]) == list(range(2, 11))
+    for tap, (interval, width) in found["paths"].items():
+        # sd sits about 0.3 Tc into the cell before tap - 1
+        assert 0.2 < interval < 0.35
+        assert width - interval == pytest.approx(PATH_OFFSETS[tap], abs=0.002)
+    assert found["cal_paths"][2][0] == pytest.approx(0.4 - 0.21, abs=0.001)
+    assert found["cal_paths"][2][1] - found["cal_paths"][2][0] == pytest.approx(0.12, abs=0.002)
+    assert found["cal_paths"][4][1] - found["cal_paths"][4][0] == pytest.approx(0.15, abs=0.002)
+
+
 def test_front_end_figures_fail_on_a_code_that_flips_back():
-    waves, starts, intervals = _front_end_waves(flip=7)
+    waves, starts, frames = _front_end_waves(flip=7)
     with pytest.raises(model.ModelError, match="does not switch once"):
-        model.front_end_figures(waves, 1.8, starts, intervals)
+        model.front_end_figures(waves, 1.8, starts, frames)
+
+
+def test_front_end_figures_fail_on_a_path_frame_with_the_wrong_code():
+    waves, starts, frames = _front_end_waves()
+    path = next(k for k, frame in enumerate(frames) if frame.kind == "path" and frame.tap == 6)
+    waves["v(code4)"] = np.where((waves["time"] > starts[path] * 1e-9) & (waves["time"] < (starts[path] + 5) * 1e-9),
+                                 0.0, waves["v(code4)"])
+    with pytest.raises(model.ModelError, match="the frame for tap 6"):
+        model.front_end_figures(waves, 1.8, starts, frames)

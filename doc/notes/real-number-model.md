@@ -17,7 +17,9 @@ every tap is a fixed time after s0.
   forces the selection, and the interval is that tap's time less sd. An overrange sample sets no pulse
   unless the selection is forced.
 - In calibration (cal_en) sd comes from C_REP and MUX_CAL at its own offset, and the Stop pin is ignored.
-- At every clk edge the ring phase advances by the transfer table's value at the interval, or by
+- The selector turns the interval into a res width: the transfer table's width at that interval, plus the
+  shift of the selected tap's path (or of the forced tap's path in calibration).
+- At every clk edge the ring phase advances by the transfer table's value at that res width, or by
   30 fL Ts when no pulse was set, and at 30 fH per ns while rst_n is low (res held high).
 - Transition j of a cycle moves stage j mod 15. The stage delays at IH place the 30 thresholds within the
   cycle, and ph_x is the stages whose transition count changed between the last two clk edges.
@@ -36,19 +38,32 @@ mismatch sample of the bench that uses the model.
 | `code_setup` | how long before sd a tap must rise for its code flop to read 1, ns | front-end run (`static`), 0 (`mismatch`) |
 | `f_low` | ring at IL, GHz | ring core run |
 | `stage s` | stage delay at IH, ns (s = 0 to 14) | ring core run |
-| `transfer x a` | advance a (transitions per 5 ns frame, IL part included) at selector input interval x, ns | `transfer` bench (`static`), a line through the seed's fH and fL (`mismatch`) |
+| `transfer x w a` | res width w at the ring core and advance a (transitions per 5 ns frame, IL part included) at selector input interval x, ns | `transfer` bench, held intervals (`static`); w = x and a line through the seed's fH and fL (`mismatch`) |
+| `path k` | res width of tap k's path in the top less the table's width at the same interval, ns (k = 2 to 10) | front-end run against the transfer table (`static`), 0 (`mismatch`) |
+| `cal_path k` | the same for tap k forced in calibration, ns (k = 2, 4) | front-end run against the transfer table (`static`), 0 (`mismatch`) |
 
-The model stops on a missing, repeated, unknown or garbled entry, on taps out of order, and on an interval
-more than 20 ps outside the transfer table. Within those 20 ps the end segment is extended, because the
-tap-2 calibration interval can sit a few ps under the table's first point (0.177 ns against 0.18 ns at tt,
-where C_REP's path is 23 ps longer than s0 to tap 1).
+The model stops on a missing, repeated, unknown or garbled entry, on taps out of order, on a table whose
+intervals or widths do not rise, and on an interval or width more than 20 ps outside the transfer table.
+Within those 20 ps the end segment is extended.
 
 The front-end run is one short transient of the whole top at the trimmed vtrim, with rst_n high so that the
-ring idles: one frame with Stop at Start's pin time, nine frames whose sd follows tap 3 by -20 to 140 ps in
-20 ps steps, and one frame with cal_en high. The code flops' setup is the middle of the step at which code 3
-turns to 1, so it is known to 10 ps. The ring core run ramps
-the supply with res high, reads the 15 stage delays from the node crossings between 16 and 24 ns, drops res
-and reads the IL transition rate between 30 and 66 ns. The phase sampler is its load.
+ring idles. It has 28 frames: one with Stop at Start's pin time, 15 whose Stop follows tap 3's nominal time by
+-25 to 45 ps in 5 ps steps, one with sd near the middle of each of the nine cells, and three in calibration
+(tap 2 forced, a frame dropped while force_sel rises, tap 4 forced). The code flops' setup is the middle of
+the step at which code 3 turns to 1, so it is known to 2.5 ps. Each cell's frame gives the res width of its
+tap's path (tap n + 2 for cell n) at an interval of about 1.5 Tc, and the calibration frames give the widths
+of the forced taps at their own intervals. The ring core run ramps the supply with res high, reads the 15
+stage delays from the node crossings between 16 and 24 ns, drops res and reads the IL transition rate between
+30 and 66 ns. The phase sampler is its load.
+
+The transfer bench runs twice. The first run covers 0.5 to 3.2 Tc in eleven steps, each interval held for
+four frames and the first of them dropped. Its table and the front-end run give the res width that every
+static interval and either forced tap produces, and the second run holds the bench's intervals that give
+those same widths: four frames (one dropped) for the static intervals and twelve (six dropped) for the forced
+taps. The model takes the rows of both runs. A held width locks the ring to the frame at whole and half
+advances, in the converter as on the bench, so the table is exact only where it was measured, and the second
+run puts rows exactly where `static` evaluates the model. A lock can take six frames to pull in, and the
+forced-tap check allows only 0.13 count, hence the longer holds there.
 
 ## Agreement with the transistors
 
@@ -68,6 +83,109 @@ nominal width offset. Its curvature is judged on transistors by the `transfer` b
 move every code alike and do not enter the best-fit INL, and with a straight transfer the code flops' setup
 only trades one cell of coarse code for one cell of residue, so all three are left at nominal values (0, tap
 1 and 0).
+
+## Agreement on the switched core
+
+The last whole sign-off run gave model_err_lsb of 0.094 to 0.436 LSB and cal_check_ratio of 1.21 to 2.91, both
+worst at ss, while the transistors met static_inl at every corner. We reran the static bench at ss outside
+signoff (commit 1c2622a, nine interval runs of their own, schematic), and the model of that commit against its
+captures reproduces the sign-off figures: 0.436 LSB and 2.91. The static bench at tt with the intervals run
+three to a transient (commit e18245d, schematic) gives 0.125 LSB and 1.21 with the same model.
+
+### Causes
+
+The converter's res pulses are shorter than the transfer bench's, and by an amount that depends on the
+selected tap. The bench drives the selector's sd and t2 pins from 60 ps source edges, and only tap 2's path
+runs. In the converter each tap's delayed edge reaches the pulse former through its own nand3 input, and the
+line and the Stop buffers give other edges. Widths at ss, static bench (converter, xdut.res, every kept
+sample alike to 0.1 ps) against the first held transfer run (bench, at the same interval):
+
+| sample | tap | interval (ns) | converter (ns) | bench (ns) | difference (ps) | nand3 input |
+|---|---|---|---|---|---|---|
+| interval 0 | 2 | 0.2645 | 0.4137 | 0.4541 | -40.4 | A |
+| interval 3 | 5 | 0.3314 | 0.4816 | 0.5231 | -41.5 | A |
+| interval 7 | 8 | 0.2211 | 0.3623 | 0.4087 | -46.4 | A |
+| forced tap 2 | 2 | 0.1694 | 0.3087 | 0.3533 | -44.6 | A |
+| interval 1 | 3 | 0.2868 | 0.4527 | 0.4773 | -24.6 | B |
+| interval 5 | 6 | 0.1761 | 0.3328 | 0.3607 | -27.9 | B |
+| interval 8 | 9 | 0.2435 | 0.4017 | 0.4321 | -30.4 | B |
+| interval 2 | 4 | 0.3092 | 0.4887 | 0.5004 | -11.7 | C |
+| interval 6 | 7 | 0.1985 | 0.3721 | 0.3847 | -12.6 | C |
+| forced tap 4 | 4 | 0.5696 | 0.7511 | 0.7625 | -11.4 | C |
+
+At ss the ring gains about 15 transitions per ns, so 40 ps is 0.6 transition, and the forced-tap 2 and 4
+paths differ by 33 ps, which tilts 1/G by 0.25 count per cell. The shifts are smaller at the other corners:
+-21 to +1 ps at tt (forced taps 2 and 4: -17 and +1 ps) and -11 to +8 ps at ff (-7 and +8 ps). The front-end run now measures every path's
+width in the top, and the model adds each path's shift to the bench's width. Its widths lie within 2 ps of
+the converter's at every sample above.
+
+Held widths lock the ring to the frame. At ss the forced-tap transistor run counts 4 in all 18 tap-2 samples
+and 10 in all 18 tap-4 samples, at tt 6 and 14, and intervals 1 and 5 at ss count 6 and 4 in every sample.
+The same forced run at ss with reltol 1e-4 in place of the default gives the same counts, so the lock is not
+the solver's. The old transfer bench took one or two samples at each interval in a shuffled order, each after
+a different width, and they scattered by up to 0.6 transition (0.4 ns at ss: 7.82 and 8.48). With each
+interval held, the bench's advances converge on the converter's: at ss 3.94, 3.99, 4.00, 4.00 at tap 2's width
+and 9.97, 10.00, 10.00, 10.00 at tap 4's. Between two held rows 40 ps apart the table cannot follow the steps,
+so the second transfer run measures the held advance at the widths that `static` uses.
+
+The code flops' setup was known to 10 ps. At ss, interval 4 (0.8 ns) puts sd 46.47 ps after tap 4. The
+front-end run now brackets the setup between 41.52 ps (code 3 missed) and 46.48 ps (caught), while the
+converter missed tap 4 at 46.47 ps, so interval 4 at ss sits within 0.01 ps of the flops' decision. The
+Stop path's offset itself moves by 0.36 ps from frame to frame in the front-end run (0.1 ps rms), so no
+front-end figure can place a Stop that close to the decision on the right side of it. A miss
+there selects tap 5 with a res of 0.289 ns (3.25 counts), a catch selects tap 6 with about 0.518 ns (6.86
+counts on the bench), and one cell is worth 3.6 counts there against the calibrated 3.0. The transistors' own
+code at interval 4 would move by 0.2 LSB with the decision.
+
+### Attempts
+
+The model was rerun alone (Icarus) against the kept captures and the transistor G and N2 of each static run
+above. Its block benches (front-end run, ring core run, transfer runs) ran on the working tree at the same
+corner, outside signoff, on the same circuits as the static runs. Figures are model against schematic.
+
+| model and block benches | ss model_err_lsb | ss cal_check_ratio | tt model_err_lsb | tt cal_check_ratio |
+|---|---|---|---|---|
+| model and block benches of commit 1c2622a | 0.436 | 2.91 | 0.125 | 1.21 |
+| path widths from the front end, the old single-sample table | 0.229 | 3.39 | | |
+| the same with the held table over the span | 0.208 | 4.85 | 0.031 | 0.97 |
+| the same with held rows at the static and forced-tap widths, four frames | 0.208 | 0.0001 | 0.031 | 1.45 |
+| the same with the forced-tap widths held for twelve frames | 0.208 | 0.0001 | 0.031 | 0.00 |
+
+At ss the forced-tap widths had already settled within four frames (4.00 and 10.00), and twelve give the same.
+The last model against the transistors' codes:
+
+| interval | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 |
+|---|---|---|---|---|---|---|---|---|---|
+| ss, transistors | 0.437 | 1.332 | 2.166 | 3.249 | 4.249 | 5.000 | 5.708 | 6.729 | 7.500 |
+| ss, model | 0.374 | 1.311 | 2.166 | 3.291 | 4.042 | 4.979 | 5.730 | 6.730 | 7.521 |
+| tt, transistors | 0.500 | 1.406 | 2.219 | 3.219 | 4.063 | 4.953 | 5.766 | 6.766 | 7.578 |
+| tt, model | 0.484 | 1.406 | 2.250 | 3.219 | 4.063 | 4.969 | 5.766 | 6.750 | 7.609 |
+
+The static bench at ff (commit 69c796d with these model files, outside signoff, schematic) ran the whole
+chain itself, block benches included, with four-frame holds at the forced-tap widths:
+
+| figure | transistors | model |
+|---|---|---|
+| codes, intervals 0 to 8 | 0.468 1.361 2.213 3.173 4.053 4.867 5.761 6.734 7.574 | 0.481 1.388 2.227 3.159 4.052 4.867 5.773 6.733 7.600 |
+| S2, S4 (16 samples) | 118, 268 | 117, 269 |
+| G, N2 | 0.21333, 7.375 | 0.21053, 7.3125 |
+| model_err_lsb, cal_check_ratio | | 0.027, 0.485 |
+
+The model and block benches of commit 1c2622a, run at ff afterwards, give 0.080 LSB and 1.94 against the same
+transistor figures. At tt and ff both rows now hold. At ss the forced-tap check holds (G 0.33333 and N2 4.000 on both sides), and eight of
+the nine codes lie within 0.063 LSB, but interval 4 is 0.208 LSB off, because the model catches tap 4 and the
+transistors missed it (see above). As a diagnosis only, a setup of 46.6 ps, just outside the front-end
+bracket, makes the model miss it too, and interval 4 then lies 0.063 LSB off. We do not take that value,
+because nothing but the transistor code says it. The row model_agreement cannot hold at ss with these nine
+intervals until the model can tell a Stop 0.01 ps from the flops' decision, which no block bench resolves.
+
+### Run time
+
+The block benches now run in a row beside the converter runs. At ff on a loaded machine the front-end run took
+795 s, the ring core run 72 s and the two transfer runs 714 s and 612 s, 36.5 minutes in all, while the four
+converter runs on two workers took 30 minutes. The static bench took 37 minutes, so the model's benches set
+its length. Two workers for the block benches would run the front-end run beside the ring core and first
+transfer runs and save about 13 minutes.
 
 ## First runs at tt
 

@@ -39,7 +39,7 @@ A longer D is no fix, since at ss the latest residue already ends 4.46 ns after 
 The whole converter at ss converts jumps of three cells. The dynamic bench's piece `jumps` steps the interval
 by 0.6 ns up and down (codes 1, 4, 7, 2 and 5), and `make dynamic CORNER=ss PIECES=jumps` (schematic,
 build/dynamic/ss) gave all 16 samples valid, the largest error 0.411 LSB from the best-fit line and a slope of
-0.968. The piece also runs at tt in every sign-off run.
+0.968. The piece runs only when named, outside sign-off.
 
 The dynamic bench's sweep piece steps about one tap a sample and does not cover the larger jumps. The short bench now
 has a jump run beside its timing run: the code walks up and down by one to eight cells, each code held for a
