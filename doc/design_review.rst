@@ -163,14 +163,17 @@ first whole-converter runs on transistors added R4 to R19.
    * - R11
      - A model with a linear ring would overstate SNDR and agree with the transistors only by luck.
      - serious
-     - The model takes the measured residue-to-advance table of the transfer bench at its corner.
+     - The model takes the measured residue-to-advance table of the transfer bench at its corner, each
+       interval held for several frames because a held width locks the ring to the frame, with rows at the
+       widths of the static intervals and the forced taps (doc/notes/real-number-model.md).
      - ``static`` prints ``model_err_lsb`` (row ``model_agreement``).
    * - R12
      - The selector's pulse shrink differs by corner, and a model looking up the ring with the line's own Tc
        and 3Tc missed N2 by 0.6 count.
      - serious
      - The transfer is measured from the selector's input interval (t2 edge minus Stop edge), and the model
-       takes the Stop path's offsets and the code flops' setup from a front-end run.
+       takes the Stop path's offsets, the code flops' setup (to 2.5 ps) and each tap path's res width from a
+       front-end run. The paths through the pulse former's three nand3 inputs differ by up to 33 ps at ss.
      - ``static`` (``model_stop_offset_ps``, ``model_code_setup_ps``, ``model_err_lsb``).
    * - R13
      - The power budget booked 0.15 mW for a ring core whose switch gates alone took 0.42 mW.
