@@ -16,7 +16,7 @@ stop --[COND]-------[MUX_CAL]-[BUF]- sd -clk-> code[8:1], over
                                       |
 sd -[window latch]-[D]-+   taps t2..t10 -[D]-+-> tap n+2 selected by the code boundary
                        +---------------------+-> res = window AND NOT selected tap (off while rst_n is low)
-ibias -> cascoded IH/IL mirrors -> RING (15 stages, IH while res) -> p[14:0]
+ibias -> cascoded IL mirrors, res -> IH switches -> RING (15 stages, IH while res) -> p[14:0]
 clk -> PHASE SAMPLER (two flop ranks, xor2) -> ph_x[14:0]
 code, over, ph_x -> dootick_logic (retime, align, count, recombine, calibrate) -> dout, valid
 ```

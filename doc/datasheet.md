@@ -26,7 +26,7 @@ up to 29 transitions.
 | clk | in | 200 MHz sample clock, rising 4.8 ns after Start |
 | rst_n | in | low holds the ring at IH (start-up) |
 | vtrim | in | delay-line trim voltage, about 1.0 V at tt |
-| ibias | in | 40 uA into the pin, ring bias |
+| ibias | in | 40 uA into the pin, reference of the ring's IL and cascode bias |
 | cal_en, force_en, force_sel | in | calibration controls from the logic |
 | code[8:1], over | out | thermometer code and overrange flag, valid from Stop + 0.7 ns to the next Stop; over is also set by a Stop while Start is low |
 | hit | out | toggles on every Stop while Start is high; a frame without a Stop leaves it as it was |

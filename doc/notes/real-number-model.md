@@ -179,13 +179,29 @@ bracket, makes the model miss it too, and interval 4 then lies 0.063 LSB off. We
 because nothing but the transistor code says it. The row model_agreement cannot hold at ss with these nine
 intervals until the model can tell a Stop 0.01 ps from the flops' decision, which no block bench resolves.
 
+### On the gate-switched core
+
+With the ring core's IH legs gate-switched (doc/notes/ring-power.md), the static bench ran end to end at each
+corner with these model files and twelve-frame holds at the forced-tap widths (`python -m dootick.static
+--corner CORNER`, schematic, outside signoff, scratch folders static_tt_e, static_ss_e and static_ff_e):
+
+| corner | transistor INL | model_err_lsb | cal_check_ratio | G, N2 (transistors) | G, N2 (model, 16 samples) |
+|---|---|---|---|---|---|
+| tt | 0.056 LSB | 0.029 | 0.48 | 0.23529, 6.000 | 0.23880, 6.000 |
+| ss | 0.107 LSB | 0.083 | 0.00 | 0.33333, 4.000 | 0.33333, 4.000 |
+| ff | 0.057 LSB | 0.025 | 0.00 | 0.19753, 7.875 | 0.19753, 7.875 |
+
+Both rows hold at every corner. At ss interval 4 no longer sits at the code flops' decision on this core: the
+model gives 4.000 and the transistors 4.083.
+
 ### Run time
 
-The block benches now run in a row beside the converter runs. At ff on a loaded machine the front-end run took
+The block benches first ran in a row beside the converter runs. At ff on a loaded machine the front-end run took
 795 s, the ring core run 72 s and the two transfer runs 714 s and 612 s, 36.5 minutes in all, while the four
 converter runs on two workers took 30 minutes. The static bench took 37 minutes, so the model's benches set
-its length. Two workers for the block benches would run the front-end run beside the ring core and first
-transfer runs and save about 13 minutes.
+its length. The static bench now gives them two workers, so the front-end run goes beside the ring core and
+first transfer runs. At tt the bench then took 29 minutes with two other static benches sharing the machine
+(static_tt_e).
 
 ## First runs at tt
 
