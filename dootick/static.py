@@ -11,16 +11,16 @@ from dootick import converter, kit, logic, measure, model, trim
 
 TC_NS = 0.2
 INTERVALS_NS = tuple(round((k + 0.5) * 1.6 / 9, 4) for k in range(9))
-# Each converter run holds 1.3 GB, and signoff runs the three corners and the dynamic bench (three workers)
-# side by side. Four converter runs a corner, and the model's block benches beside them, keep the 15 large
-# processes within 24 GB.
-WORKERS = {"ss": 4, "tt": 4, "ff": 4}
+# A converter run and the model's front-end run each hold 1.2 GB, a transfer run 0.9 GB. signoff runs the
+# three corners beside the dynamic bench (three workers), the transfer bench and the mismatch samples, and
+# four converter runs a corner with two block benches beside them ran out of 24 GB.
+WORKERS = {"ss": 2, "tt": 2, "ff": 2}
 # Three neighbouring intervals share one transient, 16 kept samples each, so the power-up and the discarded
 # samples are paid three times a corner instead of nine. Neighbours differ by under one cell, so the code
 # never jumps by more than one cell at a change.
 GROUPS = ((0, 1, 2), (3, 4, 5), (6, 7, 8))
-# The model's front-end and first transfer runs each take about as long as the converter runs, so they go side
-# by side; they are small decks.
+# The model's block benches take as long as the converter runs, so the front-end run goes beside the ring core
+# and first transfer runs.
 MODEL_WORKERS = 2
 
 # Ring advances a sample can give: at most 26 transitions on average over the whole range, the

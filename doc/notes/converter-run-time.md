@@ -47,8 +47,7 @@ takes its count from the table, and `converter.run_many` refuses a pool with no 
 Each converter run pays for the supply ramp, the reset and five discarded samples (25 ns of its 114 ns) before
 its first kept sample. The static bench now holds three neighbouring intervals in one run, 16 kept samples each,
 so a corner takes the forced run and three runs of 54 samples in place of the forced run and nine of 22. The
-simulated time of a corner falls from 1,240 ns to 1,040 ns, and with four workers the corner's wall time is one
-long run. Neighbouring intervals are 0.18 ns apart, so the code changes by one cell at most where the held
+simulated time of a corner falls from 1,240 ns to 1,040 ns. Neighbouring intervals are 0.18 ns apart, so the code changes by one cell at most where the held
 interval changes, and the first sample at the new interval is a sample like any other, because the ring's phase
 carries over.
 
@@ -56,3 +55,13 @@ At tt (`python -m dootick.static --corner tt`, schematic, with two other benches
 runs took 1,448 to 1,473 s each and the forced run 1,216 s, and the bench 1,498 s. The codes gave an INL of
 0.061 LSB and a power of 1.590 mW, the same as the nine-run bench gave at tt in the whole sign-off run before
 (1.590 mW).
+
+## Memory
+
+A converter run holds 1.2 GB, and so does the model's front-end run, which simulates the whole top; a
+transfer run holds 0.9 GB and a ring core run 0.65 GB. With four converter workers and two block-bench workers
+a corner, the three static corners and five mismatch samples filled the 24 GB, and the kernel killed a
+converter run (`.ci/run` on a fresh clone of commit 785f683, stopped after 12 minutes). signoff runs up to
+eight bench jobs at once. The static bench now keeps two converter workers and two block-bench workers a
+corner, about 4.6 GB, so the three corners, the dynamic bench, the three transfer runs and a ring run stay
+under 20 GB together. The model's block benches then take about as long as the converter runs.
