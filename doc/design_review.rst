@@ -158,8 +158,11 @@ first whole-converter runs on transistors added R4 to R19.
    * - R10
      - CI took 39 minutes, 250 of its 281 core-minutes in the static bench.
      - minor
-     - Both forced taps run in one transient, and the model's block benches run beside the converter runs.
-     - The README gives each bench's core-minutes and the whole ``.ci/run``.
+     - Both forced taps run in one transient, three intervals share each converter run, and the model's
+       block benches run beside the converter runs. Not met: the whole ``.ci/run`` took 57 minutes (commit
+       50682be), because memory allows only two converter workers a corner and the model's held transfer
+       runs take as long as the converter runs.
+     - The README gives each bench's run time and the whole ``.ci/run``.
    * - R11
      - A model with a linear ring would overstate SNDR and agree with the transistors only by luck.
      - serious

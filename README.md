@@ -26,40 +26,53 @@ in `dootick/tables/` (rebuilt by `make tables`). The logic is `rtl/dootick_logic
 
 ## Results
 
-Every figure below is from the schematic (transistors with junction areas and estimated wire loads). Nothing is
-drawn or extracted yet, and the real-number model is not built, so every model row is open. The figures come
-from one whole `signoff run signoff/dootick.toml`, made by `bash .ci/run` on a fresh clone of commit 62ff450
-with an empty HOME; it ended `SIGNOFF OPEN`, with every miss on `signoff/pending`. The bench that printed each
-figure is named beside it.
+The figures below come from one whole `signoff run signoff/dootick.toml` and `signoff run signoff/ring.toml`,
+made by `bash .ci/run` on a fresh clone of commit 50682be with an empty HOME. The bench that printed each
+figure is named beside it, and the last column says what was simulated: the schematic (transistors with
+junction areas and estimated wire loads), the extracted ring core (Magic's capacitance of the drawn core), or
+the real-number model fed by block benches at the same corner. Rows that are not met stand in
+`signoff/pending` with their causes.
 
-| row | limit | tt | ss | ff | bench |
-|---|---|---|---|---|---|
-| ring frequency at IH, 1.62 / 1.98 V | >= 400 MHz | 476 / 642 | 416 / 611 | 526 / 664 | `ring` |
-| ring frequency at IL, corner supply | (budget <= 10 MHz) | 7.2 | 5.3 | 6.1 | `ring` |
-| ring start-up from the supply ramp | <= 20 ns | 10.7 | 13.5 | 8.8 | `ring` |
-| trimmed cell delay (vtrim) | 200 ps | 199.99 (1.004 V) | 200.11 (1.106 V) | 199.82 (0.956 V) | `static` |
-| tap position error, nominal | (budget <= 0.8 ps rms) | 0.001 | 0.002 | 0.005 | `static` |
-| calibrated G (N2), forced-tap runs | | 0.2759 (4.75) | 0.2712 (1.31) | 0.2388 (5.50) | `static` |
-| static INL, nine intervals | <= 0.25 LSB | 0.081 | **0.300** (missed) | 0.053 | `static` |
-| gain error, nine intervals | <= 2 % | 0.34 | 0.53 | 0.16 | `static` |
-| clk after the latest residue | >= 0.1 ns (project row) | 1.33 | 0.31 | 1.70 | `static` |
-| stepping error, every sample | <= 1.0 LSB | 0.29 (44 samples, slope 1.014) | | | `dynamic` |
-| power | <= 1.5 mW | **1.70** (missed) | (1.16) | (2.32) | `static` |
-| logic outputs unknown after reset | 0 | 0 (pytest; signoff refuses the bench) | | | `tests/test_logic.py` |
+| row | limit | tt | ss | ff | bench | view |
+|---|---|---|---|---|---|---|
+| ring frequency at IH, 1.62 / 1.98 V | >= 400 MHz | 545 / 769 | 456 / 709 | 628 / 836 | `ring` | schematic |
+| ring core alone at IH, 1.62 / 1.98 V | >= 400 MHz | 501 / 708 | 419 / 653 | 578 / 769 | `ring_core` (ring.toml) | extracted |
+| ring frequency at IL, 1.62 / 1.98 V | (budget <= 10 MHz) | 6.3 / 9.2 | 5.2 / 9.5 | 6.7 / 8.1 | `ring` | schematic |
+| ring start-up from the supply ramp, 1.62 V | <= 20 ns | 1.9 | 7.3 | 0.7 | `ring` | schematic |
+| trimmed cell delay (vtrim) | 200 ps | 199.99 (1.004 V) | 200.11 (1.106 V) | 199.82 (0.956 V) | `static` | schematic |
+| tap position error, nominal | (budget <= 0.8 ps rms) | 0.001 | 0.002 | 0.005 | `static` | schematic |
+| calibrated G (N2), forced-tap run | | 0.2353 (6.00) | 0.3333 (4.00) | 0.1975 (7.875) | `static` | schematic |
+| static INL, nine intervals | <= 0.25 LSB | 0.056 | 0.107 | 0.057 | `static` | schematic |
+| gain error, nine intervals | <= 2 % | 0.80 | 0.13 | 0.12 | `static` | schematic |
+| stepping error, every sample | <= 1.0 LSB | 0.856 (54 samples, slope 1.025) | | | `dynamic` | schematic |
+| power | <= 1.5 mW | 1.443 | (1.036) | (1.977) | `static` | schematic |
+| INL over 20 mismatch seeds | <= 0.5 LSB | 0.046 (worst seed) | | | `mismatch` | model from schematic block benches |
+| model against transistors, nine codes | <= 0.1 LSB | 0.029 | 0.083 | 0.025 | `static` | model against schematic |
+| forced-tap check, over the 16-sample resolution | <= 1 (project row) | 0.48 | 0.00 | 0.00 | `static` | model against schematic |
+| clk after the latest residue | >= 0.1 ns (project row) | 1.35 | 0.32 | 1.71 | `static` | schematic |
+| largest ring advance, forced taps included | <= 27 (project row) | 15 | 10 | 18 | `static` | schematic |
+| ring transfer, slope against chord | <= 1 % (project row) | **3.57** | **9.02** | 0.97 | `transfer` | schematic |
+| ring transfer, rms residual | <= 1 ps (project row) | **8.41** | **14.68** | **6.53** | `transfer` | schematic |
+| logic outputs unknown after reset | 0 | 0 | | | `logic` | Icarus |
+| SNDR, calibration in 1024 cycles, logic bench, flow | | not built | | | | |
 
-The two misses are on `signoff/pending` with their causes: at ss the res/resb drivers swallow residues under
-about 0.19 ns, so the ring count bends against the residue (doc/notes/ring-short-residue-ss.md), and the ring
-drivers and switch gates take too much power. Both planted faults were caught in the same run.
-`doc/static_inl.png` (made by `make plots` from that run's static logs) shows the nine codes and their INL at
-each corner. `doc/datasheet.md` has the pins, the timing of one sample and the design notes behind these
+Figures in bold miss their row. The transfer rows are pending with their attempts
+(doc/notes/ring-transfer.md, doc/notes/ring-power.md). The ring with the phase sampler gives 380 MHz at ss and
+1.62 V on the extracted core, under the row, so the converter benches still simulate the ring's schematic
+(doc/notes/ring-layout.md). Power at ss and ff is printed but not judged.
+
+Both planted faults of the converter (ring_switch_width, dout_reset_missing) and the layout fault of the ring
+core (gate_contact_spacing) were caught in the same run. `doc/static_inl.png` (`make plots`, from that run's
+static logs) shows the nine codes and their INL at each corner, and `doc/ring_layout.png` (`make layout-plot`)
+the drawn ring core. `doc/datasheet.md` has the pins, the timing of one sample and the notes behind these
 figures.
 
 ## Running it
 
-Run the converter at the typical corner: this sets up the Python environment, rebuilds the tables and the
-logic, then trims the line, calibrates G and N2 from the two forced-tap runs through the logic, and converts
-the nine held intervals, printing their codes, INL, gain error and power (four ngspice runs at a time; with
-three it took 26 minutes on this machine):
+Run the converter at the typical corner: this sets up the Python environment, rebuilds the tables, the logic
+and the drawn ring core, then trims the line, calibrates G and N2 from the forced-tap run through the logic,
+converts the nine held intervals (three to a transient), and runs the model beside them, printing the codes,
+INL, gain error, power and the model's agreement:
 
 ```
 make converter
@@ -71,23 +84,36 @@ Run the tests:
 make test
 ```
 
-`make converter CORNER=ss` runs another corner. `make dynamic` runs the stepping bench. The whole check is
-`bash .ci/run`, which builds everything, runs the tests and `signoff run signoff/dootick.toml`, and prints
-the pending list.
+`make converter CORNER=ss` runs another corner, and `make dynamic` the stepping bench. The whole check is
+`bash .ci/run`, which builds everything, runs the tests and both sign-off configurations, and prints the
+pending list.
 
 ## Tools
 
-The project needs `signoff`, the sign-off command installed on the machine, and ngspice 45, Icarus Verilog
-and the SKY130 kit under `$PDK_ROOT`. The last line of `signoff run` is the verdict. Only `SIGNOFF PASS` is
-signed off. `SIGNOFF OPEN` means that everything that failed is on `signoff/pending`.
+The project needs `signoff`, the sign-off command installed on the machine, and ngspice 45, Icarus Verilog,
+Magic, Netgen, KLayout and the SKY130 kit under `$PDK_ROOT`. The last line of `signoff run` is the verdict.
+Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on `signoff/pending`.
 
 ## Run time
 
-One whole-converter transient (114 ns: a 3 ns supply ramp, 20 ns of reset, samples before 25 ns discarded, 16
-kept) holds 1.3 GB and takes 6 to 10 minutes of one core. It starts from all nodes at zero with KLU, because
-the converter's operating point does not converge and ngspice's fallback took minutes
-(doc/notes/converter-run-time.md). The static bench makes 11 runs a corner with four workers, and the dynamic
-bench 5 with three. In the run above, the spec group took 2,006 s, the static bench 32 minutes at each corner
-and the dynamic bench 25, and the whole `.ci/run` (set-up, tables, tests, sign-off with faults) 39 minutes on
-8 cores, over the 30 minutes that CI aims at. `make start-width CORNER=ss` (the Start width runs) takes about
-6 minutes on 3 cores.
+One whole-converter transient of 22 samples (a 3 ns supply ramp, 20 ns of reset, samples before 25 ns
+discarded, 16 kept) holds 1.2 GB and takes 5 to 10 minutes of one core. It starts from all nodes at zero with
+KLU, because the converter's operating point does not converge and ngspice's fallback took minutes
+(doc/notes/converter-run-time.md). The static bench holds three intervals in each transient and runs two of
+them at a time beside the model's block benches.
+
+| bench | runs | wall time in the sign-off run | simulated |
+|---|---|---|---|
+| `static`, each corner | trim, forced run and three converter runs on two workers, model block benches on two more | 51.5 to 53 minutes | about 175 minutes of ngspice wall time a corner |
+| `dynamic`, tt | trim, forced run and four converter runs on three workers | 27 minutes | 75 minutes |
+| `transfer`, each corner | one run | 15 to 16 minutes | 15 to 16 minutes |
+| `mismatch`, 20 seeds at tt | trim and ring core run a seed | 3 to 4 minutes a seed | 64 minutes in all |
+| `ring`, `logic`, faults, `signoff/ring.toml` | | under 2 minutes each | |
+
+In that run the spec group took 3,231 s and the whole `.ci/run` 57 minutes on 8 cores (414 CPU-minutes), over
+the 45-minute budget of the CI. The ngspice wall times above overstate the CPU they used, because up to 20
+processes shared the 8 cores. Memory bounds the workers: a converter run and the model's front-end run hold
+1.2 GB each, and with four converter workers a corner the kernel killed a run (doc/notes/converter-run-time.md).
+The model's block benches (front-end run at a 5 ps step, two held transfer runs) now take as long as the
+converter runs, so cutting them is the next step. `make start-width CORNER=ss` (the Start width runs) takes
+about 6 minutes on 3 cores.

@@ -38,36 +38,59 @@ clk cycles later. valid is low for an overrange sample and for a frame in which 
 
 ## Timing of one sample
 
-All times are from the Start pin. The latest residue ends 4.49 ns after Start at ss (interval 8 of the static
-bench, schematic, `signoff sim signoff/dootick.toml static --corner ss`), clk rises at 4.8 ns, and the next
-code change comes at 5.4 ns or later.
+All times are from the Start pin edge.
 
 | event | time |
 |---|---|
-| Stop | 0 to 1.6 ns (1.6 to 1.8 ns still converts, 1.8 ns and later is overrange) |
+| Stop | 0 to 1.6 ns (1.6 to 1.75 ns still converts, 1.8 ns and later is overrange) |
 | code valid | Stop + 0.3 to 0.7 ns |
 | residue | from Stop + D to tap n + 2 + D, D = 0.8 ns (tt) to 1.3 ns (ss) |
-| clk rising | 4.8 ns |
-| Start falling | 2.5 to 3.0 ns; clears the Stop window |
+| Start falling | 2.0 to 3.0 ns after its rise; the Stop window closes a copy of D later |
+| clk rising | 4.8 ns, inside the window below |
+| next code change | 5.4 ns or later |
+
+The clk window opens 0.1 ns after the latest residue ends, which gives the IH switches time to turn off, and
+closes at the next change of the code flops' outputs less the logic's setup. For the latest Stop that
+converts (1.75 ns, tap 10) the short front-end bench (`make start-width-short`, schematic) gives:
+
+| corner | latest residue end | next output change | clk at 4.8 ns: after the residue | before the next change |
+|---|---|---|---|---|
+| tt | 3.515 ns | 5.569 ns | 1.185 ns | 0.769 ns |
+| ss | 4.461 ns | 5.903 ns | 0.239 ns | 1.103 ns |
+| ff | 3.178 ns | 5.454 ns | 1.522 ns | 0.654 ns |
+
+The logic's own setup time is not in these margins. The residue does not depend on Start's width: over 2.0,
+2.5 and 3.0 ns the top interval (1.511 ns) gives the same code at tt, ss and ff, and residues within 1.5 ps
+(`make start-width CORNER=...`, whole converter, schematic; doc/notes/start-width-window-clear.md).
 
 ## Measured
 
-The figures are in the README's results table, all from the schematic in one `signoff run` (`bash .ci/run` on a
-fresh clone of commit 62ff450). Beyond them:
+The rows of the specification, at every corner, are in the README's results table. The notes below add what
+the rows do not show. Each figure names its run, and all are schematic unless marked extracted or model.
 
-- In the same run (static bench, schematic) the forced-tap runs at tt give mean ring counts of 4.75 at tap 2
-  and 12.0 at tap 4, so the ring gain is 3.6 counts per cell (G = 0.276) against 3.4 from 30 (fH - fL) Tc. At
-  ff the counts are 5.375 and 13.875 (G = 0.239), and the largest sample count is 14, one below the fold of
-  the popcount at 15. At ss they are 1.31 and 8.63 (G = 0.271).
-- The residue pulse gets shorter than the plain edge difference when it is near Tc: 11 ps over a cell at tt
-  and 61 ps at ss in the selector bench (doc/notes/residue-pulse-former.md). This bends the count against
-  the residue between tap 2 and tap 4, which calibration takes as a straight line. At ss the larger effect
-  is that resb does not switch at all for residues under about 0.19 ns, so those barely move the ring
-  (doc/notes/ring-short-residue-ss.md).
-- fH spans 416 to 664 MHz over corners and both supply ends with a fixed 40 uA ibias, a spread of 1.60
-  against the 1.45 budgeted (doc/notes/ring-fh-spread.md).
-- Start width (DR2), `make start-width CORNER=ss`, schematic: with Start high
-  for 2.5 and 3.0 ns the top interval (1.511 ns) gives the same code and mean ring count (4.4375); at 2.0 ns
-  its residue is lost and the count falls to 0.8125, about one LSB low. This is open
-  (doc/notes/start-width-window-clear.md). tt and ff were not run.
-- No mismatch, jitter (.noise) or crossing-corner runs have been made yet.
+- Calibration (static bench of the sign-off run, 16 samples at each forced tap): G is 0.2353, 0.3333 and
+  0.1975 cells per count and N2 6.00, 4.00 and 7.875 counts at tt, ss and ff. The ring thus gains 4.25, 3.0
+  and 5.06 counts per cell. The largest ring advance in any record is 15, 10 and 18 transitions, under the
+  26 that the arc decode allows with margin.
+- The ring locks to the frame when an interval is held: at ss the forced tap-2 run counts exactly 4 in every
+  sample and tap 4 exactly 10. The quantization error is then not carried over, so held intervals average
+  to the locked count rather than to the true phase. The model follows this with transfer rows held at the
+  widths it evaluates (doc/notes/real-number-model.md). The transfer rows, which read every sample's advance
+  as a continuous phase, stay open: 3.6 % and 8.4 ps at tt, 9.0 % and 14.7 ps at ss, against 1 % and 1 ps
+  (transfer bench, 10 ps step ceiling; doc/notes/ring-power.md).
+- fH of the ring with the phase sampler is 456 to 836 MHz over the corners and both supply ends (ring bench).
+  Extracted, the ring core alone gives 418.5 MHz at ss and 1.62 V (`signoff/ring.toml`), and with the phase
+  sampler 380 MHz, under the 400 MHz row (doc/notes/ring-layout.md). The converter benches simulate the
+  ring's schematic.
+- Power at tt is 1.443 mW (static bench). At ss and ff the same bench gives 1.036 and 1.977 mW. The ring core
+  with its drivers draws 0.418 mW of it at tt (transfer bench, doc/notes/ring-power.md).
+- Code jumps: a jump of three cells up or down converts at ss (`make dynamic CORNER=ss PIECES=jumps`, all 16
+  samples valid, largest error 0.41 LSB). A jump of six cells or more from the bottom of the range loses its
+  residue at ss (doc/notes/selection-against-delayed-stop.md).
+- Late and missing Stops: a Stop at 4.4 ns sets over, and a frame without a Stop holds valid low; the
+  in-range samples after each convert (dynamic bench, piece late, at tt in every sign-off run).
+- Crossing corners: the trim and the front end pass at ss -40 C 1.62 V, ff 85 C 1.62 V, ff -40 C 1.98 V and
+  the two passive crossings (doc/notes/crossing-corners.md). At ff, -40 C and 1.98 V fL is 11.1 MHz against
+  the 10 MHz budget. The transfer bench has not run at the crossings.
+- Not yet measured: SNDR and jitter (.noise), the 1024-cycle calibration, and the logic through the stock
+  flow.
