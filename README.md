@@ -58,7 +58,8 @@ the real-number model fed by block benches at the same corner. Rows that are not
 
 Figures in bold miss their row. The transfer rows are pending with their attempts
 (doc/notes/ring-transfer.md, doc/notes/ring-power.md). The ring with the phase sampler gives 380 MHz at ss and
-1.62 V on the extracted core, under the row, so the converter benches still simulate the ring's schematic
+1.62 V on the extracted core (`signoff sim` of the ring deck with the ring's layout key, outside the sign-off
+run), under the row, so the converter benches still simulate the ring's schematic
 (doc/notes/ring-layout.md). Power at ss and ff is printed but not judged.
 
 Both planted faults of the converter (ring_switch_width, dout_reset_missing) and the layout fault of the ring
