@@ -123,9 +123,22 @@ At tt with reltol 1e-4 the same deck at 10 ps and 5 ps ceilings gave the same me
 to -2.7 % and the residual from 10.5 to 7.1 ps (the attempt 3 core with IL legs of 1.45 um, build/ring/final10_tt
 and final5_tt). A 20 ps ceiling was worse: 0.9 Tc gave 5.3 transitions against 2.5 at 10 ps (attempt 3 core,
 build/ring/f20_tt and d7r4_tt). So the 10 ps ceiling that the bench uses is not converged sample by sample,
-and part of the residual is numerical. A 2.5 ps run, which would show whether 5 ps is, was not made. The fine
-sweep (`make transfer-fine`, 41 intervals from Tc to 2Tc in 5 ps steps plus the chord ends, at 10 and 5 ps)
-was not run either.
+and part of the residual is numerical. A 2.5 ps run, which would show whether 5 ps is, was not made.
+
+The fine sweep (`make transfer-fine`, 41 intervals from Tc to 2Tc in 5 ps steps plus the chord ends, in one
+shuffled order) ran at tt on the gate-switched core, once at each ceiling (schematic, build/transfer_fine/tt_10
+and tt_5, the two ceilings run side by side with `--ceilings 10` and `--ceilings 5`):
+
+| step ceiling | slope | chord error | residual | phase read error | run time |
+|---|---|---|---|---|---|
+| 10 ps | 20.01 transitions/ns | -0.56 % | 8.50 ps | 0.059 transition | 573 s |
+| 5 ps | 19.79 transitions/ns | -1.89 % | 10.13 ps | 0.066 transition | 1,103 s |
+
+The same intervals at the two ceilings give advances that differ by 0.16 transition rms (0.18 between Tc and
+2Tc, 0.52 at most), about 9 ps of interval at this slope, as large as the residual itself. Halving the ceiling
+neither shrinks the residual nor leaves the samples in place, so the scatter is not converged at 5 ps, and at
+least the part of it that moves with the ceiling is numerical. The slope over Tc to 2Tc moves by 1.1 % between
+the ceilings, as much as the chord row allows.
 
 ## Still to try
 
