@@ -189,7 +189,8 @@ first whole-converter runs on transistors added R4 to R19.
      - serious
      - The slope over Tc to 2Tc within 1 % of the calibration's chord and the residual within 1 ps rms, each
        sample's advance read as a continuous phase.
-     - Rows ``transfer_chord`` and ``transfer_residual`` (pending).
+     - Rows ``transfer_chord`` and ``transfer_residual`` (pending); ``make transfer-fine`` at tt: samples
+       move by 0.16 transition rms between the 10 and 5 ps ceilings (doc/notes/ring-transfer.md).
    * - R15
      - A Stop after Start had fallen read as a valid zero, and a frame without a Stop as a valid stale code.
      - serious
