@@ -83,6 +83,12 @@ def sample_count(mode="normal", kept=KEPT_SAMPLES):
     return first_kept, first_kept + kept + 1 + (mode != "normal")
 
 
+def held_intervals(kept):
+    """Every simulated sample's interval: the first kept one through reset and discard, the last once more."""
+    first_kept = sample_count()[0]
+    return [kept[0]] * first_kept + list(kept) + [kept[-1]]
+
+
 def forced_switch_sample():
     """The sample of a forced run during which force_sel rises, which the calibration drops."""
     first_kept, _ = sample_count("forced")

@@ -35,11 +35,6 @@ def converts(x):
     return x is not None and x < 9 * TC_NS
 
 
-def intervals(kept):
-    first_kept = converter.sample_count()[0]
-    return [kept[0]] * first_kept + list(kept) + [kept[-1]]
-
-
 def main(argv=None):
     args, process, supply, workdir = corner_settings(argv, workers=3)
     include_text = converter.includes(process)
@@ -53,7 +48,7 @@ def main(argv=None):
               if (name in args.pieces if args.pieces else name not in NAMED_ONLY)}
     if not chosen:
         raise SystemExit(f"no piece named {args.pieces}")
-    jobs += [(name, dict(workdir=workdir / name, intervals_ns=intervals(kept), **settings))
+    jobs += [(name, dict(workdir=workdir / name, intervals_ns=converter.held_intervals(kept), **settings))
              for name, kept in chosen.items()]
     runs = converter.run_many(jobs, args.workers)
     calibration, _ = calibrate(runs["forced"])

@@ -122,14 +122,11 @@ def main(argv=None):
     jobs = [("forced", dict(workdir=workdir / "forced", include_text=include_text, supply=supply, vtrim=vtrim,
                             intervals_ns=[INTERVALS_NS[0]] * converter.sample_count("forced")[1], mode="forced",
                             start_high_ns=args.start_high))]
-    first_kept = converter.sample_count()[0]
     for group in GROUPS:
-        held = [INTERVALS_NS[k] for k in group]
-        intervals = [held[0]] * first_kept + [x for x in held for _ in range(converter.KEPT_SAMPLES)] + [held[-1]]
+        kept = [INTERVALS_NS[k] for k in group for _ in range(converter.KEPT_SAMPLES)]
         jobs.append((run_name(group), dict(workdir=workdir / run_name(group), include_text=include_text,
-                                           supply=supply, vtrim=vtrim, intervals_ns=intervals,
-                                           start_high_ns=args.start_high,
-                                           kept=len(group) * converter.KEPT_SAMPLES)))
+                                           supply=supply, vtrim=vtrim, intervals_ns=converter.held_intervals(kept),
+                                           start_high_ns=args.start_high, kept=len(kept))))
     # the model's block benches run beside the converter runs, two at a time
     with ThreadPoolExecutor(max_workers=1) as side:
         parameters = side.submit(model.model_parameters, workdir / "model", include_text, supply, vtrim,

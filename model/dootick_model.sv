@@ -199,22 +199,32 @@ module dootick_model #(
       $fatal(1, "model: %s %.4f ns lies outside the transfer table (%.4f to %.4f ns)", name, x, low, high);
   endfunction
 
-  function automatic real width_at(input real x);
+  localparam int INTERVAL = 0, WIDTH = 1, ADVANCE = 2;
+
+  function automatic real column(input int name, input int k);
+    case (name)
+      INTERVAL: return table_interval[k];
+      WIDTH:    return table_width[k];
+      default:  return table_advance[k];
+    endcase
+  endfunction
+
+  // piecewise-linear lookup of column to at x in column from, which rises
+  function automatic real lookup(input string what, input real x, input int from, input int to);
     int k;
-    check_range("interval", x, table_interval[0], table_interval[points - 1]);
+    check_range(what, x, column(from, 0), column(from, points - 1));
     k = 1;
-    while (k < points - 1 && table_interval[k] < x) k++;
-    return table_width[k - 1] + (table_width[k] - table_width[k - 1])
-           * (x - table_interval[k - 1]) / (table_interval[k] - table_interval[k - 1]);
+    while (k < points - 1 && column(from, k) < x) k++;
+    return column(to, k - 1) + (column(to, k) - column(to, k - 1))
+           * (x - column(from, k - 1)) / (column(from, k) - column(from, k - 1));
+  endfunction
+
+  function automatic real width_at(input real x);
+    return lookup("interval", x, INTERVAL, WIDTH);
   endfunction
 
   function automatic real advance_at(input real w);
-    int k;
-    check_range("res width", w, table_width[0], table_width[points - 1]);
-    k = 1;
-    while (k < points - 1 && table_width[k] < w) k++;
-    return table_advance[k - 1] + (table_advance[k] - table_advance[k - 1])
-           * (w - table_width[k - 1]) / (table_width[k] - table_width[k - 1]);
+    return lookup("res width", w, WIDTH, ADVANCE);
   endfunction
 
   function automatic real gaussian();
