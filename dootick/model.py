@@ -13,7 +13,7 @@ from typing import NamedTuple
 
 import numpy as np
 
-from dootick import kit, logic
+from dootick import converter, kit, logic
 from dootick.tables import run_ngspice
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -387,7 +387,7 @@ def front_end_deck(include_text, supply, vtrim, top=TOP, tap_ns=SETUP_TAP * TC_N
     cal_at = starts[first_cal] - PERIOD_NS + START_HIGH_NS + 0.5
     # force_sel rises 0.5 ns after a clk edge, as the logic raises it, and the frame it rises in is dropped
     switch = next(k for k, frame in enumerate(frames) if frame.kind == "switch")
-    select_at = starts[switch] - PERIOD_NS + 4.8 + 0.5
+    select_at = starts[switch] - PERIOD_NS + converter.CLK_AFTER_START_NS + converter.FORCE_SWITCH_AFTER_CLK_NS
 
     def pulses(times, high_ns):
         points = [(0, 0)]
@@ -420,7 +420,7 @@ def front_end_deck(include_text, supply, vtrim, top=TOP, tap_ns=SETUP_TAP * TC_N
         f"rstart start_source start {SOURCE_OHM}",
         f"vstop stop_source 0 {pulses(stops, 1.0)}",
         f"rstop stop_source stop {SOURCE_OHM}",
-        f"vclk clk_source 0 {pulses([at + 4.8 for at in starts], PERIOD_NS / 2)}",
+        f"vclk clk_source 0 {pulses([at + converter.CLK_AFTER_START_NS for at in starts], PERIOD_NS / 2)}",
         f"rclk clk_source clk {SOURCE_OHM}",
         f"vrst rst_source 0 {_pwl([(0, 0), (3.0, supply)])}",
         f"rrst rst_source rst_n {SOURCE_OHM}",
