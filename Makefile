@@ -1,7 +1,7 @@
 PYTHON := .venv/bin/python
 CORNER ?= tt
 
-.PHONY: all venv tables rtl layout layout-plot test converter dynamic start-width start-width-short mismatch transfer-fine crossings signoff plots pending clean
+.PHONY: all venv tables rtl layout layout-plot test converter dynamic start-width start-width-short mismatch transfer-fine linearity spectrum crossings signoff plots pending clean
 
 all: venv tables rtl layout
 
@@ -65,6 +65,14 @@ start-width-short: all
 transfer-fine: all
 	$(PYTHON) -m dootick.transfer --fine --corner $(CORNER) --workdir build/transfer_fine/$(CORNER)
 
+# the model across the whole range every 5 ps (INL, DNL) and one long sine record (65,536 samples), from
+# the corner's block benches, or from the held.par and sample.par of an earlier sndr run in PARAMETERS
+linearity: all
+	$(PYTHON) -m dootick.sndr --linearity --corner $(CORNER) --workdir build/linearity/$(CORNER) $(if $(PARAMETERS),--parameters $(PARAMETERS))
+
+spectrum: all
+	$(PYTHON) -m dootick.sndr --spectrum --corner $(CORNER) --workdir build/spectrum/$(CORNER) $(if $(PARAMETERS),--parameters $(PARAMETERS))
+
 # every block's shortest bench at the crossings of the ranges, outside CI, two ngspice runs at a time
 crossings: all
 	$(PYTHON) -m dootick.crossings --workdir build/crossings
@@ -81,6 +89,11 @@ signoff: all
 # datasheet plot from the static logs of the last signoff run
 plots: venv
 	$(PYTHON) -m dootick.plots
+
+.PHONY: flow
+# the stock OpenROAD flow on the logic, slow and fast corners, into build/flow
+flow: venv
+	$(PYTHON) -m dootick.flow
 
 pending:
 	cat signoff/pending

@@ -66,15 +66,20 @@ first whole-converter runs on transistors added R4 to R19.
    * - DR8
      - A 2 ps rms tap spread alone used up the 48 dB.
      - serious
-     - Nominal tap position error 0.8 ps rms or less, G error 1 % or less.
-     - ``static`` prints ``tap_error_ps`` from the trim run at each corner.
+     - Nominal tap position error 0.8 ps rms or less, G error 1 % or less. The trimmed taps meet it (0.002
+       to 0.005 ps), but the selector does not: a tap's residue width depends on the nand3 input that its
+       path takes in the tap merge (-41, -25 and -12 ps at ss, repeating every three taps), which the model
+       carries as path shifts. That pattern alone holds the model at 38.3 dB SNDR at ss (doc/notes/sndr.md).
+       Not fixed: the merge needs paths that are equal by construction.
+     - ``static`` prints ``tap_error_ps`` from the trim run at each corner; ``sndr`` counts every harmonic in
+       5 MHz with the measured path shifts and prints ``sndr_db``.
    * - DR9
      - The 1024-cycle calibration on transistors takes hours.
      - serious
-     - The long calibration runs in the model only. Transistor runs calibrate from two 16-sample
-       forced-tap runs through the logic's own calibration.
+     - The 1024-cycle calibration runs only in the model (``calibration`` bench), and the whole-converter
+       transistor runs load its G and N2. The 16-sample forced-tap transistor run stays as the check of R3.
      - One interval run takes 6 to 10 core-minutes (README, Run time); the benches print ``run_s`` and
-       ``bench_s``. The whole ``.ci/run`` took 39 minutes on 8 cores.
+       ``bench_s``, and the README gives the CPU time of the model benches and of the whole ``.ci/run``.
    * - DR10
      - The sampler flops draw about 0.45 mW, not 0.2 mW.
      - minor
@@ -83,8 +88,10 @@ first whole-converter runs on transistors added R4 to R19.
    * - DR11
      - At 300 MS/s one sample does not fit in 3.33 ns at ss.
      - minor
-     - None on transistors. The stretch row is judged in the model, which states its timing.
-     - Pending with the model.
+     - None on transistors. The stretch row is judged in the model, whose timing at 300 MS/s is stated in
+       its source: every table advance loses the IL part of the shorter frame, and every residue is taken
+       as ended before clk, which the transistors do not meet at ss.
+     - ``sndr`` prints ``sndr_300_db`` in 7.5 MHz at every corner.
    * - R1
      - Nine intervals spaced by exactly Tc all share one residue, so INL, gain and model agreement cannot
        see the ring or G.

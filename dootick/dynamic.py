@@ -1,10 +1,11 @@
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
-from dootick import converter, logic, measure
-from dootick.static import COUNT_MAX, COUNT_MIN, TC_NS, calibrate, corner_settings, trimmed
+from dootick import converter, logic, measure, model
+from dootick.static import COUNT_MAX, COUNT_MIN, TC_NS, corner_settings, trimmed
 
 OVERRANGE_NS = 2.05
 # pieces that run only when named, outside sign-off
@@ -42,16 +43,21 @@ def main(argv=None):
     vtrim = trimmed(workdir, include_text, supply)
 
     settings = dict(include_text=include_text, supply=supply, vtrim=vtrim, start_high_ns=args.start_high)
-    jobs = [("forced", dict(workdir=workdir / "forced", intervals_ns=[0.1] * converter.sample_count("forced")[1],
-                            mode="forced", **settings))]
     chosen = {name: kept for name, kept in pieces().items()
               if (name in args.pieces if args.pieces else name not in NAMED_ONLY)}
     if not chosen:
         raise SystemExit(f"no piece named {args.pieces}")
-    jobs += [(name, dict(workdir=workdir / name, intervals_ns=converter.held_intervals(kept), **settings))
-             for name, kept in chosen.items()]
-    runs = converter.run_many(jobs, args.workers)
-    calibration, _ = calibrate(runs["forced"])
+    jobs = [(name, dict(workdir=workdir / name, intervals_ns=converter.held_intervals(kept), **settings))
+            for name, kept in chosen.items()]
+
+    # G and N2 from the logic's own calibration in the model at this corner. Its block benches run beside
+    # the converter runs, and its table holds the forced taps' rows alone.
+    with ThreadPoolExecutor(max_workers=1) as side:
+        parameters = side.submit(model.model_parameters, workdir / "model", include_text, supply, vtrim,
+                                 stops_ns=(), span=False)
+        runs = converter.run_many(jobs, args.workers)
+        parameters = parameters.result()
+    calibration = model.own_calibration(parameters, workdir / "model" / "icarus")
 
     x_all, code_all = [], []
     misses = 0

@@ -14,8 +14,11 @@ ROOT = Path(__file__).resolve().parent.parent
 LOGIC = ROOT / "rtl" / "dootick_logic.sv"
 CAPTURE_BENCH = ROOT / "rtl" / "tb" / "capture_tb.sv"
 
-# dout of the sample whose code is registered at edge k appears after edge k + LATENCY
-LATENCY = 2
+# dout of the sample whose code is registered at edge k appears after edge k + LATENCY, and the
+# count decoded from the ph_x registered at edge k after edge k + DECODE_LATENCY
+LATENCY = 15
+DECODE_LATENCY = 8
+TAIL_EDGES = 16   # edges the capture bench runs past the last record
 G_ONE = 1 << 16   # Q0.16
 N2_ONE = 1 << 8   # 4.8
 DOUT_ONE = 1 << 8
@@ -145,14 +148,15 @@ def run_converter(captures, g, n2, work=None):
             capture = _capture(item)
             vectors = folder / f"convert_{index}.vec"
             _write_vectors(capture, vectors)
-            rows = _simulate(folder, f"convert_{index}", {"VECTORS": max(len(capture), 16)},
+            rows = _simulate(folder, f"convert_{index}",
+                             {"VECTORS": max(len(capture), 16), "TAIL": TAIL_EDGES},
                              {"mode": "convert", "vectors": vectors, **raw})
-            if rows.shape[0] != len(capture) + 4:
+            if rows.shape[0] != len(capture) + TAIL_EDGES:
                 raise LogicError(f"{rows.shape[0]} output lines for {len(capture)} records")
             aligned = rows[LATENCY:LATENCY + len(capture)]
             valid = aligned[:, 1].astype(bool)
             valid[-1] = False
-            decoded = rows[:len(capture)]
+            decoded = rows[DECODE_LATENCY:DECODE_LATENCY + len(capture)]
             results.append(Conversion(aligned[:, 0] / DOUT_ONE, valid, decoded[:, 9],
                                       decoded[:, 10].astype(bool)))
     return results[0] if single else results

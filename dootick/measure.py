@@ -110,6 +110,111 @@ def sndr(samples, fs, band, fin=None):
     return 10.0 * math.log10(signal / noise)
 
 
+def coherent_input(fs, count, target):
+    """Input frequency near target with an odd whole number of cycles in count samples, sharing no
+    factor with count, so that every sample falls on its own phase. Returns (frequency, cycles)."""
+    if count < 16 or not 0 < target < fs / 2:
+        raise ValueError("need 16 or more samples and a target between 0 and fs/2")
+    cycles = max(1, int(round(target * count / fs)))
+    for offset in range(count):
+        for candidate in (cycles - offset, cycles + offset):
+            if 1 <= candidate < count / 2 and candidate % 2 and math.gcd(candidate, count) == 1:
+                return candidate * fs / count, candidate
+    raise ValueError(f"no coherent input frequency for {count} samples")
+
+
+@dataclass
+class Spectrum:
+    sndr_db: float
+    snr_db: float          # harmonics left out
+    thd_db: float          # in-band harmonics against the signal
+    sfdr_db: float         # signal against the largest other in-band bin
+    signal_bin: int
+    band_bins: int
+    harmonic_bins: list
+    power: np.ndarray      # one-sided, Hann window
+
+
+SINE_HALF_WIDTH = 1    # a coherent sine under a Hann window fills its bin and one each side
+SINE_DC_BINS = 2
+# harmonics named in THD and SNR, folded; every in-band bin counts in SNDR whatever its order
+HARMONIC_ORDERS = 20
+# a converter output at -1 dBFS carries most of its power in the fundamental; a ramp or a garbled record
+# does not
+SINE_SHARE = 0.5
+
+
+def sine_spectrum(samples, fs, band, fin):
+    """SNDR in 0 to band of a coherently sampled sine at fin, Hann window.
+
+    fin must put a whole number of cycles in the record. The bins of DC and its window lobe are left
+    out, the signal takes its bin and one each side, and every other bin in band counts as noise and
+    distortion, the harmonics of fin (folded) included. A record whose fundamental does not carry most of
+    its power, such as a ramp or a garbled capture, raises ValueError.
+    """
+    samples = _finite(samples)
+    count = samples.size
+    if count < 256:
+        raise ValueError(f"{count} samples, a spectrum needs 256 or more")
+    if not 0 < band <= fs / 2:
+        raise ValueError("band must lie between 0 and fs/2")
+    cycles = fin * count / fs
+    signal_bin = int(round(cycles))
+    if abs(cycles - signal_bin) > 1e-6:
+        raise ValueError(f"fin {fin:g} Hz puts {cycles:.6f} cycles in the record, not a whole number")
+    last = int(math.floor(band * count / fs))
+    if not SINE_DC_BINS + SINE_HALF_WIDTH < signal_bin <= last - SINE_HALF_WIDTH:
+        raise ValueError("fin lies outside the band or on DC")
+
+    window = windows.hann(count, sym=False)
+    power = np.abs(np.fft.rfft((samples - samples.mean()) * window)) ** 2
+    signal_bins = np.arange(signal_bin - SINE_HALF_WIDTH, signal_bin + SINE_HALF_WIDTH + 1)
+    signal = power[signal_bins].sum()
+    total = power[SINE_DC_BINS + 1:].sum()
+    if not signal > SINE_SHARE * total:
+        raise ValueError(f"the sine at bin {signal_bin} carries {100 * signal / total:.1f} % of the power, "
+                         "not a converted sine")
+
+    in_band = np.zeros(power.size, dtype=bool)
+    in_band[SINE_DC_BINS + 1:last + 1] = True
+    in_band[signal_bins] = False
+    harmonics = np.zeros(power.size, dtype=bool)
+    harmonic_bins = []
+    for order in range(2, HARMONIC_ORDERS + 1):
+        folded = (order * signal_bin) % count
+        folded = min(folded, count - folded)
+        if folded <= last:
+            harmonic_bins.append(folded)
+            harmonics[max(0, folded - SINE_HALF_WIDTH):folded + SINE_HALF_WIDTH + 1] = True
+    harmonics &= in_band
+    noise = power[in_band].sum()
+    distortion = power[harmonics].sum()
+    if noise <= 0:
+        raise ValueError("no noise in band; the record cannot be a converter output")
+    rest = power[in_band & ~harmonics].sum()
+    spur = power[in_band].max()
+    return Spectrum(
+        sndr_db=10.0 * math.log10(signal / noise),
+        snr_db=10.0 * math.log10(signal / rest) if rest > 0 else math.inf,
+        thd_db=10.0 * math.log10(distortion / signal) if distortion > 0 else -math.inf,
+        sfdr_db=10.0 * math.log10(power[signal_bin] / spur),
+        signal_bin=signal_bin,
+        band_bins=last,
+        harmonic_bins=sorted(set(harmonic_bins)),
+        power=power,
+    )
+
+
+def dnl(x, y):
+    """Worst step of y between neighbouring x against the best-fit line's step, less one, with its sign."""
+    x = _finite(x)
+    slope = best_fit(x, y)[0]
+    if slope == 0:
+        raise ValueError("a flat record has no steps to compare")
+    steps = np.diff(_finite(y)) / (slope * np.diff(x))
+    return worst(steps - 1.0)
+
+
 # RING ADVANCE
 
 RING_CYCLE = 2 * RING_BITS

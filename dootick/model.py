@@ -44,6 +44,15 @@ class ModelError(RuntimeError):
     pass
 
 
+# optional entries of the parameter file, zero when absent
+JITTER_ENTRIES = {
+    "jitter_ring": "jitter_ring_ns",
+    "jitter_cell": "jitter_cell_ns",
+    "jitter_delay": "jitter_delay_ns",
+    "jitter_path": "jitter_path_ns",
+}
+
+
 # PARAMETERS
 
 @dataclass
@@ -60,6 +69,11 @@ class Parameters:
     transfer_width_ns: list = None  # res width at the ring core, one a table row; None: the interval
     path_shift_ns: dict = None      # tap 2 to 10: res width of that tap's path less the table's
     cal_shift_ns: dict = None       # forced taps 2 and 4 in calibration, likewise
+    # timing jitter estimated from .noise, ns rms; zero leaves the model noiseless
+    jitter_ring_ns: float = 0.0     # one ring transition at IH
+    jitter_cell_ns: float = 0.0     # one line cell, rising tap
+    jitter_delay_ns: float = 0.0    # one D chain
+    jitter_path_ns: float = 0.0     # one Start or Stop path: conditioner, mux and buffer
 
     def __post_init__(self):
         if self.transfer_width_ns is None:
@@ -97,6 +111,9 @@ class Parameters:
             raise ModelError("the transfer table needs two or more rows of interval, width and advance")
         if np.any(np.diff(intervals) <= 0) or np.any(np.diff(widths) <= 0):
             raise ModelError("the transfer table's intervals and widths must rise")
+        jitters = [self.jitter_ring_ns, self.jitter_cell_ns, self.jitter_delay_ns, self.jitter_path_ns]
+        if not all(np.isfinite(value) and value >= 0 for value in jitters):
+            raise ModelError("jitter terms must be finite and not negative")
 
     def text(self):
         self.check()
@@ -108,12 +125,57 @@ class Parameters:
                   for x, w, y in zip(self.transfer_ns, self.transfer_width_ns, self.transfer_advance)]
         lines += [f"path {tap} {self.path_shift_ns[tap]:.6f}" for tap in PATH_TAPS]
         lines += [f"cal_path {tap} {self.cal_shift_ns[tap]:.6f}" for tap in CAL_TAPS]
+        lines += [f"{name} {getattr(self, attribute):.9f}" for name, attribute in JITTER_ENTRIES.items()]
         notes = [f"# {key}: {value}" for key, value in self.sources.items()]
         return "\n".join(notes + lines) + "\n"
 
     def write(self, path):
         Path(path).write_text(self.text())
         return Path(path)
+
+    @classmethod
+    def read(cls, path):
+        """Parameters from a file that text() wrote; the comment lines come back as sources."""
+        path = Path(path)
+        if not path.is_file():
+            raise ModelError(f"no parameter file {path}")
+        scalars, taps, stages, rows, paths, cal, sources, jitters = {}, {}, {}, [], {}, {}, {}, {}
+        for number, line in enumerate(path.read_text().splitlines(), 1):
+            if line.startswith("# "):
+                key, _, value = line[2:].partition(": ")
+                sources[key] = value
+                continue
+            fields = line.split()
+            try:
+                if not fields:
+                    continue
+                if fields[0] in ("tap", "stage", "path", "cal_path") and len(fields) == 3:
+                    target = {"tap": taps, "stage": stages, "path": paths, "cal_path": cal}[fields[0]]
+                    if int(fields[1]) in target:
+                        raise ValueError
+                    target[int(fields[1])] = float(fields[2])
+                elif fields[0] == "transfer" and len(fields) == 4:
+                    rows.append(tuple(float(value) for value in fields[1:]))
+                elif fields[0] in ("stop_offset", "cal_offset", "code_setup", "f_low") and len(fields) == 2:
+                    if fields[0] in scalars:
+                        raise ValueError
+                    scalars[fields[0]] = float(fields[1])
+                elif fields[0] in JITTER_ENTRIES and len(fields) == 2:
+                    if JITTER_ENTRIES[fields[0]] in jitters:
+                        raise ValueError
+                    jitters[JITTER_ENTRIES[fields[0]]] = float(fields[1])
+                else:
+                    raise ValueError
+            except ValueError:
+                raise ModelError(f"{path.name} line {number}: garbled or repeated {line!r}") from None
+        if len(scalars) != 4 or sorted(taps) != list(range(1, TAPS + 1)) or sorted(stages) != list(range(STAGES)):
+            raise ModelError(f"{path.name}: taps, stages, offsets, code_setup and f_low must all be given")
+        intervals, widths, advances = (list(column) for column in zip(*rows)) if rows else ([], [], [])
+        parameters = cls([taps[k] for k in sorted(taps)], scalars["stop_offset"], scalars["cal_offset"],
+                         scalars["f_low"], [stages[k] for k in sorted(stages)], intervals, advances,
+                         scalars["code_setup"], sources, widths, paths, cal, **jitters)
+        parameters.check()
+        return parameters
 
 
 def linear_transfer(f_high_ghz, f_low_ghz, width_offset_ns=0.0, span_tc=(0.9, 3.1), points=12):
@@ -214,12 +276,13 @@ def read_log(path):
 
 
 def simulate(parameters, frames, mode="calibrate", g=None, n2=None, cal_samples=256, settle=8, work=None,
-             logic_source=None, name="model"):
+             logic_source=None, name="model", seed=1):
     """Run the model bench on a list of Stop intervals (ns, None for no Stop), one a frame.
 
     parameters is a Parameters or the path of a parameter file.
     mode "calibrate" runs the logic's calibration first and converts with its G and N2; mode "load" loads
-    g and n2 (cells per count, counts). Returns the records and the Calibration (None with load).
+    g and n2 (cells per count, counts). seed starts the model's jitter draws. Returns the records and the
+    Calibration (None with load).
     """
     with _folder(work) as folder:
         binary = compile_model(folder, cal_samples, settle, logic_source)
@@ -233,7 +296,7 @@ def simulate(parameters, frames, mode="calibrate", g=None, n2=None, cal_samples=
         if output.exists():
             output.unlink()
         command = [_tool("vvp"), "-n", str(binary), f"+model_parameters={parameter_path}", f"+mode={mode}",
-                   f"+stimulus={stimulus}", f"+out={output}"]
+                   f"+stimulus={stimulus}", f"+out={output}", f"+jitter_seed={int(seed)}"]
         if mode == "load":
             command += [f"+g={logic.g_raw(g)}", f"+n2={logic.n2_raw(n2)}"]
         elif mode != "calibrate":
@@ -346,7 +409,7 @@ FRONT_FIRST_NS = 8.0
 FRONT_TRIM_OHM = 100
 # the first and last frames' tap times must agree this well
 FRONT_SETTLED_NS = 0.002
-FRONT_STEP_PS = 5
+FRONT_STEP_PS = 10
 # sd after tap 3 in the setup frames. The Stop path's own offset (30 to 45 ps) adds to these, so the span
 # brackets the code flops' decision point at every corner, and the 5 ps steps place it to 2.5 ps.
 SETUP_TAP = 3
@@ -717,14 +780,46 @@ def transfer_table(workdir, include_text, supply, holds=None):
     holds = transfer_schedule() if holds is None else list(holds)
     schedule = [interval for interval, frames, _ in holds for _ in range(frames)]
     measurement = transfer.measure(workdir, include_text, supply, schedule)
-    table = transfer.read_table(workdir / "transfer.txt")
+    widths = _frame_widths(transfer.read_table(workdir / "transfer.txt"), supply,
+                           transfer.frames(schedule), len(schedule))
+    return held_means(measurement.intervals_ns, widths, measurement.advances, holds)
+
+
+def _frame_widths(table, supply, timing, count):
+    """Res width (ns) of each of count kept frames; timing is transfer.frames()."""
     time_s, level = table["time"], supply / 2
     rises = rising(time_s, table["v(res)"], level)
     falls = rising(time_s, -table["v(res)"], -level)
-    starts, first_kept = transfer.frames(schedule)
-    widths = [_pulse_in(rises, falls, start * 1e-9, (start + PERIOD_NS) * 1e-9, "res") * 1e9
-              for start in starts[first_kept:first_kept + len(schedule)]]
-    return held_means(measurement.intervals_ns, widths, measurement.advances, holds)
+    starts, first_kept = timing
+    return [_pulse_in(rises, falls, start * 1e-9, (start + PERIOD_NS) * 1e-9, "res") * 1e9
+            for start in starts[first_kept:first_kept + count]]
+
+
+# The width map runs the transfer deck without the phase sampler, one frame an interval straight after
+# reset, so it costs about a tenth of a held run. The selector and its load on res are the same, so the
+# res width it reads for an interval is that of the held runs.
+WIDTH_MAP_TC = (0.5, 0.8, 1.1, 1.4, 1.7, 2.0, 2.4, 2.8, 3.2)
+
+
+def width_map(workdir, include_text, supply, points_tc=WIDTH_MAP_TC):
+    """Selector input interval and res width at the ring core (ns), one frame a point, in interval order."""
+    from dootick import transfer
+
+    workdir = Path(workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
+    intervals = [round(point * TC_NS, 6) for point in points_tc]
+    text, _ = transfer.deck(include_text, supply, intervals, sampler=False, il_frames=0, tail_frames=1)
+    began = time.monotonic()
+    try:
+        (workdir / "width_map.log").write_text(run_ngspice(text, workdir, "width_map.sp"))
+    except RuntimeError as error:
+        raise ModelError(str(error)) from error
+    _progress("width map", began)
+    widths = _frame_widths(transfer.read_table(workdir / "transfer.txt"), supply,
+                           transfer.frames(intervals, 0, 1), len(intervals))
+    if np.any(np.diff(widths) <= 0):
+        raise ModelError(f"the width map's res widths do not rise with the interval: {widths}")
+    return intervals, widths
 
 
 def path_shifts(line, intervals, widths):
@@ -773,6 +868,13 @@ def target_holds(line, intervals, widths, stops_ns, resolution_ns=0.001):
     return [(interval, *holds[interval]) for interval in sorted(holds)]
 
 
+def merged_holds(span, targets, apart_ns=0.002):
+    """Holds of both lists in interval order; a span hold this close to a target gives way."""
+    holds = list(targets) + [hold for hold in span
+                             if min((abs(hold[0] - other[0]) for other in targets), default=1.0) > apart_ns]
+    return sorted(holds)
+
+
 def merged_table(coarse, fine, apart_ns=0.002):
     """Rows of both tables in interval order; a coarse row this close to a fine one gives way."""
     rows = [row for row in zip(*fine)]
@@ -814,7 +916,7 @@ def includes(corner="tt", seed=None, leaves=LEAVES, parents=PARENTS):
 
 class Agreement(NamedTuple):
     model_err_lsb: float
-    codes: np.ndarray            # model, with the transistors' G and N2 loaded
+    codes: np.ndarray            # model, after its own calibration
     calibration: Calibration     # model, 16-sample forced-tap calibration
     parameters: Parameters
 
@@ -850,14 +952,15 @@ def check_calibration(transistor_g, transistor_n2, reference, samples=CHECK_SAMP
 
 
 def model_parameters(workdir, include_text, supply, vtrim, transfer=None, sources=None, workers=1,
-                     stops_ns=None):
+                     stops_ns=None, span=True):
     """Model parameters of the trimmed converter from its block benches on transistors.
 
     transfer, when given, is (intervals, advances) or (intervals, res widths, advances) in place of the
-    transfer bench. Otherwise the transfer bench runs twice: held intervals over the whole span, then held
+    transfer bench. Otherwise the front-end run, the ring core and a short width map of the transfer deck
+    go on a pool of `workers` ngspice processes, and one held transfer run follows them. It holds the
     intervals that give the res widths of Stops at stops_ns (the static bench's nine by default) and of
-    the forced taps. The front-end, ring core and first transfer runs go on a pool of `workers` ngspice
-    processes, and the second transfer run follows them.
+    the forced taps, and with span also held intervals over the whole span, which a converter over the
+    range needs. Without span the model can convert only at the target widths.
     """
     workdir = Path(workdir)
     if not isinstance(workers, int) or workers < 1:
@@ -867,19 +970,21 @@ def model_parameters(workdir, include_text, supply, vtrim, transfer=None, source
     with ThreadPoolExecutor(max_workers=workers) as pool:
         line = pool.submit(front_end, workdir / "front_end", include_text, supply, vtrim)
         ring = pool.submit(ring_core, workdir / "ring_core", include_text, supply)
-        table = None if transfer is not None else pool.submit(transfer_table, workdir / "transfer",
-                                                                include_text, supply)
+        mapped = None if transfer is not None else pool.submit(width_map, workdir / "width_map", include_text,
+                                                                 supply)
         line, ring = line.result(), ring.result()
-        if table is not None:
-            coarse = table.result()
-    if table is None:
+        mapped = mapped.result() if mapped is not None else None
+    if mapped is None:
         origin = "given table"
         intervals, widths, advances = transfer if len(transfer) == 3 else (transfer[0], transfer[0], transfer[1])
     else:
-        origin = "transfer bench, held intervals over the span and at the static and forced-tap residues"
-        fine = transfer_table(workdir / "transfer_targets", include_text, supply,
-                              target_holds(line, coarse[0], coarse[1], stops_ns))
-        intervals, widths, advances = merged_table(coarse, fine)
+        holds = target_holds(line, mapped[0], mapped[1], stops_ns)
+        origin = "transfer bench, held intervals at the static and forced-tap residues"
+        if span:
+            holds = merged_holds(transfer_schedule(), holds)
+            origin = "transfer bench, held intervals over the span and at the static and forced-tap residues"
+        intervals, widths, advances = merged_table(([], [], []),
+                                                   transfer_table(workdir / "transfer", include_text, supply, holds))
     paths, cal = path_shifts(line, intervals, widths)
     parameters = Parameters(line["taps_ns"], line["stop_offset_ns"], line["cal_offset_ns"], ring["f_low_ghz"],
                             ring["stages_ns"], list(intervals), list(advances), line["code_setup_ns"],
@@ -891,42 +996,69 @@ def model_parameters(workdir, include_text, supply, vtrim, transfer=None, source
     return parameters
 
 
-def agreement(workdir, include_text, supply, trim_result, calibration, codes, intervals_ns, transfer=None,
-              logic_source=None, workers=3, parameters=None):
+def corner_parameters(workdir, include_text, supply, vtrim, workers=2, stops_ns=(), span=True):
+    """Model parameters at one corner for the benches that judge the model alone (sndr, calibration).
+
+    The held transfer run holds the forced-tap widths and those of Stops at stops_ns (pin intervals), and
+    with span the whole span too, which a converter over the range needs.
+    """
+    return model_parameters(workdir, include_text, supply, vtrim, workers=workers, stops_ns=tuple(stops_ns),
+                            span=span)
+
+
+def calibrated_codes(parameters, intervals_ns, work, logic_source=None):
+    """Averaged codes at held intervals after the logic's own calibration in the model, and that Calibration.
+
+    The calibration sums 256 samples at each forced tap within 1,024 cycles, as at power-up, and its G and
+    N2 are what the whole-converter transistor runs load.
+    """
+    codes, calibration = convert(parameters, intervals_ns, work=work, logic_source=logic_source)
+    print(f"model_g_cells_per_count = {calibration.g:.5f}")
+    print(f"model_n2_counts = {calibration.n2:.4f}")
+    print(f"model_sum_tap2 = {calibration.sum_tap2}")
+    print(f"model_sum_tap4 = {calibration.sum_tap4}")
+    return codes, calibration
+
+
+def own_calibration(parameters, work, logic_source=None):
+    """G and N2 of the logic's own 256-sample calibration in the model, for transistor runs to load."""
+    _, calibration = simulate(parameters, [None], "calibrate", work=work, logic_source=logic_source,
+                              name="calibration")
+    if calibration.cal_fail:
+        raise ModelError(f"the model's calibration failed: S2 {calibration.sum_tap2}, S4 {calibration.sum_tap4}")
+    print(f"model_g_cells_per_count = {calibration.g:.5f}")
+    print(f"model_n2_counts = {calibration.n2:.4f}")
+    return calibration
+
+
+def agreement(parameters, intervals_ns, model_codes, forced, codes, work, logic_source=None):
     """model_err_lsb and the forced-tap check of the design review's R3.
 
-    trim_result is the trim's result (or its vtrim); calibration holds the transistors' forced-tap G and N2
-    (cells per count, counts) and codes their nine averaged codes at intervals_ns. The model converts the
-    same intervals with the same G and N2 loaded, so the difference is that of the analog blocks alone.
-    The forced-tap check prints cal_check_ratio, the larger of the N2 and 1/G differences between the
-    transistors' and the model's own 16-sample calibration over resolution(), which must not exceed 1.
-    The block benches run on up to `workers` ngspice processes at once, unless parameters from
-    model_parameters() are given.
+    model_codes are the model's averaged codes after its own calibration, codes the transistors' at the
+    same intervals with that calibration's G and N2 loaded, so the difference is that of the analog blocks
+    alone. forced holds the G and N2 of the forced-tap transistor run. The check prints cal_check_ratio,
+    the larger of the N2 and 1/G differences between that run and the model's own 16-sample calibration
+    over resolution(), which must not exceed 1.
     """
-    vtrim = trim_result["vtrim"] if isinstance(trim_result, dict) else float(trim_result)
-    if len(codes) != len(intervals_ns):
-        raise ValueError(f"{len(codes)} transistor codes for {len(intervals_ns)} intervals")
-    workdir = Path(workdir)
-    if parameters is None:
-        parameters = model_parameters(workdir, include_text, supply, vtrim, transfer, workers=workers)
-    model_codes, _ = convert(parameters, intervals_ns, calibration.g, calibration.n2, work=workdir / "icarus",
-                             logic_source=logic_source)
-    _, own = convert(parameters, intervals_ns[:1], cal_samples=CHECK_SAMPLES, settle=CHECK_SETTLE,
-                     work=workdir / "icarus", logic_source=logic_source, name="check")
-    error = float(np.max(np.abs(model_codes - np.asarray(codes, dtype=float))))
-    result = Agreement(error, model_codes, own, parameters)
+    if not len(codes) == len(model_codes) == len(intervals_ns):
+        raise ValueError(f"{len(codes)} transistor codes and {len(model_codes)} model codes at "
+                         f"{len(intervals_ns)} intervals")
+    _, own = convert(parameters, intervals_ns[:1], cal_samples=CHECK_SAMPLES, settle=CHECK_SETTLE, work=work,
+                     logic_source=logic_source, name="check")
+    error = float(np.max(np.abs(np.asarray(model_codes, dtype=float) - np.asarray(codes, dtype=float))))
+    result = Agreement(error, np.asarray(model_codes, dtype=float), own, parameters)
     report(result)
-    print(f"cal_check_ratio = {calibration_difference(calibration.g, calibration.n2, own) / resolution():.4f}")
+    print(f"cal_check_ratio = {calibration_difference(forced.g, forced.n2, own) / resolution():.4f}")
     return result
 
 
 def report(result):
     for k, code in enumerate(result.codes):
         print(f"model_code_{k} = {code:.4f}")
-    print(f"model_g_cells_per_count = {result.calibration.g:.5f}")
-    print(f"model_n2_counts = {result.calibration.n2:.4f}")
-    print(f"model_sum_tap2 = {result.calibration.sum_tap2}")
-    print(f"model_sum_tap4 = {result.calibration.sum_tap4}")
+    print(f"check_g_cells_per_count = {result.calibration.g:.5f}")
+    print(f"check_n2_counts = {result.calibration.n2:.4f}")
+    print(f"check_sum_tap2 = {result.calibration.sum_tap2}")
+    print(f"check_sum_tap4 = {result.calibration.sum_tap4}")
     print(f"model_f_high_mhz = {result.parameters.f_high_ghz * 1e3:.1f}")
     print(f"model_f_low_mhz = {result.parameters.f_low_ghz * 1e3:.3f}")
     print(f"model_stop_offset_ps = {result.parameters.stop_offset_ns * 1e3:.2f}")

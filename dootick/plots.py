@@ -52,12 +52,63 @@ def static_plot(run, output):
     plt.close(fig)
 
 
+def transfer_plot(run, output):
+    """Per-sample advance against the selector's input interval at each corner, from the transfer bench."""
+    fig, ax = plt.subplots(figsize=(6, 4))
+    for corner in ("tt", "ss", "ff"):
+        path = run / "transfer" / corner / "samples.txt"
+        data = np.loadtxt(path, ndmin=2)
+        if data.shape[1] < 2 or not data.shape[0]:
+            raise ValueError(f"{path}: no samples")
+        values = figures(run / "transfer" / corner / "command.log")
+        ax.plot(data[:, 0] / TC_NS, data[:, 1], "o", ms=3,
+                label=f"{corner}: chord {values['chord_err_pct']:.2f} %, residual {values['residual_ps']:.2f} ps")
+    ax.set_xlabel("selector input interval (Tc)")
+    ax.set_ylabel("ring advance (transitions per sample)")
+    ax.grid(True, alpha=0.3)
+    ax.legend(fontsize=8)
+    ax.set_title("Ring transfer, selector and ring core, schematic, signoff run")
+    fig.tight_layout()
+    fig.savefig(output, dpi=90)
+    plt.close(fig)
+
+
+def supply_plot(run, output):
+    """Ring frequency at IH against supply at each corner, from the ring bench."""
+    fig, ax = plt.subplots(figsize=(6, 4))
+    for corner in ("tt", "ss", "ff"):
+        points = []
+        for folder in sorted((run / "ring").glob(f"{corner}*")):
+            values = figures(folder / "run.log")
+            supply = re.search(r"vdd_([\d.]+)$", folder.name)
+            nominal = {"tt": 1.8, "ss": 1.62, "ff": 1.98}[corner]
+            points.append((float(supply.group(1)) if supply else nominal, values["f_ih_mhz"]))
+        if len(points) < 2:
+            raise FileNotFoundError(f"fewer than two ring runs at {corner} under {run / 'ring'}")
+        points = sorted(set(points))
+        ax.plot([v for v, _ in points], [f for _, f in points], "o-", label=corner)
+    ax.axhline(400, color="k", lw=0.8, ls="--")
+    ax.set_xlabel("supply (V)")
+    ax.set_ylabel("ring frequency at IH (MHz)")
+    ax.grid(True, alpha=0.3)
+    ax.legend()
+    ax.set_title("Ring at IH with the phase sampler, schematic, signoff run")
+    fig.tight_layout()
+    fig.savefig(output, dpi=90)
+    plt.close(fig)
+
+
+PLOTS = {"static_inl": static_plot, "ring_transfer": transfer_plot, "ring_supply": supply_plot}
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--run", type=Path, default=RUN)
-    parser.add_argument("--output", type=Path, default=Path("doc/static_inl.png"))
+    parser.add_argument("--folder", type=Path, default=Path("doc"))
     args = parser.parse_args(argv)
-    static_plot(args.run, args.output)
+    for name, plot in PLOTS.items():
+        plot(args.run, args.folder / f"{name}.png")
+        print(f"wrote {args.folder / (name + '.png')}")
     return 0
 
 

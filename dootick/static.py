@@ -127,10 +127,11 @@ def main(argv=None):
         jobs.append((run_name(group), dict(workdir=workdir / run_name(group), include_text=include_text,
                                            supply=supply, vtrim=vtrim, intervals_ns=converter.held_intervals(kept),
                                            start_high_ns=args.start_high, kept=len(kept))))
-    # the model's block benches run beside the converter runs, two at a time
+    # the model's block benches run beside the converter runs, two at a time. The table holds the rows at
+    # the nine intervals' and the forced taps' res widths, found through the short width map.
     with ThreadPoolExecutor(max_workers=1) as side:
         parameters = side.submit(model.model_parameters, workdir / "model", include_text, supply, vtrim,
-                                 workers=MODEL_WORKERS)
+                                 workers=MODEL_WORKERS, stops_ns=INTERVALS_NS, span=False)
         runs = converter.run_many(jobs, workers)
         parameters = parameters.result()
 
@@ -149,7 +150,14 @@ def main(argv=None):
         raise RuntimeError(f"{ends.size} residue pulses ended in the kept samples, expected {9 * converter.KEPT_SAMPLES}")
     print(f"residue_end_max_ns = {ends.max():.4f}")
     print(f"clk_margin_ns = {converter.CLK_AFTER_START_NS - ends.max():.4f}")
-    calibration, forced_capture = calibrate(forced)
+    forced_calibration, forced_capture = calibrate(forced)
+    print(f"forced_g_cells_per_count = {forced_calibration.g:.5f}")
+    print(f"forced_n2_counts = {forced_calibration.n2:.4f}")
+
+    # G and N2 from the logic's own calibration in the model at this corner, loaded into the transistor codes
+    model_codes, calibration = model.calibrated_codes(parameters, INTERVALS_NS, workdir / "model" / "icarus")
+    if calibration.cal_fail:
+        raise RuntimeError(f"the model's calibration failed: S2 {calibration.sum_tap2}, S4 {calibration.sum_tap4}")
     print(f"g_cells_per_count = {calibration.g:.5f}")
     print(f"n2_counts = {calibration.n2:.4f}")
 
@@ -167,14 +175,8 @@ def main(argv=None):
     print(f"offset_lsb = {measure.best_fit(x_lsb, codes)[1]:.4f}")
     print(f"power_mw = {np.mean([run.power_mw for run in held]):.4f}")
 
-    # the model at this corner against these codes, and the forced-tap check of design review R3. A model
-    # that refuses its parameters (an interval off its transfer table, say) leaves model_err_lsb and
-    # cal_check_ratio unprinted, so their rows fail, while the transistor figures above still stand.
-    try:
-        model.agreement(workdir / "model", include_text, supply, vtrim, calibration, codes, INTERVALS_NS,
-                        parameters=parameters)
-    except model.ModelError as error:
-        print(f"model refused: {error}", file=sys.stderr)
+    # the model against these codes, and the forced-tap check of design review R3
+    model.agreement(parameters, INTERVALS_NS, model_codes, forced_calibration, codes, workdir / "model" / "icarus")
     print(f"run_s = {max(run.wall_s for run in runs.values()):.1f}")
     print(f"bench_s = {time.monotonic() - began:.1f}")
     return 0

@@ -103,16 +103,18 @@ def _pulses(starts_ns, high_ns, supply):
     return _pwl(points)
 
 
-def frames(intervals_ns):
+def frames(intervals_ns, il_frames=IL_FRAMES, tail_frames=TAIL_FRAMES):
     """Start times of every frame, and the index of the first kept one."""
     reset_frames = int(np.ceil((RESET_NS - FIRST_START_NS) / PERIOD_NS))
-    first_kept = reset_frames + IL_FRAMES
-    total = first_kept + len(intervals_ns) + TAIL_FRAMES
+    first_kept = reset_frames + il_frames
+    total = first_kept + len(intervals_ns) + tail_frames
     return [FIRST_START_NS + k * PERIOD_NS for k in range(total)], first_kept
 
 
-def deck(include_text, supply, intervals_ns, step_ps=STEP_PS):
-    starts, first_kept = frames(intervals_ns)
+def deck(include_text, supply, intervals_ns, step_ps=STEP_PS, sampler=True, il_frames=IL_FRAMES,
+         tail_frames=TAIL_FRAMES):
+    """The transfer deck; without the sampler it only serves to read res widths."""
+    starts, first_kept = frames(intervals_ns, il_frames, tail_frames)
     kept = starts[first_kept:first_kept + len(intervals_ns)]
     stops = [start + STOP_AFTER_START_NS for start in kept]
     taps = [stop + x for stop, x in zip(stops, intervals_ns)]
@@ -153,11 +155,10 @@ def deck(include_text, supply, intervals_ns, step_ps=STEP_PS):
         "xring res ibias " + " ".join(reversed(ring_nodes)) + " vdd_ring 0 ring",
         *[f"cw_{node} {node} 0 {ROUTE_WIRE_FF}f" for node in ring_nodes],
         "",
-        "* PHASE SAMPLER AND LOGIC LOAD",
-        "xsample " + " ".join(reversed(ring_nodes)) + " clk "
-        + " ".join(f"phx{k}" for k in range(STAGES - 1, -1, -1)) + " vdd 0 phase_sampler",
-        *[f"cload{k} phx{k} 0 {LOGIC_LOAD_FF}f" for k in range(STAGES)],
-        "",
+        *(["* PHASE SAMPLER AND LOGIC LOAD",
+           "xsample " + " ".join(reversed(ring_nodes)) + " clk "
+           + " ".join(f"phx{k}" for k in range(STAGES - 1, -1, -1)) + " vdd 0 phase_sampler",
+           *[f"cload{k} phx{k} 0 {LOGIC_LOAD_FF}f" for k in range(STAGES)], ""] if sampler else []),
         "* A sample's advance moved by up to 0.3 transition between the default reltol and 1e-4, and by under",
         "* 0.03 between 1e-4 and 1e-5 (doc/notes/ring-transfer.md).",
         ".options klu reltol=1e-4",

@@ -6,6 +6,10 @@
 // latest residue has ended and the ring is back at IL. The code flops settle at the Stop edge, long
 // before the logic takes them at clk. The transfer table was measured on 5 ns frames, so a longer or
 // shorter clk period only changes the IL part of the advance.
+// At 300 MS/s (3.33 ns frames) the model assumes the same order of events, every residue ended and the
+// ring back at IL before clk, which the transistors do not meet at ss (the latest residue ends near
+// 3.4 ns). The sndr bench runs that rate on 5 ns bench frames with every table advance cut by the IL
+// part of the missing 1.67 ns, the only place where the frame length enters a frame with a residue.
 module dootick_model #(
   parameter int CAL_SAMPLES = 256,
   parameter int SETTLE = 8
@@ -56,14 +60,18 @@ module dootick_model #(
   int  points;
   real path_shift[2:TAPS];     // res width of a tap's path less the table's at the same interval, ns
   real cal_shift[2:TAPS];      // the same for a tap forced in calibration (2 and 4)
-  real jitter;                 // transitions rms per sample, zero until the .noise estimate
+  real jitter_ring;            // one ring transition at IH, ns rms
+  real jitter_cell;            // one line cell, ns rms
+  real jitter_delay;           // one D chain, ns rms
+  real jitter_path;            // one Start or Stop path, ns rms
   int  jitter_seed;
   real threshold[CYCLE];       // transition positions within one cycle
   real f_high;
 
   // PARAMETER FILE
   // Lines of "name value", "name index value" (tap, stage, path, cal_path) or "transfer interval width
-  // advance"; '#' starts a comment. Every entry must be present once, or the model stops.
+  // advance"; '#' starts a comment. Every entry must be present once, or the model stops. The jitter
+  // entries are the exception: each may be left out, and is then zero.
   function automatic real number(input string word, input int line_number);
     real value;
     string rest;
@@ -81,6 +89,7 @@ module dootick_model #(
     int seen_path[2:TAPS];
     int seen_cal[2:TAPS];
     int seen_scalar[4];
+    int seen_jitter[4];
 
     file = $fopen(path, "r");
     if (file == 0) $fatal(1, "model parameters: cannot open %s", path);
@@ -89,6 +98,11 @@ module dootick_model #(
     foreach (seen_scalar[k]) seen_scalar[k] = 0;
     foreach (seen_path[k]) seen_path[k] = 0;
     foreach (seen_cal[k]) seen_cal[k] = 0;
+    foreach (seen_jitter[k]) seen_jitter[k] = 0;
+    jitter_ring = 0.0;
+    jitter_cell = 0.0;
+    jitter_delay = 0.0;
+    jitter_path = 0.0;
     points = 0;
     line_number = 0;
     while ($fgets(line, file)) begin
@@ -133,6 +147,10 @@ module dootick_model #(
         else if (name == "cal_offset") begin cal_offset = first; seen_scalar[1]++; end
         else if (name == "f_low") begin f_low = first; seen_scalar[2]++; end
         else if (name == "code_setup") begin code_setup = first; seen_scalar[3]++; end
+        else if (name == "jitter_ring") begin jitter_ring = first; seen_jitter[0]++; end
+        else if (name == "jitter_cell") begin jitter_cell = first; seen_jitter[1]++; end
+        else if (name == "jitter_delay") begin jitter_delay = first; seen_jitter[2]++; end
+        else if (name == "jitter_path") begin jitter_path = first; seen_jitter[3]++; end
         else $fatal(1, "model parameters line %0d: unknown entry '%s'", line_number, name);
         if (fields != 2) $fatal(1, "model parameters line %0d: '%s' needs one value", line_number, name);
       end
@@ -149,6 +167,10 @@ module dootick_model #(
     foreach (seen_path[k])
       if (seen_path[k] != 1) $fatal(1, "model parameters: path %0d given %0d times", k, seen_path[k]);
     if (seen_cal[2] != 1 || seen_cal[4] != 1) $fatal(1, "model parameters: cal_path 2 and 4 once each");
+    foreach (seen_jitter[k])
+      if (seen_jitter[k] > 1) $fatal(1, "model parameters: a jitter entry given %0d times", seen_jitter[k]);
+    if (!(jitter_ring >= 0.0 && jitter_cell >= 0.0 && jitter_delay >= 0.0 && jitter_path >= 0.0))
+      $fatal(1, "model parameters: jitter terms must not be negative");
     if (points < 2) $fatal(1, "model parameters: the transfer table needs two or more points");
     for (int k = 1; k < points; k++)
       if (!(table_interval[k] > table_interval[k - 1]) || !(table_width[k] > table_width[k - 1]))
@@ -236,8 +258,7 @@ module dootick_model #(
     if (!$value$plusargs("model_parameters=%s", path)) $fatal(1, "model: no +model_parameters file");
     read_parameters(path);
     place_thresholds();
-    jitter = 0.0;
-    jitter_seed = 1;
+    if (!$value$plusargs("jitter_seed=%d", jitter_seed)) jitter_seed = 1;
   end
 
   // FRONT END AND LINE
@@ -261,19 +282,28 @@ module dootick_model #(
   // sd is s0 plus the Stop path's offset: the Stop pin's interval in normal operation, C_REP's cell in
   // calibration (MUX_CAL then ignores the Stop pin). late is a Stop after Start has fallen. A code flop
   // takes its tap as risen only when it came code_setup before sd, so the residue can start below Tc.
-  task automatic sample_stop(input real sd, input logic late);
+  // Every frame draws new jitter: the Stop path against the Start path moves sd, each line cell moves its
+  // own tap and every tap after it, and the D chains of sd and of the selected tap move the interval only.
+  task automatic sample_stop(input real sd_nominal, input logic late);
     int boundary, selected;
-    real decided;
+    real decided, sd, drift;
+    real tap_at[1:TAPS];
+    sd = sd_nominal + jitter_path * (gaussian() - gaussian());
+    drift = 0.0;
+    for (int k = 1; k <= TAPS; k++) begin
+      drift += jitter_cell * gaussian();
+      tap_at[k] = tap[k] + drift;
+    end
     decided = sd - code_setup;
-    for (int k = 1; k <= 8; k++) code[k] <= tap[k] < decided && !(late && high_time + tap[k] < decided);
-    over <= tap[9] < decided || late;
+    for (int k = 1; k <= 8; k++) code[k] <= tap_at[k] < decided && !(late && high_time + tap_at[k] < decided);
+    over <= tap_at[9] < decided || late;
     hit <= ~hit;
 
     boundary = 0;
-    for (int k = 1; k <= 8; k++) if (tap[k] < decided) boundary = k;
+    for (int k = 1; k <= 8; k++) if (tap_at[k] < decided) boundary = k;
     selected = forced ? (forced_tap4 ? 4 : 2) : boundary + 2;
-    if (forced || !(tap[9] < decided || late)) begin
-      interval = tap[selected] - sd;
+    if (forced || !(tap_at[9] < decided || late)) begin
+      interval = tap_at[selected] - sd + jitter_delay * (gaussian() - gaussian());
       width = width_at(interval) + (forced ? cal_shift[selected] : path_shift[selected]);
       pending = 1'b1;
     end else begin
@@ -296,7 +326,8 @@ module dootick_model #(
   always @(posedge stop) if (!calibrating) sample_stop($realtime - start_at + stop_offset, !start);
 
   // RING AND PHASE SAMPLER
-  // While rst_n is low res is held high, so the ring runs at IH for the whole frame.
+  // While rst_n is low res is held high, so the ring runs at IH for the whole frame. The ring's jitter
+  // adds up over the transitions of a frame, IL ones included, each taken at the IH figure.
   real last_clk;
   logic [14:0] sampled;
 
@@ -315,7 +346,7 @@ module dootick_model #(
     if (!rst_n) advance = CYCLE * f_high * frame;
     else if (pending) advance = advance_at(width) + CYCLE * f_low * (frame - FRAME_NS);
     else advance = CYCLE * f_low * frame;
-    if (jitter > 0.0) advance += jitter * gaussian();
+    advance += jitter_ring * CYCLE * f_high * $sqrt(advance > 0.0 ? advance : 0.0) * gaussian();
     pending = 1'b0;
 
     previous = phase;

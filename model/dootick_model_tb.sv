@@ -8,6 +8,7 @@ module dootick_model_tb;
   parameter int MAX_FRAMES = 8192;
   parameter int SETUP_FRAMES = 24;     // G and N2 loaded, offset multiplied
   parameter int TIMEOUT_FRAMES = 4096;
+  parameter int DRAIN_FRAMES = 16;     // more than the logic's latency
 
   localparam real PERIOD_NS = 5.0;
   localparam real FIRST_START_NS = 4.0;
@@ -162,7 +163,7 @@ module dootick_model_tb;
     // convert every stimulus line, then let the pipeline empty
     converting = 1'b1;
     wait (applied == frames - 1);
-    repeat (6) @(negedge clk);
+    repeat (DRAIN_FRAMES) @(negedge clk);
     $fclose(output_file);
     $finish;
   end

@@ -4,7 +4,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from dootick.measure import (ArcState, CaptureError, best_fit, decode_arc, gain_error_pct, highest,
+from dootick.measure import (ArcState, CaptureError, best_fit, coherent_input, decode_arc, dnl, gain_error_pct,
+                             highest, sine_spectrum,
                              inl, lowest, parse_capture, ring_advances, sndr, worst)
 
 CASES = Path(__file__).resolve().parent / "cases"
@@ -290,3 +291,105 @@ def test_capture_empty_fails(tmp_path):
     path.write_text("\n")
     with pytest.raises(CaptureError):
         parse_capture(path, 0, 15)
+
+
+# COHERENT SINE SPECTRUM
+
+def test_coherent_input_is_odd_and_prime_to_the_record():
+    fin, cycles = coherent_input(FS, 4096, 1.1e6)
+    assert cycles % 2 == 1 and math.gcd(cycles, 4096) == 1
+    assert fin == pytest.approx(cycles * FS / 4096)
+    assert abs(fin - 1.1e6) < 2 * FS / 4096
+    fin, cycles = coherent_input(FS, 6000, 1.0e6)
+    assert math.gcd(cycles, 6000) == 1
+    with pytest.raises(ValueError):
+        coherent_input(FS, 4096, 0.0)
+
+
+def test_sine_spectrum_of_white_noise():
+    amplitude, sigma = 1.0, 1e-3
+    samples = sine(amplitude, 163) + np.random.default_rng(11).normal(0, sigma, RECORD)
+    expected = 10 * math.log10((amplitude ** 2 / 2) / (sigma ** 2 * BAND / (FS / 2)))
+    result = sine_spectrum(samples, FS, BAND, 163 * FS / RECORD)
+    assert result.sndr_db == pytest.approx(expected, abs=0.2)
+    assert result.snr_db == pytest.approx(expected, abs=0.2)
+    # twice the noise amplitude is 6.02 dB less
+    doubled = sine(amplitude, 163) + np.random.default_rng(11).normal(0, 2 * sigma, RECORD)
+    assert sine_spectrum(doubled, FS, BAND, 163 * FS / RECORD).sndr_db == pytest.approx(expected - 6.02,
+                                                                                         abs=0.2)
+
+
+def test_sine_spectrum_counts_every_harmonic_in_band():
+    fin = 163 * FS / RECORD
+    # third harmonic 60 dB down lies in band, the 41st folds back out of band
+    result = sine_spectrum(sine(1.0, 163, (3, 1e-3)) + 1e-9 * np.cos(np.arange(RECORD)), FS, BAND, fin)
+    assert result.sndr_db == pytest.approx(60.0, abs=0.01)
+    assert result.thd_db == pytest.approx(-60.0, abs=0.01)
+    assert 3 * 163 in result.harmonic_bins
+    result = sine_spectrum(sine(1.0, 163, (41, 1e-3)) + 1e-9 * np.cos(np.arange(RECORD)), FS, BAND, fin)
+    assert result.sndr_db > 120
+    # a high harmonic that folds back into the band counts too
+    folded = 401
+    order = 81
+    bin_folded = (order * folded) % RECORD
+    bin_folded = min(bin_folded, RECORD - bin_folded)
+    assert bin_folded <= BAND * RECORD / FS
+    n = np.arange(RECORD)
+    wave = np.sin(2 * np.pi * folded * n / RECORD) + 1e-3 * np.sin(2 * np.pi * bin_folded * n / RECORD)
+    assert sine_spectrum(wave + 1e-9 * np.cos(n), FS, BAND, folded * FS / RECORD).sndr_db == pytest.approx(
+        60.0, abs=0.01)
+
+
+def test_sine_spectrum_leaves_dc_out():
+    fin = 163 * FS / RECORD
+    samples = sine(1.0, 163) + 5.0 + np.random.default_rng(3).normal(0, 1e-3, RECORD)
+    reference = sine(1.0, 163) + np.random.default_rng(3).normal(0, 1e-3, RECORD)
+    assert sine_spectrum(samples, FS, BAND, fin).sndr_db == pytest.approx(
+        sine_spectrum(reference, FS, BAND, fin).sndr_db, abs=1e-6)
+
+
+def test_sine_spectrum_refuses_a_ramp_or_garbled_record():
+    fin = 163 * FS / RECORD
+    with pytest.raises(ValueError):
+        sine_spectrum(np.linspace(0.0, 8.0, RECORD), FS, BAND, fin)
+    with pytest.raises(ValueError):
+        sine_spectrum(np.random.default_rng(5).integers(0, 9, RECORD).astype(float), FS, BAND, fin)
+    with pytest.raises(ValueError):
+        sine_spectrum(np.full(RECORD, math.nan), FS, BAND, fin)
+    with pytest.raises(ValueError):
+        sine_spectrum(sine(1.0, 163)[:100], FS, BAND, fin)
+    # not a whole number of cycles, and a fin outside the band
+    with pytest.raises(ValueError):
+        sine_spectrum(sine(1.0, 163), FS, BAND, 163.5 * FS / RECORD)
+    with pytest.raises(ValueError):
+        sine_spectrum(sine(1.0, 1001), FS, BAND, 1001 * FS / RECORD)
+
+
+# DNL
+
+def test_dnl_of_a_known_step_both_ways():
+    # 5 ps steps of 0.025 LSB; one step in the middle is 1.5 or 0.5 times as long, which tilts the
+    # best fit by 0.375 %
+    x = np.arange(201) * 5.0
+    long_step = x / 200.0
+    long_step[101:] += 0.0125
+    assert dnl(x, long_step) == pytest.approx(1.5 / 1.00375 - 1, abs=1e-3)
+    assert dnl(x, -long_step[::-1]) == pytest.approx(1.5 / 1.00375 - 1, abs=1e-3)
+    short_step = x / 200.0
+    short_step[101:] -= 0.0125
+    assert dnl(x, short_step) == pytest.approx(0.5 / 0.99625 - 1, abs=1e-3)
+    both = x / 200.0
+    both[51:] -= 0.0125
+    both[151:] += 0.025
+    assert dnl(x, both) == pytest.approx(1.0, abs=0.02)
+    assert dnl(x, -both[::-1]) == pytest.approx(1.0, abs=0.02)
+
+
+def test_dnl_flat_or_garbled_fails():
+    x = np.arange(11) * 5.0
+    with pytest.raises(ValueError):
+        dnl(x, np.zeros(11))
+    with pytest.raises(ValueError):
+        dnl(x, np.full(11, math.nan))
+    with pytest.raises(ValueError):
+        dnl(x, np.arange(5.0))

@@ -212,6 +212,28 @@ def test_merged_table_prefers_the_fine_rows():
         model.merged_table(coarse, ([0.25], [0.39], [7.0]))
 
 
+def test_merged_holds_give_way_to_the_targets():
+    span = [(0.1, 4, 1), (0.2, 4, 1), (0.3, 4, 1)]
+    targets = [(0.201, 12, 6), (0.25, 4, 1)]
+    assert model.merged_holds(span, targets) == [(0.1, 4, 1), (0.201, 12, 6), (0.25, 4, 1), (0.3, 4, 1)]
+    assert model.merged_holds(span, []) == span
+    assert model.merged_holds([], targets) == targets
+
+
+def test_parameter_file_reads_back(tmp_path):
+    parameters = ideal()
+    again = model.Parameters.read(parameters.write(tmp_path / "ideal.par"))
+    assert again.text() == parameters.text()
+    (tmp_path / "garbled.par").write_text(parameters.text().replace("tap 3", "tap three"))
+    with pytest.raises(model.ModelError, match="garbled"):
+        model.Parameters.read(tmp_path / "garbled.par")
+    (tmp_path / "short.par").write_text(parameters.text().replace("f_low", "# f_low"))
+    with pytest.raises(model.ModelError):
+        model.Parameters.read(tmp_path / "short.par")
+    with pytest.raises(model.ModelError, match="no parameter file"):
+        model.Parameters.read(tmp_path / "missing.par")
+
+
 def _line(setup=0.04):
     paths = {tap: (0.3, 0.3 + 0.15 + 0.01 * (tap % 3)) for tap in range(2, 11)}
     return {"taps_ns": [0.2 * k for k in range(1, 11)], "stop_offset_ns": 0.03, "code_setup_ns": setup,

@@ -8,6 +8,7 @@ module capture_tb;
   parameter int VECTORS = 4096;  // most lines read from one file
   parameter int SETUP_CYCLES = 24;
   parameter int TIMEOUT_CYCLES = 20000;
+  parameter int TAIL = 16;       // edges past the last line, more than the logic's latency
 
   logic        clk = 1'b0;
   logic        rst_n = 1'b0;
@@ -116,7 +117,7 @@ module capture_tb;
         @(posedge clk);
         #0.5 record();
       end
-      for (int i = 0; i < 4; i++) begin
+      for (int i = 0; i < TAIL; i++) begin
         apply(vectors[0][lines[0] - 1]);
         @(posedge clk);
         #0.5 record();

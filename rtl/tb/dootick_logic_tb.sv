@@ -123,6 +123,7 @@ module dootick_logic_tb;
   localparam int IN_RANGE = 1;
   localparam int INVALID = 2;
   localparam int EXACT = 3;  // dout from the ring's own advance, whatever the interval
+  localparam int LATENCY = 15;
 
   logic        clk = 1'b0;
   logic        rst_n = 1'b0;
@@ -243,13 +244,13 @@ module dootick_logic_tb;
   end
 
   // OUTPUT CHECKER
-  // dout at edge c belongs to the sample whose code was registered at edge c - 2.
+  // dout at edge c belongs to the sample whose code was registered at edge c - LATENCY.
   always @(posedge clk) begin
     int sample;
     int expected;
     real error;
     #0.5;
-    sample = cycle - 2;
+    sample = cycle - LATENCY;
     if (sample >= 0 && rst_n) begin
       case (kind[sample])
         IN_RANGE, EXACT: begin
@@ -429,7 +430,7 @@ module dootick_logic_tb;
     for (int i = 0; i < 12; i++) convert(1390.0 + 5.0 * (i % 2), IN_RANGE, -1);
     hold(0.0, 4);
     hold(1599.0, 4);
-    idle(4);
+    idle(LATENCY + 2);
     check_groups("steps", first);
 
     // DR6: overrange then in range
@@ -440,7 +441,7 @@ module dootick_logic_tb;
     convert(2050.0, INVALID, -1);
     convert(2050.0, INVALID, -1);
     hold(90.0, 4);
-    idle(4);
+    idle(LATENCY + 2);
     check_groups("overrange", first);
 
     // R15: a Stop after Start has fallen reads as overrange, and a frame without a
@@ -458,7 +459,7 @@ module dootick_logic_tb;
     convert(4400.0, INVALID, -1);
     missing(1);
     hold(1500.0, 4);
-    idle(4);
+    idle(LATENCY + 2);
     check_groups("late and missing Stop", first);
 
     // R6: advances either side of half a ring cycle and near a whole one
@@ -474,7 +475,7 @@ module dootick_logic_tb;
     first = groups;
     hold(1700.0, 4);
     hold(700.0, 4);
-    idle(4);
+    idle(LATENCY + 2);
     check_groups("after long advances", first);
 
     // sampler flops that resolve late at the arc's end, alone and out of order
@@ -483,7 +484,7 @@ module dootick_logic_tb;
     late_flop(1310.0, 2);
     late_flop(450.0, 1);
     late_flop(450.0, 2);
-    idle(4);
+    idle(LATENCY + 2);
     check_groups("late sampler flops", first);
 
     // calibration at the nominal ring
@@ -497,7 +498,7 @@ module dootick_logic_tb;
     if (cal_en || force_en || force_sel) fail("calibration left the forcing on");
     first = groups;
     for (int i = 0; i < 8; i++) hold(100.0 + 200.0 * i, 4);
-    idle(4);
+    idle(LATENCY + 2);
     check_groups("after calibration", first);
 
     // ring gain below the band keeps G and N2
@@ -522,7 +523,7 @@ module dootick_logic_tb;
     calibrate(cycles);
     first = groups;
     for (int i = 0; i < 8; i++) hold(150.0 + 200.0 * i, 4);
-    idle(4);
+    idle(LATENCY + 2);
     check_groups("after recalibration", first);
 
     // upper band edge on the short unit, 2.5 counts per cell
@@ -582,7 +583,7 @@ module dootick_logic_tb;
     first = groups;
     hold(900.0, 4);
     hold(300.0, 4);
-    idle(4);
+    idle(LATENCY + 2);
     check_groups("after reset", first);
 
     $display("failures = %0d", failures);

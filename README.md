@@ -71,9 +71,9 @@ figures.
 ## Running it
 
 Run the converter at the typical corner: this sets up the Python environment, rebuilds the tables, the logic
-and the drawn ring core, then trims the line, calibrates G and N2 from the forced-tap run through the logic,
-converts the nine held intervals (three to a transient), and runs the model beside them, printing the codes,
-INL, gain error, power and the model's agreement:
+and the drawn ring core, then trims the line, runs the model's block benches beside the forced-tap run and
+the nine held intervals (three to a transient), calibrates G and N2 in the model through the logic's own
+calibration, and prints the codes, INL, gain error, power and the model's agreement:
 
 ```
 make converter

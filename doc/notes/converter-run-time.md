@@ -65,3 +65,25 @@ converter run (`.ci/run` on a fresh clone of commit 785f683, stopped after 12 mi
 eight bench jobs at once. The static bench now keeps two converter workers and two block-bench workers a
 corner, about 4.6 GB, so the three corners, the dynamic bench, the three transfer runs and a ring run stay
 under 20 GB together. The model's block benches then take about as long as the converter runs.
+
+## The model's block benches
+
+In the `.ci/run` of commit 50682be the model's block benches of the static bench took as long as its
+converter runs at every corner: the front-end run 1,770 to 1,865 s (5 ps step ceiling), a held transfer run
+over the span 1,520 to 1,610 s and a second held run at the target widths 1,130 to 1,160 s. Three changes cut
+them.
+
+- The front-end run now uses the converter runs' 10 ps ceiling. At tt with the same vtrim every tap time moved
+  by 0.54 ps or less against the 5 ps run, the Stop offsets by 0.07 ps and the code flops' setup by 0.14 ps,
+  and the run took 399 s on a quiet core (a run of `model.front_end` alone, schematic, not kept).
+- The span run only served to find the intervals that give the target res widths. A width map now does that:
+  the transfer deck without the phase sampler, one frame an interval straight after reset, 41 s. Its widths
+  agree with the held span run's within 0.4 ps (0.76 ps at 0.5 Tc).
+- The benches that need the span (sndr, calibration) get its holds in the same held run as the targets, so
+  every bench runs one held transfer run.
+
+The static bench at ss then took 1,865 s with two converter workers and two block-bench workers, while
+other runs shared the 8 cores: front end 508 s, width map 39 s, held run 809 s, forced
+run 756 s and the three converter runs 894 to 942 s (`python -m dootick.static --corner ss`, schematic). Its
+figures stayed where they were: INL 0.106 LSB, gain error 0.03 %, model_err_lsb 0.078 and cal_check_ratio
+0.48, with G and N2 now from the model's own 256-sample calibration.

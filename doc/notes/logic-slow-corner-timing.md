@@ -1,33 +1,97 @@
 # Logic timing at the slow corner
 
-The logic must run at 200 MHz at ss with a 5 % derate. We synthesised the first RTL with yosys (read_slang,
-the flow's Kogge-Stone adder map and its abc_speed script on the typical Liberty) and timed the netlist in
-OpenSTA without wires.
+The logic must run at 200 MHz at ss_n40C_1v60 with a 5 % derate, and meet hold at the fast corner. The first
+RTL did the arc decode, popcount, G times count, a three-operand add, rounding and saturation between two
+edges, and missed 5 ns by 12 ns in yosys and OpenSTA without wires. We have pipelined it. Ports and function
+are unchanged, and only the latency has grown.
 
-| Liberty | worst arrival | slack at 5 ns |
+## Cell delays at ss_n40C_1v60
+
+At this corner a full adder or maj3 cell costs about 1 ns a bit of carry, stacked ORs and NORs (or3, or4,
+nor3, nor4) and mux4 cost 1 to 1.5 ns, and a dfrtp's clock-to-output is about 1 ns. A stage therefore holds
+six to eight simple gates. The flow's synthesis maps on the typical Liberty and cannot see this, so
+flow/config.mk:
+
+- leaves the adder map out, so that yosys' Kogge-Stone carry map is kept, and lists the slow cells as do not
+  use;
+- sets SLEW_MARGIN and CAP_MARGIN to 20 %, because the first routed run kept four slew and one capacitance
+  violation of a few tens of ps.
+
+Every add with a carry-in is written as one two-operand add with the carry in the low bit of both operands.
+Written as a + b + c, yosys made a three-operand sum that ABC mapped onto a maj3 ripple.
+
+## Pipeline
+
+Edges count from the register that takes the sample's code (edge 0). The ph_x of the same sample is
+registered at edge 1.
+
+| edge | registered |
+|---|---|
+| 1 | ph_x; code popcount in two halves; over, missing Stop and calibration mode |
+| 2 | ph_x popcount in three parts of five bits (a table); coarse n + 1 |
+| 3 | popcount p |
+| 4 | thermometer and one-hot code of p; for each stage, how flipping the bubble flag's two stages moves the count (-2, 0, +2) |
+| 5 | for each of the 15 stages as the wavefront, the matches of the arc against its four shapes and the 13-stage bubble, plain and with the two stages flipped; the stages q after and q before; run starts and ends |
+| 6 | fit, bubble and kind of advance for each stage, and the wavefront each leads to; first start and last end seen from each stage |
+| 7 | next {wavefront, bubble, long guess} for all 60 states; {locked, count} for the 30 {wavefront, bubble} pairs |
+| 8 | the wavefront loop, one lookup in that table |
+| 9 | count and locked; base = n + 1 + G N2 + 1/2 LSB |
+| 10, 11 | -G count in carry-save form, six terms to two |
+| 12 to 14 | carry-propagate add in three 8-bit parts |
+| 15 | saturation, dout and valid |
+
+The wavefront loop is thus a 60-to-1 selection with nothing behind it. A sample without changed stages fills
+the table with the state itself, and an arc that fits nothing fills it with the short and long guesses.
+
+| constant | value | where |
 |---|---|---|
-| ss_n40C_1v60 | 16.8 ns | -12.0 ns |
-| ss_100C_1v60 | 15.3 ns | -10.5 ns |
-| tt_025C_1v80 | 7.2 ns | -2.3 ns |
+| LATENCY | 15 | dout and valid of the sample whose code is registered at edge k come after edge k + 15 |
+| DECODE_LATENCY | 8 | count and locked of the ph_x registered at edge k come after edge k + 8 |
 
-The recombination did popcount, G times count, a three-operand add, rounding and saturation between two edges,
-and the calibration's divider, offset multiplier and sum accumulators each add 13 to 28 bits in one cycle. At
-ss_n40C_1v60 a registered 12-bit add alone arrives at 4.3 ns and a 15-bit popcount at 6.3 ns, because the
-carry path maps onto maj3 cells of about 0.95 ns each.
+Both are in dootick/logic.py. The capture bench runs 16 edges past its last record, and the model bench
+drains 16 frames.
 
-The fix is still open. The plan keeps the code and count pairing of two edges and adds pipeline stages behind
-it: a popcount split over two stages, a 16-entry table of 1 + G N2 - G c rounded to 4.8 and looked up by the
-count, and a last stage that adds n to the integer bits and saturates. The offset product, the table, the
-divider and the band checks move to one digit-serial adder of 4-bit digits, and the calibration sums use a
-split accumulator with a registered carry. Latency then grows to about five cycles, and `LATENCY` in the Python
-runner must follow the RTL.
+## Coefficients and calibration
 
-## The arc decode
+G N2 is formed in a carry-save pair, two bits of N2 an edge, then in eight 4-bit carry-propagate steps, which
+also negate G three bits at a time. After cal_load at edge t, the first valid sample is the one whose code is
+registered at edge t + 8, and its output comes 23 edges after cal_load. The previous RTL gave a valid output
+15 edges after cal_load.
 
-The arc decode (doc/notes/ring-arc-decode.md) adds a loop that pipelining cannot cut: the wavefront for the
-next arc comes from the current arc and the current wavefront, through a 15-bit rotation, a popcount and the
-template compares, and must settle within one cycle. The advance itself, the relock guess and everything behind
-them can be registered later. Only elaboration was checked here (yosys read_slang, proc and check, which
-tests/test_logic.py runs); the decode has not been timed at ss. If it does not close at 200 MHz, the templates
-can be matched against precomputed rotations of the three candidate wavefronts, which takes the rotation out of
-the loop.
+The calibration forces the taps on exactly the edges it did before, so the forced-tap captures keep their
+length. Each summed sample is tagged at the edge at which its count used to be summed, and the count is added
+when the tag reaches the count register, 8 edges later. The sums use split accumulators whose carry waits one
+edge. After the last tap-4 sample the FSM waits 8 edges for the last tags and carries, forms S4 - S2 in two
+8-bit parts, registers the band check, divides at three edges a quotient bit and saturates G and N2 one edge
+later. A calibration of 256 samples with SETTLE = 8 now takes 627 cycles from cal_start to cal_done (the logic
+bench's nominal case), against 561 before, within the 1024 of the specification.
+
+## Checks
+
+- The logic testbench (`make rtl`, the `logic` bench) and tests/test_logic.py pass at the new latency,
+  including the 600 random arcs against the capture parser.
+- A scratch bench outside the tree drove the previous RTL and this one with the same random streams (arcs with
+  bubbles and stray records, random codes, missing Stops, loads and calibrations): 20,000 edges with 16
+  calibration samples and 8,000 edges with 256. Every count, lock flag, dout and calibration result agreed,
+  and valid differed only in the edges after new coefficients.
+
+## Flow runs
+
+flow/run.sh runs the stock OpenROAD flow scripts on sky130hd with CORNERS = slow fast (ss_n40C_1v60 and
+ff_n40C_1v95), the 5 % derate in flow/constraint.sdc and HOLD_SLACK_MARGIN = 0.1 ns, and the `flow` bench
+reads the final report. Each run takes 20 to 25 minutes on one core.
+
+| RTL | setup slack | hold slack | violations | run |
+|---|---|---|---|---|
+| decode in two stages behind the popcount, count at edge 6 | -2.10 ns | 0.15 ns | 4 slew, 1 capacitance | helper run, routed |
+| decode as above with the match, fit and table stages, count at edge 8 | -0.98 ns | 0.14 ns | | stopped after global routing |
+| the same at 50 % utilisation | -1.06 ns | 0.15 ns | | stopped after global routing |
+| this RTL | FINAL_SETUP | FINAL_HOLD | FINAL_VIOLATIONS | `signoff sim signoff/dootick.toml flow --corner tt` |
+
+## Open
+
+The setup row is not met. The worst paths are the wavefront loop itself (the 60-to-1 lookup behind the
+state registers' fanout) and the edge-5 matches of the flipped arc, where the stages' shapes are broadcast to
+all 15 wavefronts. Each shape match is equivalent to a condition on the arc's own run starts and ends (a run
+from the wavefront is the one run start at the wavefront, for instance), which would replace the broadcast by
+local logic, and the loop can be cut to the 45 reachable states, because a long guess never follows a bubble.
