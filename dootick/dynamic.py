@@ -37,7 +37,8 @@ def converts(x):
 
 
 def main(argv=None):
-    args, process, supply, workdir = corner_settings(argv, workers=3)
+    # two converter workers and the model's block benches on a third, to keep memory for the other benches
+    args, process, supply, workdir = corner_settings(argv, workers=2)
     include_text = converter.includes(process)
     began = time.monotonic()
     vtrim = trimmed(workdir, include_text, supply)

@@ -12,16 +12,16 @@ from dootick import converter, kit, logic, measure, model, trim
 TC_NS = 0.2
 INTERVALS_NS = tuple(round((k + 0.5) * 1.6 / 9, 4) for k in range(9))
 # A converter run and the model's front-end run each hold 1.2 GB, a transfer run 0.9 GB. signoff runs the
-# three corners beside the dynamic bench (three workers), the transfer bench and the mismatch samples, and
+# three corners beside the dynamic, sndr, calibration and transfer benches and the mismatch samples, and
 # four converter runs a corner with two block benches beside them ran out of 24 GB.
 WORKERS = {"ss": 2, "tt": 2, "ff": 2}
 # Three neighbouring intervals share one transient, 16 kept samples each, so the power-up and the discarded
 # samples are paid three times a corner instead of nine. Neighbours differ by under one cell, so the code
 # never jumps by more than one cell at a change.
 GROUPS = ((0, 1, 2), (3, 4, 5), (6, 7, 8))
-# The model's block benches take as long as the converter runs, so the front-end run goes beside the ring core
-# and first transfer runs.
-MODEL_WORKERS = 2
+# The model's block benches (front end, ring core, width map, then one held transfer run) take about two
+# thirds of the converter runs' time on one worker, so one is enough and saves 1.2 GB a corner.
+MODEL_WORKERS = 1
 
 # Ring advances a sample can give: at most 26 transitions on average over the whole range, the
 # calibration's tap 4 included, and one count of shaped error either way.
@@ -127,7 +127,7 @@ def main(argv=None):
         jobs.append((run_name(group), dict(workdir=workdir / run_name(group), include_text=include_text,
                                            supply=supply, vtrim=vtrim, intervals_ns=converter.held_intervals(kept),
                                            start_high_ns=args.start_high, kept=len(kept))))
-    # the model's block benches run beside the converter runs, two at a time. The table holds the rows at
+    # the model's block benches run beside the converter runs. The table holds the rows at
     # the nine intervals' and the forced taps' res widths, found through the short width map.
     with ThreadPoolExecutor(max_workers=1) as side:
         parameters = side.submit(model.model_parameters, workdir / "model", include_text, supply, vtrim,

@@ -8,6 +8,10 @@ work=$(realpath -m "${1:-$root/build/flow/orfs}")
 : "${FLOW_HOME:?FLOW_HOME must point at OpenROAD-flow-scripts/flow}"
 : "${PDK_ROOT:?PDK_ROOT must point at the PDK}"
 
+# two threads unless NUM_CORES says otherwise, the share of one heavy job on this machine
+cores=$(nproc)
+export NUM_CORES=${NUM_CORES:-$(( cores < 2 ? cores : 2 ))}
+
 mkdir -p "$work"
 rm -rf "$work/logs" "$work/objects" "$work/reports" "$work/results"
 

@@ -33,7 +33,7 @@ up to 29 transitions.
 | ph_x[14:0] | out | xor of two successive ring samples; the changed stages form the arc of the ring's advance |
 | vdd, vss | supply | 1.62 to 1.98 V |
 
-The logic, `dootick_logic`, takes code, over, hit and ph_x and gives dout (4.8 fixed point, cells) and valid two
+The logic, `dootick_logic`, takes code, over, hit and ph_x and gives dout (4.8 fixed point, cells) and valid 15
 clk cycles later. valid is low for an overrange sample and for a frame in which hit did not toggle. G (Q0.16) and N2 (4.8) can be loaded as pins or set by its calibration.
 
 ## Timing of one sample

@@ -79,14 +79,17 @@ bench's nominal case), against 561 before, within the 1024 of the specification.
 
 flow/run.sh runs the stock OpenROAD flow scripts on sky130hd with CORNERS = slow fast (ss_n40C_1v60 and
 ff_n40C_1v95), the 5 % derate in flow/constraint.sdc and HOLD_SLACK_MARGIN = 0.1 ns, and the `flow` bench
-reads the final report. Each run takes 20 to 25 minutes on one core.
+reads the final report. A whole run took 32 minutes on eight threads beside other runs. Under sign-off,
+which gives a bench one thread, the run had not finished detailed routing after 46 minutes and stopped
+without figures, so the bench is not yet listed in signoff/dootick.toml.
 
 | RTL | setup slack | hold slack | violations | run |
 |---|---|---|---|---|
-| decode in two stages behind the popcount, count at edge 6 | -2.10 ns | 0.15 ns | 4 slew, 1 capacitance | helper run, routed |
+| decode in two stages behind the popcount, count at edge 6 | -2.10 ns | 0.15 ns | 4 slew, 1 capacitance | flow/run.sh on eight threads, routed |
 | decode as above with the match, fit and table stages, count at edge 8 | -0.98 ns | 0.14 ns | | stopped after global routing |
+| a version before the last change, a whole run | -0.90 ns | 0.14 ns | 1 slew | flow/run.sh on eight threads, routed, 0 DRC |
 | the same at 50 % utilisation | -1.06 ns | 0.15 ns | | stopped after global routing |
-| this RTL | FINAL_SETUP | FINAL_HOLD | FINAL_VIOLATIONS | `signoff sim signoff/dootick.toml flow --corner tt` |
+| this RTL | not reached | not reached | not reached | `signoff sim signoff/dootick.toml flow --corner tt`, stopped in detailed routing after 46 minutes on one thread |
 
 ## Open
 
