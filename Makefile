@@ -86,7 +86,7 @@ signoff: all
 	signoff run signoff/dootick.toml
 	signoff run signoff/ring.toml
 
-# datasheet plot from the static logs of the last signoff run
+# datasheet plots from the logs of the last signoff run: static INL, ring transfer, fH against supply, sndr spectrum
 plots: venv
 	$(PYTHON) -m dootick.plots
 

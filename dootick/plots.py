@@ -98,7 +98,35 @@ def supply_plot(run, output):
     plt.close(fig)
 
 
-PLOTS = {"static_inl": static_plot, "ring_transfer": transfer_plot, "ring_supply": supply_plot}
+def spectrum_plot(run, output, corner="ss", fs_mhz=200.0, band_mhz=5.0):
+    """Output spectrum of the sndr bench's sine at one corner, Hann window, against the signal's bin."""
+    folder = run / "sndr" / corner
+    samples = np.loadtxt(folder / "icarus" / "sine_dout.txt", ndmin=1)
+    if samples.size < 256 or not np.all(np.isfinite(samples)):
+        raise ValueError(f"{folder}: no usable sine record")
+    values = figures(folder / "command.log")
+    window = np.hanning(samples.size + 1)[:-1]
+    power = np.abs(np.fft.rfft((samples - samples.mean()) * window)) ** 2
+    level = 10 * np.log10(power / power.max() + 1e-30)
+    frequency = np.arange(power.size) * fs_mhz / samples.size
+    fig, ax = plt.subplots(figsize=(6, 4))
+    ax.plot(frequency, level, lw=0.7)
+    ax.axvline(band_mhz, color="k", lw=0.8, ls="--")
+    ax.set_xscale("log")
+    ax.set_xlim(frequency[1], fs_mhz / 2)
+    ax.set_ylim(-140, 5)
+    ax.set_xlabel("frequency (MHz)")
+    ax.set_ylabel("power against the signal (dB)")
+    ax.grid(True, alpha=0.3)
+    ax.set_title(f"Output spectrum at {corner}, {samples.size} samples, SNDR {values['sndr_db']:.1f} dB in "
+                 f"{band_mhz:g} MHz, model, signoff run", fontsize=9)
+    fig.tight_layout()
+    fig.savefig(output, dpi=90)
+    plt.close(fig)
+
+
+PLOTS = {"static_inl": static_plot, "ring_transfer": transfer_plot, "ring_supply": supply_plot,
+         "sndr_spectrum": spectrum_plot}
 
 
 def main(argv=None):

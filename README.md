@@ -54,7 +54,32 @@ the real-number model fed by block benches at the same corner. Rows that are not
 | ring transfer, slope against chord | <= 1 % (project row) | **3.57** | **9.02** | 0.97 | `transfer` | schematic |
 | ring transfer, rms residual | <= 1 ps (project row) | **8.41** | **14.68** | **6.53** | `transfer` | schematic |
 | logic outputs unknown after reset | 0 | 0 | | | `logic` | Icarus |
-| SNDR, calibration in 1024 cycles, logic bench, flow | | not built | | | | |
+
+The benches of the model's dynamics, the calibration and the logic were built after that run. Their figures
+come from the runs named here, each at one corner unless the table shows more.
+
+| row | limit | tt | ss | ff | run | view |
+|---|---|---|---|---|---|---|
+| SNDR in 5 MHz, -1 dBFS, 200 MS/s | >= 48 dB (ss) | | **38.29** | | `signoff sim ... sndr --corner ss` | model from schematic block benches |
+| SNDR in 7.5 MHz, 300 MS/s (stretch) | 52 dB | | 38.26 | | same run | model |
+| calibrated G against the ideal, 1024 cycles | <= 1 % | **1.70** | | | `signoff sim ... calibration --corner tt` | model from schematic block benches |
+| the same, on the block-bench parameters of the 50682be run | <= 1 % | 0.95 | **8.17** | 0.59 | `python -m dootick.calibration --parameters` | model |
+| logic bench around the model | 0 failures | 0 of 22,400 checks | | | `python -m dootick.logic_bench` | Icarus |
+| static INL, G and N2 from the model's calibration | <= 0.25 LSB | | 0.106 | | `python -m dootick.static --corner ss` | schematic |
+| model against transistors, same run | <= 0.1 LSB | | 0.078 | | same run | model against schematic |
+| forced-tap check, same run | <= 1 | | 0.48 | | same run | model against schematic |
+| stepping error, G and N2 from the model's calibration | <= 1.0 LSB | 0.861 (54 samples, slope 1.024) | | | `python -m dootick.dynamic --corner tt` | schematic |
+| flow: setup slack, slow corner, 5 % derate | >= 0 ns | **-0.90** | | | `flow/run.sh`, eight threads, outside sign-off | OpenROAD |
+| flow: hold slack, fast corner | >= 0 ns | 0.14 | | | same run | OpenROAD |
+| flow: violations | 0 | **1** (slew) | | | same run | OpenROAD |
+
+SNDR is held by distortion (THD -38.4 dB, SNR 55.6 dB): a tap's residue width depends on the nand3 input that
+its path takes in the selector's tap merge (-41, -25 and -12 ps at ss), a fixed pattern that repeats every
+three cells (doc/notes/sndr.md). The jitter estimated from .noise costs under 1 dB. cal_g misses at ss because
+the ring transfer over the converting residues is 8 % steeper than the chord that the calibration measures
+through taps 2 and 4 (doc/notes/calibration.md), the same bend as the transfer rows. The flow bench is not in
+the sign-off configuration yet: under sign-off's one thread the flow had not finished detailed routing after
+46 minutes (doc/notes/logic-slow-corner-timing.md).
 
 Figures in bold miss their row. The transfer rows are pending with their attempts
 (doc/notes/ring-transfer.md, doc/notes/ring-power.md). The ring with the phase sampler gives 380 MHz at ss and
@@ -115,6 +140,14 @@ In that run the spec group took 3,231 s and the whole `.ci/run` 57 minutes on 8 
 the 45-minute budget of the CI. The ngspice wall times above overstate the CPU they used, because up to 20
 processes shared the 8 cores. Memory bounds the workers: a converter run and the model's front-end run hold
 1.2 GB each, and with four converter workers a corner the kernel killed a run (doc/notes/converter-run-time.md).
-The model's block benches (front-end run at a 5 ps step, two held transfer runs) now take as long as the
-converter runs, so cutting them is the next step. `make start-width CORNER=ss` (the Start width runs) takes
+The model's block benches (front-end run at a 5 ps step, two held transfer runs) took as long as the
+converter runs. They are now a front-end run at 10 ps, a short width map and one held transfer run, and the
+static bench at ss took 31 minutes with them (doc/notes/converter-run-time.md).
+
+The sndr and calibration benches, which run at all three corners, each repeat the trim and the model's block
+benches with the span held, about 28 CPU-minutes a corner for sndr at ss (`signoff sim`, 25 minutes) and
+20 minutes for calibration at tt. With them the whole `.ci/run` grows past an hour: in the run of commit
+8865453 the static converter runs took 1,380 to 1,820 s each, and the dynamic, transfer and logic benches had
+not started 37 minutes into the spec group. That run's total is not recorded here. The flow alone needs more
+than 46 minutes on one thread. `make start-width CORNER=ss` (the Start width runs) takes
 about 6 minutes on 3 cores.
