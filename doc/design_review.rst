@@ -166,9 +166,10 @@ first whole-converter runs on transistors added R4 to R19.
      - CI took 39 minutes, 250 of its 281 core-minutes in the static bench.
      - minor
      - Both forced taps run in one transient, three intervals share each converter run, and the model's
-       block benches run beside the converter runs. Not met: the whole ``.ci/run`` took 57 minutes (commit
-       50682be), because memory allows only two converter workers a corner and the model's held transfer
-       runs take as long as the converter runs.
+       block benches run beside the converter runs: a front-end run at 10 ps, a width map and one held
+       transfer run, which cut the static bench at ss to 31 minutes. Not met: the whole ``.ci/run`` took 57
+       minutes (commit 50682be) before the sndr and calibration benches, which add the model's block benches
+       at three corners each, and memory allows only two converter workers a corner.
      - The README gives each bench's run time and the whole ``.ci/run``.
    * - R11
      - A model with a linear ring would overstate SNDR and agree with the transistors only by luck.
