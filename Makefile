@@ -43,7 +43,7 @@ layout-plot: layout
 	$(PYTHON_EXE) layout/plot.py build/layout/ring.gds doc/ring_layout.png
 
 test: venv rtl
-	$(PYTHON) -m pytest tests -q
+	$(PYTHON) -m pytest tests -q -n 4
 
 # trim, forced-tap calibration and the nine held intervals at one corner, on transistors
 converter: all

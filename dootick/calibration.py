@@ -132,7 +132,8 @@ def main(argv=None):
     else:
         include_text = converter.includes(process)
         vtrim = static.trimmed(workdir, include_text, supply)
-        parameters = model.corner_parameters(workdir / "model", include_text, supply, vtrim, workers=WORKERS)
+        parameters = model.model_parameters(workdir / "model", include_text, supply, vtrim, workers=WORKERS,
+                                            stops_ns=())
     result = calibrate(parameters, workdir / "icarus")
     report(parameters, result)
     print(f"bench_s = {time.monotonic() - began:.1f}")

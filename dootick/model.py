@@ -422,6 +422,19 @@ READ_BEFORE_NS = 0.02
 EDGE_PS = 60
 SOURCE_OHM = 100
 
+# The phase sampler plays no part in the front end's figures, and its 30 flops took more than half of the
+# run's time, so the front end's top has the sampler's input loads in its place. At tt the tap times and
+# res widths came out within 0.01 ps of the whole top's (doc/notes/converter-run-time.md).
+SAMPLER = "phase_sampler"
+SAMPLER_LOAD = "phase_sampler_load"
+SAMPLER_LOAD_TEXT = (
+    f".subckt {SAMPLER_LOAD} " + " ".join(f"p{k}" for k in range(STAGES - 1, -1, -1)) + " clk "
+    + " ".join(f"phx{k}" for k in range(STAGES - 1, -1, -1)) + " vdd vss\n"
+    + "xroot clk vss vss vdd vdd clock sky130_fd_sc_hd__clkbuf_2\n"
+    + "".join(f"cd{k} p{k} vss 2f\n" for k in range(STAGES))
+    + "".join(f"rq{k} phx{k} vss 1meg\n" for k in range(STAGES))
+    + ".ends\n")
+
 
 class Frame(NamedTuple):
     kind: str          # offset, setup, path, cal, or switch (dropped while force_sel rises)
@@ -599,15 +612,29 @@ def front_end_figures(waves, supply, starts, frames):
     }
 
 
+def front_top(include_text, workdir, top=TOP):
+    """include_text with the top replaced by a copy in workdir whose phase sampler is its load."""
+    line = f".include {top}"
+    if include_text.splitlines().count(line) != 1:
+        raise ModelError(f"the includes bring in {top} {include_text.splitlines().count(line)} times, not once")
+    instance = re.compile(rf"^(x\S+(?:\n\+[^\n]*|[^\n])*?\s){SAMPLER}\s*$", re.M)
+    text, found = instance.subn(rf"\g<1>{SAMPLER_LOAD}", Path(top).read_text())
+    if found != 1:
+        raise ModelError(f"{top} has {found} {SAMPLER} instances, not one")
+    copy = Path(workdir) / "front_top.sp"
+    copy.write_text(SAMPLER_LOAD_TEXT + text)
+    return "\n".join(f".include {copy}" if entry == line else entry for entry in include_text.splitlines()) + "\n"
+
+
 def front_end(workdir, include_text, supply, vtrim, top=TOP):
     """Tap times after s0, the Stop path's offsets, the code flops' setup and the residue widths of every
-    tap's path (ns), from one run of the top.
+    tap's path (ns), from one run of the top with the sampler's load in place of the sampler.
 
     top is the file whose dootick subcircuit the include text brings in; its port list is read from there.
     """
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
-    text, starts, frames = front_end_deck(include_text, supply, vtrim, top)
+    text, starts, frames = front_end_deck(front_top(include_text, workdir, top), supply, vtrim, top)
     began = time.monotonic()
     log = run_ngspice(text, workdir, "front_end.sp")
     (workdir / "front_end.log").write_text(log)
@@ -875,14 +902,12 @@ def merged_holds(span, targets, apart_ns=0.002):
     return sorted(holds)
 
 
-def merged_table(coarse, fine, apart_ns=0.002):
-    """Rows of both tables in interval order; a coarse row this close to a fine one gives way."""
-    rows = [row for row in zip(*fine)]
-    rows += [row for row in zip(*coarse) if min(abs(row[0] - other[0]) for other in rows) > apart_ns]
-    rows.sort()
+def sorted_table(table):
+    """Rows of an (intervals, widths, advances) table in interval order; the widths must rise with them."""
+    rows = sorted(zip(*table))
     table = [list(column) for column in zip(*rows)]
     if np.any(np.diff(table[0]) <= 0) or np.any(np.diff(table[1]) <= 0):
-        raise ModelError("the merged transfer table's intervals and widths do not both rise")
+        raise ModelError("the transfer table's intervals and widths do not both rise")
     return table
 
 
@@ -952,7 +977,7 @@ def check_calibration(transistor_g, transistor_n2, reference, samples=CHECK_SAMP
 
 
 def model_parameters(workdir, include_text, supply, vtrim, transfer=None, sources=None, workers=1,
-                     stops_ns=None, span=True):
+                     stops_ns=None, span=True, blocks=False):
     """Model parameters of the trimmed converter from its block benches on transistors.
 
     transfer, when given, is (intervals, advances) or (intervals, res widths, advances) in place of the
@@ -960,7 +985,9 @@ def model_parameters(workdir, include_text, supply, vtrim, transfer=None, source
     go on a pool of `workers` ngspice processes, and one held transfer run follows them. It holds the
     intervals that give the res widths of Stops at stops_ns (the static bench's nine by default) and of
     the forced taps, and with span also held intervals over the whole span, which a converter over the
-    range needs. Without span the model can convert only at the target widths.
+    range needs. Without span the model can convert only at the target widths. The path shifts are taken
+    against the table, whose widths are what the model's equations read. blocks returns the front-end
+    figures and the width map (intervals, widths) too, or None for the map with a given table.
     """
     workdir = Path(workdir)
     if not isinstance(workers, int) or workers < 1:
@@ -983,8 +1010,7 @@ def model_parameters(workdir, include_text, supply, vtrim, transfer=None, source
         if span:
             holds = merged_holds(transfer_schedule(), holds)
             origin = "transfer bench, held intervals over the span and at the static and forced-tap residues"
-        intervals, widths, advances = merged_table(([], [], []),
-                                                   transfer_table(workdir / "transfer", include_text, supply, holds))
+        intervals, widths, advances = sorted_table(transfer_table(workdir / "transfer", include_text, supply, holds))
     paths, cal = path_shifts(line, intervals, widths)
     parameters = Parameters(line["taps_ns"], line["stop_offset_ns"], line["cal_offset_ns"], ring["f_low_ghz"],
                             ring["stages_ns"], list(intervals), list(advances), line["code_setup_ns"],
@@ -993,17 +1019,7 @@ def model_parameters(workdir, include_text, supply, vtrim, transfer=None, source
                                      **(sources or {})},
                             transfer_width_ns=list(widths), path_shift_ns=paths, cal_shift_ns=cal)
     parameters.write(workdir / "model.par")
-    return parameters
-
-
-def corner_parameters(workdir, include_text, supply, vtrim, workers=2, stops_ns=(), span=True):
-    """Model parameters at one corner for the benches that judge the model alone (sndr, calibration).
-
-    The held transfer run holds the forced-tap widths and those of Stops at stops_ns (pin intervals), and
-    with span the whole span too, which a converter over the range needs.
-    """
-    return model_parameters(workdir, include_text, supply, vtrim, workers=workers, stops_ns=tuple(stops_ns),
-                            span=span)
+    return (parameters, line, mapped) if blocks else parameters
 
 
 def calibrated_codes(parameters, intervals_ns, work, logic_source=None):

@@ -38,7 +38,7 @@ SWEEP_CHUNK = 100
 # a path whose res is 40 ps shorter than the bench's (nand3 input A at ss) needs the table's width there.
 SAMPLE_INTERVALS_TC = {0.5: 2, 0.6: 1, **transfer.INTERVALS_TC}
 
-# two ngspice processes at a time, whatever the corner
+# ngspice processes of the model's block benches, with the per-sample transfer run beside them
 WORKERS = 2
 LONG_RUN_LIMIT = 1800   # seconds for one Icarus run of the long record
 
@@ -56,11 +56,12 @@ def at_rate(parameters, period_ns):
                                sources=dict(parameters.sources, rate=f"frames of {period_ns:.4f} ns"))
 
 
-def sample_table(parameters, intervals_ns, advances, tolerance_ns=0.01):
+def sample_table(parameters, intervals_ns, advances, line, width_map, tolerance_ns=0.01):
     """Parameters whose table is the mean advance at each interval of a per-sample record.
 
-    The res width of each row comes from the held table at the same interval, since both runs measure
-    the same selector, so the path shifts still apply.
+    The res width of each row comes from the width map (intervals, widths) at the same interval, since
+    both runs measure the same selector, and the path shifts are taken again against the new table. line
+    holds the front-end figures.
     """
     intervals_ns = np.asarray(intervals_ns, dtype=float)
     advances = np.asarray(advances, dtype=float)
@@ -69,14 +70,16 @@ def sample_table(parameters, intervals_ns, advances, tolerance_ns=0.01):
     nominal = np.round(intervals_ns / tolerance_ns) * tolerance_ns
     rows = np.array([(intervals_ns[nominal == value].mean(), advances[nominal == value].mean())
                      for value in np.unique(nominal)])
-    held = np.asarray(parameters.transfer_ns)
-    if rows[0, 0] < held[0] - 0.02 or rows[-1, 0] > held[-1] + 0.02:
-        raise SndrError("the per-sample record reaches past the held table's intervals")
-    widths = np.interp(rows[:, 0], held, parameters.transfer_width_ns)
+    mapped, widths = (np.asarray(values, dtype=float) for values in width_map)
+    if rows[0, 0] < mapped[0] - 0.02 or rows[-1, 0] > mapped[-1] + 0.02:
+        raise SndrError("the per-sample record reaches past the width map's intervals")
+    widths = np.interp(rows[:, 0], mapped, widths)
+    paths, cal = model.path_shifts(line, rows[:, 0], widths)
     return dataclasses.replace(parameters, transfer_ns=rows[:, 0].tolist(), transfer_width_ns=widths.tolist(),
-                               transfer_advance=rows[:, 1].tolist(),
+                               transfer_advance=rows[:, 1].tolist(), path_shift_ns=paths, cal_shift_ns=cal,
                                sources=dict(parameters.sources, transfer="transfer bench, per-sample record, "
-                                                                         "mean at each interval"))
+                                                                         "mean at each interval",
+                                            paths="front-end run against the per-sample table"))
 
 
 def with_jitter(parameters, estimate):
@@ -210,20 +213,26 @@ def settings(argv=None):
     return args, process, supply, workdir
 
 
-def block_benches(workdir, process, supply):
-    """Held and per-sample parameter sets with jitter, from block benches at the corner."""
+def block_benches(workdir, process, supply, span=False):
+    """Held and per-sample parameter sets with jitter, from block benches at the corner.
+
+    Without span the held run holds the forced taps alone, which is all that the calibration reads, and
+    only the per-sample table covers the range.
+    """
     include_text = converter.includes(process)
-    vtrim = static.trimmed(workdir, include_text, supply)
-    parameters = model.corner_parameters(workdir / "model", include_text, supply, vtrim, workers=WORKERS)
-    # the per-sample transfer run beside the noise benches, two ngspice processes in all
+    # the per-sample transfer run needs no trim, so it goes beside the trim and the model's block benches
     with ThreadPoolExecutor(max_workers=1) as side:
         record = side.submit(transfer.measure, workdir / "transfer", include_text, supply,
                              transfer.schedule(SAMPLE_INTERVALS_TC))
+        vtrim = static.trimmed(workdir, include_text, supply)
+        parameters, line, width_map = model.model_parameters(workdir / "model", include_text, supply, vtrim,
+                                                             workers=WORKERS, stops_ns=(), span=span, blocks=True)
         estimate = noise.estimate(workdir / "noise", include_text, supply, vtrim, workers=1)
         record = record.result()
     noise.report(estimate, parameters)
     held = with_jitter(parameters, estimate)
-    moving = with_jitter(sample_table(parameters, record.intervals_ns, record.advances), estimate)
+    moving = with_jitter(sample_table(parameters, record.intervals_ns, record.advances, line, width_map),
+                         estimate)
     held.write(workdir / "held.par")
     moving.write(workdir / "sample.par")
     return held, moving
@@ -238,7 +247,7 @@ def main(argv=None):
             held = model.Parameters.read(folder / "held.par")
             moving = model.Parameters.read(folder / "sample.par")
         else:
-            held, moving = block_benches(workdir, process, supply)
+            held, moving = block_benches(workdir, process, supply, span=args.linearity)
         icarus = workdir / "icarus"
         print(f"model_f_high_mhz = {held.f_high_ghz * 1e3:.1f}")
         print(f"model_f_low_mhz = {held.f_low_ghz * 1e3:.3f}")
@@ -258,9 +267,6 @@ def main(argv=None):
             result, fin, calibration = measure_sine(held, moving, FS_HZ, BAND_HZ, SAMPLES, icarus, "sine",
                                                     logic_source=args.logic)
             report_sine("sndr", result, fin, SAMPLES, calibration)
-            held_result, _, _ = measure_sine(held, held, FS_HZ, BAND_HZ, SAMPLES, icarus, "sine_held",
-                                             logic_source=args.logic)
-            print(f"sndr_held_table_db = {held_result.sndr_db:.2f}")
             stretch, fin, calibration = measure_sine(at_rate(held, PERIOD_STRETCH_NS),
                                                      at_rate(moving, PERIOD_STRETCH_NS), FS_STRETCH_HZ,
                                                      BAND_STRETCH_HZ, SAMPLES, icarus, "sine_300",

@@ -202,14 +202,13 @@ def test_held_means_drop_the_first_frames_of_each_hold():
         model.held_means(intervals, widths, advances, [(0.2, 4, 4), (0.4, 6, 3)])
 
 
-def test_merged_table_prefers_the_fine_rows():
-    coarse = ([0.1, 0.2, 0.3], [0.3, 0.4, 0.5], [4.0, 6.0, 8.0])
-    fine = ([0.201, 0.25], [0.401, 0.45], [6.4, 7.0])
-    x, w, a = model.merged_table(coarse, fine)
-    assert x == pytest.approx([0.1, 0.201, 0.25, 0.3])
-    assert a == pytest.approx([4.0, 6.4, 7.0, 8.0])
+def test_sorted_table_puts_rows_in_interval_order():
+    x, w, a = model.sorted_table(([0.3, 0.1, 0.2], [0.5, 0.3, 0.4], [8.0, 4.0, 6.0]))
+    assert x == pytest.approx([0.1, 0.2, 0.3])
+    assert w == pytest.approx([0.3, 0.4, 0.5])
+    assert a == pytest.approx([4.0, 6.0, 8.0])
     with pytest.raises(model.ModelError, match="do not both rise"):
-        model.merged_table(coarse, ([0.25], [0.39], [7.0]))
+        model.sorted_table(([0.1, 0.2], [0.4, 0.39], [4.0, 6.0]))
 
 
 def test_merged_holds_give_way_to_the_targets():
@@ -389,3 +388,26 @@ def test_front_end_figures_fail_on_a_path_frame_with_the_wrong_code():
                                  0.0, waves["v(code4)"])
     with pytest.raises(model.ModelError, match="the frame for tap 6"):
         model.front_end_figures(waves, 1.8, starts, frames)
+
+
+def test_front_top_puts_the_sampler_load_in_place_of_the_sampler(tmp_path):
+    top = tmp_path / "top.sp"
+    top.write_text(".subckt top a clk\nxring a p ring\nxsample p clk\n+ q vdd vss phase_sampler\n.ends\n")
+    include_text = f".include cells.sp\n.include {top}\n"
+    changed = model.front_top(include_text, tmp_path, top)
+    copy = tmp_path / "front_top.sp"
+    assert changed == f".include cells.sp\n.include {copy}\n"
+    text = copy.read_text()
+    assert "+ q vdd vss phase_sampler_load\n" in text
+    assert text.count(".subckt phase_sampler_load ") == 1
+    assert "xring a p ring\n" in text
+
+
+def test_front_top_fails_without_one_sampler_or_include(tmp_path):
+    top = tmp_path / "top.sp"
+    top.write_text(".subckt top a\nxring a p ring\n.ends\n")
+    with pytest.raises(model.ModelError, match="0 phase_sampler instances"):
+        model.front_top(f".include {top}\n", tmp_path, top)
+    with pytest.raises(model.ModelError, match="0 times"):
+        model.front_top(".include cells.sp\n", tmp_path, top)
+

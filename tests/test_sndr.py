@@ -40,16 +40,21 @@ def test_sample_table_takes_each_interval_mean():
     parameters = ideal()
     intervals = [0.2, 0.3, 0.2, 0.3, 0.4, 0.25]
     advances = [5.0, 7.0, 6.0, 8.0, 9.0, 6.5]
-    table = sndr.sample_table(parameters, intervals, advances)
+    width_map = ([0.1, 0.3, 0.5], [0.05, 0.26, 0.47])
+    # every path 10 ps longer than the map at 0.3 ns, the calibration paths 5 ps shorter at 0.2 and 0.4 ns
+    line = {"paths": {tap: (0.3, 0.27) for tap in model.PATH_TAPS},
+            "cal_paths": {2: (0.2, 0.15), 4: (0.4, 0.36)}}
+    table = sndr.sample_table(parameters, intervals, advances, line, width_map)
     assert table.transfer_ns == pytest.approx([0.2, 0.25, 0.3, 0.4])
     assert table.transfer_advance == pytest.approx([5.5, 6.5, 7.5, 9.0])
-    assert table.transfer_width_ns == pytest.approx(np.interp([0.2, 0.25, 0.3, 0.4], parameters.transfer_ns,
-                                                              parameters.transfer_width_ns))
+    assert table.transfer_width_ns == pytest.approx([0.155, 0.2075, 0.26, 0.365])
+    assert all(shift == pytest.approx(0.01) for shift in table.path_shift_ns.values())
+    assert table.cal_shift_ns == pytest.approx({2: -0.005, 4: -0.005})
     table.check()
     with pytest.raises(sndr.SndrError):
-        sndr.sample_table(parameters, intervals + [0.9], advances + [20.0])
+        sndr.sample_table(parameters, intervals + [0.9], advances + [20.0], line, width_map)
     with pytest.raises(sndr.SndrError):
-        sndr.sample_table(parameters, intervals, advances[:-1])
+        sndr.sample_table(parameters, intervals, advances[:-1], line, width_map)
 
 
 def test_outputs_pair_each_line_with_its_latency():

@@ -87,3 +87,40 @@ other runs shared the 8 cores: front end 508 s, width map 39 s, held run 809 s, 
 run 756 s and the three converter runs 894 to 942 s (`python -m dootick.static --corner ss`, schematic). Its
 figures stayed where they were: INL 0.106 LSB, gain error 0.03 %, model_err_lsb 0.078 and cal_check_ratio
 0.48, with G and N2 now from the model's own 256-sample calibration.
+
+## Fitting the sign-off run into the CI
+
+The whole `.ci/run` of commit 8865453 took 86 minutes, against the 45 of the CI. signoff runs eight bench
+jobs at once in the order of the rows, so the static corners, the sndr and calibration corners fill the first
+slots, and the dynamic bench and the sndr run at ff only start when one of them ends. The run was long because
+of that tail as much as its CPU. The following changes cut both.
+
+- The front-end run now simulates the top with the phase sampler replaced by its input loads (a clkbuf_2 on
+  clk, 2 fF on each ring node). The sampler's 30 flops do not touch the line, the selector or res, and they
+  took more than half of the run. At tt with the same vtrim the stub run took 174 s of CPU and 0.73 GB against
+  393 s and 1.23 GB for the whole top, and every tap time, offset and res width agreed within 0.007 ps
+  (`model.front_end` on both tops side by side, schematic, not kept).
+- The sndr bench's held run holds the forced taps alone, which is all that the model's calibration reads. The
+  per-sample table takes its res widths from the width map, and its path shifts are taken against that
+  table. The sndr bench no longer prints sndr_held_table_db, the held table's own SNDR, which needs the span.
+  The held run thus falls from 81 frames to 37, and the per-sample run starts with the trim, since it needs
+  no vtrim.
+- The tests run on four processes (pytest-xdist), 60 s against 206 s, and `signoff/ring.toml` runs beside the
+  converter's configuration.
+
+A reduced sampler in the held runs (rank 1 alone, so the ring nodes see the same flops) was tried on the
+transfer bench's schedule at tt. It cut the run from 269 s to 189 s, but single advances moved by up to 0.43
+transition, in the per-sample scatter that is partly numerical, so the held runs keep the whole sampler.
+
+The calibration bench's held run (81 frames) was also cut in two transients side by side. At ff the first
+hold of the second transient, which followed the IL frames rather than its neighbouring hold, came out
+0.25 transition low (12.02 to 11.77 at 0.44 ns), and that one row moved the ideal G by 3.5 % and g_err_pct
+from 1.05 % to 2.53 % (`signoff sim ... calibration --corner ff`, model from schematic block benches). The
+held run stays one transient.
+
+The path shifts must be taken against the table that the model reads, never against the width map. Taken
+against the map, every shift moved by +0.57 ps at ff and g_err_pct fell to 0.89 %, but at ss the model's own
+calibration G moved by 2.4 % and model_err_lsb rose from 0.078 to 0.108 (`signoff sim ... static --corner
+ss`), because the model adds the shift to the table's width at the interval, and the held table's widths lie
+0.1 to 1.5 ps above the map's. A sparse held table still gives the calibration paths exactly, since it holds
+their rows.

@@ -1,9 +1,9 @@
 # SNDR in the model
 
 The `sndr` bench converts a sine on the interval in the real-number model, with parameters from block
-benches at its corner. It trims the line, runs the model's block benches (`model.corner_parameters`), then
-the transfer bench's deck once more with a per-sample schedule beside the .noise benches, never more than
-two ngspice processes at a time. The model then calibrates its own G and N2 (256 samples at each forced
+benches at its corner. The transfer bench's deck runs once with a per-sample schedule from the start, and
+beside it the bench trims the line, runs the model's block benches (`model.model_parameters`, its held run
+at the forced taps alone) and the .noise benches, never more than three ngspice processes at a time. The model then calibrates its own G and N2 (256 samples at each forced
 tap, the logic's own FSM) and converts the sine with them loaded. Every figure below is from the model.
 
 ## Stimulus and measurement
@@ -42,8 +42,10 @@ The calibration holds tap 2 and tap 4 for 256 samples each, which is what the he
 so the model calibrates on the held table and converts on the per-sample one. Note that the per-sample
 rows are means of one or two samples, so they carry the bench's per-sample scatter (0.2 to 0.5 transition,
 part of it numerical, see the ring transfer note) as a fixed shape. Near the sine's peaks the interval moves
-slowly and the converter may lock in part, which neither table models. The bench also prints
-`sndr_held_table_db`, the same run on the held table alone.
+slowly and the converter may lock in part, which neither table models. The run below also converted the
+sine on a held table over the span (sndr_held_table_db). The bench's held run now holds the forced taps
+alone, which is all that the calibration reads, so it no longer prints that figure
+(doc/notes/converter-run-time.md). `make linearity` still holds the span.
 
 ## Jitter from .noise
 
