@@ -26,8 +26,16 @@ export DONT_USE_CELLS += \
     sky130_fd_sc_hd__o32a_* sky130_fd_sc_hd__o32ai_* sky130_fd_sc_hd__o41a_* \
     sky130_fd_sc_hd__o41ai_* sky130_fd_sc_hd__o221ai_* sky130_fd_sc_hd__o2bb2a_*
 
-export CORE_UTILIZATION = 35
-export PLACE_DENSITY = 0.55
+export CORE_UTILIZATION = 50
+export PLACE_DENSITY = 0.65
+
+# Run time on one thread: the placement skips its routability loop, and the repair its
+# last gasp and its second pass after global routing, which took five of the flow's
+# minutes for a few tenths of a ns. The final report still times the routed design.
+export GPL_ROUTABILITY_DRIVEN = 0
+export SKIP_LAST_GASP = 1
+export SKIP_INCREMENTAL_REPAIR = 1
+
 # Repair leaves headroom under the slew and capacitance limits, which routing eats into.
 export SLEW_MARGIN = 20
 export CAP_MARGIN = 20

@@ -3,7 +3,7 @@
 
 module dootick_logic #(
   parameter int CAL_SAMPLES = 256,  // power of two, 4 or more
-  parameter int SETTLE = 8,         // samples dropped after each switch
+  parameter int SETTLE = 8,         // samples dropped runs_after each switch
   parameter int DIFF_MIN = 384,     // counts per cell, 4.8
   parameter int DIFF_MAX = 1536     // counts per cell, 4.8
 ) (
@@ -48,7 +48,7 @@ module dootick_logic #(
   localparam int COUNT_EDGE = 9;
   localparam int TAKE_DELAY = COUNT_EDGE - 1;
 
-  // Counting the samples that reach the ph_x register after a switch: the
+  // Counting the samples that reach the ph_x register runs_after a switch: the
   // switch edge, the sample's own clk edge and its ph_x edge, then SETTLE more.
   localparam logic [STEP_WIDTH-1:0] SETTLE_WAIT = STEP_WIDTH'(SETTLE + 1);
   localparam logic [STEP_WIDTH-1:0] LAST_SAMPLE = STEP_WIDTH'(CAL_SAMPLES - 1);
@@ -119,16 +119,16 @@ module dootick_logic #(
     end
   end
 
-  // {over, missing Stop, calibration mode} from edge 1 to edge 14, coarse from edge 2 to 8
-  logic [13:0][2:0] flags_line;
+  // over, missing Stop or calibration mode from edge 1 to edge 14, coarse from edge 2 to 8
+  logic [13:0]      void_line;
   logic [6:1][3:0]  coarse_line;
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      flags_line <= {14{3'b010}};
+      void_line <= '1;
       coarse_line <= {6{4'd1}};
     end else begin
-      flags_line <= {flags_line[12:0], {over_q, hit_q == hit_last, mode_q}};
+      void_line <= {void_line[12:0], over_q || hit_q == hit_last || mode_q};
       coarse_line <= {coarse_line[5:1], coarse};
     end
   end
@@ -138,281 +138,369 @@ module dootick_logic #(
   // there for an advance of 15 or less, and for more it ends just before it with
   // 30 - advance stages. Two sampler flops that resolve out of order leave a bubble
   // at the arc's far end, and the flag undoes it at the near end of the next arc.
-  function automatic logic [14:0] rotate(input logic [14:0] bits, input int shift);
-    int index;
-    for (int r = 0; r < 15; r++) begin
-      index = r + shift;
-      if (index >= 15) index -= 15;
-      rotate[r] = bits[index];
-    end
-  endfunction
-
+  // Each shape is a condition on the arc's own run starts, run ends and two bubble
+  // patterns, so that no shape is broadcast to the 15 wavefronts.
   function automatic int ring(input int position);
     ring = ((position % 15) + 15) % 15;
   endfunction
 
-  // Shapes of an arc of q changed stages, q = p + shift, from the thermometer and the
-  // one-hot code of p (index j + GUARD holds p > j and p == j): a run from the
-  // wavefront, the same with a bubble, a run up to it and the same with a bubble.
-  localparam int GUARD = 4;
+  function automatic logic stage(input logic [14:0] bits, input int position);
+    stage = bits[ring(position)];
+  endfunction
 
-  function automatic logic [3:0][14:0] shapes(input logic [22:0] above, input logic [22:0] at,
-                                             input int shift);
-    for (int j = 0; j < 15; j++) begin
-      shapes[3][j] = above[j - shift + GUARD];
-      shapes[2][j] = above[j + 1 - shift + GUARD] | at[j - shift + GUARD];
-      shapes[1][j] = above[14 - j - shift + GUARD];
-      shapes[0][j] = at[14 - j - shift + GUARD] | above[15 - j - shift + GUARD];
+  function automatic logic rise(input logic [14:0] bits, input int position);
+    rise = stage(bits, position) && !stage(bits, position - 1);
+  endfunction
+
+  function automatic logic fall(input logic [14:0] bits, input int position);
+    fall = stage(bits, position) && !stage(bits, position + 1);
+  endfunction
+
+  // a single stage after a one-stage gap, and a single stage before one
+  function automatic logic gap_before(input logic [14:0] bits, input int position);
+    gap_before = rise(bits, position) && !stage(bits, position + 1) && stage(bits, position - 2);
+  endfunction
+
+  function automatic logic gap_after(input logic [14:0] bits, input int position);
+    gap_after = rise(bits, position) && !stage(bits, position + 1) && stage(bits, position + 2);
+  endfunction
+
+  function automatic logic [14:0] rises(input logic [14:0] bits);
+    for (int r = 0; r < 15; r++) rises[r] = rise(bits, r);
+  endfunction
+
+  // position of the one set bit
+  function automatic logic [3:0] index_of(input logic [14:0] bits);
+    index_of = '0;
+    for (int r = 0; r < 15; r++) if (bits[r]) index_of = index_of | 4'(r);
+  endfunction
+
+  // value + offset mod 15 as a table, so that no modulo reaches synthesis
+  function automatic logic [3:0] plus(input logic [3:0] value, input int offset);
+    plus = '0;
+    for (int v = 0; v < 16; v++) if (value == 4'(v)) plus = 4'(ring(v + offset));
+  endfunction
+
+  // Runs gained by flipping the bubble flag's two stages w - 1 and w, from stages w - 2 to w + 1
+  function automatic logic [2:0] runs_gained(input logic [3:0] near);
+    int runs_before, runs_after;
+    logic [3:0] flipped;
+    flipped = near ^ 4'b0110;
+    runs_before = 0;
+    runs_after = 0;
+    for (int i = 1; i < 4; i++) begin
+      runs_before += int'(near[i] && !near[i - 1]);
+      runs_after += int'(flipped[i] && !flipped[i - 1]);
     end
+    runs_gained = 3'(runs_after - runs_before + 2);  // offset by two
   endfunction
 
-  // Matches of an arc against its shapes, {run, run with bubble, run up to the
-  // wavefront, the same with bubble, thirteen stages short of both ends}
-  function automatic logic [4:0] shape_matches(input logic [14:0] arc, input logic [3:0][14:0] shape);
-    shape_matches = {arc == shape[3], arc == shape[2], arc == shape[1], arc == shape[0],
-               arc == 15'b011111111111110};
-  endfunction
-
-  // {fits, bubble, kind}: kind 0 advances 0, 1 advances 15, 2 advances q and 3 advances 30 - q.
-  // counts holds q == 15, q == 0 and q == 13.
-  function automatic logic [3:0] fit(input logic [4:0] match, input logic [2:0] counts);
-    fit = '0;
-    if (counts[2]) fit = 4'b1001;
-    else if (counts[1]) fit = 4'b1000;
-    else if (match[4]) fit = 4'b1010;
-    else if (match[3]) fit = 4'b1110;
-    else if (match[2]) fit = 4'b1011;
-    else if (match[1]) fit = 4'b1111;
-    else if (counts[0] && match[0]) fit = 4'b1101;
-  endfunction
-
-  // the stages q after and q before stage r, q = p + shift
-  function automatic logic [7:0] reach(input int r, input logic [3:0] p, input int shift);
-    reach = '0;
-    for (int v = 0; v < 16; v++)
-      if (p == 4'(v)) reach = {4'(ring(r + v + shift)), 4'(ring(r - v - shift))};
-  endfunction
-
-  // the wavefront that a fit of the given kind leads to
-  function automatic logic [3:0] leads_to(input logic [1:0] kind, input int r, input logic [7:0] reached);
-    case (kind)
-      2'd2: leads_to = reached[7:4];
-      2'd3: leads_to = reached[3:0];
-      default: leads_to = 4'(r);
+  // shift index of a flip: 0 takes two stages, 1 keeps the count, 2 adds two
+  function automatic logic [1:0] shift_of(input logic [14:0] bits, input int w);
+    case ({stage(bits, w - 1), stage(bits, w)})
+      2'b11: shift_of = 2'd0;
+      2'b00: shift_of = 2'd2;
+      default: shift_of = 2'd1;
     endcase
   endfunction
 
-  // The wavefront loop only looks up the next {wavefront, bubble flag, long guess}
-  // in a table that was filled one edge earlier for every state, so the popcount,
-  // the template compares and the advance lie outside it. Edges count from the
-  // sample's code register.
-  logic [14:0] ph_1, ph_2, ph_3;
-  logic [2:0][2:0] ph_ones;
-  logic [3:0]  ones_2, ones_3, ones_4, ones_5;
-  logic [22:0] above_3, at_3;            // thermometer and one-hot code of the popcount
-  logic [2:0][2:0] counts_4;             // q == 15, 0, 13 for q = p - 2, p, p + 2
-  logic        changed_1, changed_2, changed_3, changed_4, changed_5, changed_6;
-  logic [14:0][4:0] plain_match, masked_match;
-  logic [14:0][1:0] flipped_4, flipped_5;  // the bubble flag's two stages, as sampled
-  logic [14:0][2:0] shift_3;             // one-hot: the flip takes two, keeps, adds two
-  logic [14:0][7:0] plain_reach, masked_reach;
-  logic [14:0]      rise_4, fall_4;
-  logic [14:0][7:0] plain, masked;       // {fit, wavefront} seen from each stage
-  logic [14:0][3:0] start_at, end_after;
-  logic [5:0][4:0]  advances_5;          // q and 30 - q for q = p - 2, p, p + 2
-  logic [4:0]  long_6, short_6;
-  logic [59:0][5:0] next_state;          // {wavefront, bubble, long guess} by state
-  logic [29:0][5:0] counted;             // {locked, count} by wavefront and bubble
+  // popcount == value + 2 shift - 2, from the one-hot popcount
+  function automatic logic ones_is(input logic [15:0] ones, input int value, input logic [1:0] shift);
+    int index;
+    index = value - 2 * int'(shift) + 2;
+    ones_is = index >= 0 && index <= 15 ? ones[index] : 1'b0;
+  endfunction
 
-  logic [3:0]  wavefront;
-  logic        bubble;
-  logic        guess_long;   // the next arc that fits nothing is read as long
+  // {fits, bubble, kind, next wavefront}: kind 0 advances 0, 1 advances 15, 2 advances q
+  // and 3 advances 30 - q
+  localparam int FIT = 7;
+  localparam int NEXT_BUBBLE = 6;
+
+  // Edges count from the sample's code register, and each name carries the edge at
+  // which it is registered. Only the changed flags and the loop are reset: a sample's
+  // data registers are read while its changed flag travels beside them.
+  logic [14:0] ph_2, ph_3, ph_4, ph_5;
+  logic        changed_2, changed_3, changed_4, changed_5, changed_6, changed_7;
+  logic [2:0][2:0] ones_part_2;
+  logic [2:0][1:0] runs_part_2;
+  logic [3:0]  ones_3, ones_4, ones_5, ones_6, ones_7;
+  logic [2:0]  runs_3;
+  logic [15:0] ones_is_4, ones_is_5;     // one-hot popcount p
+  logic [4:0]  runs_is_4;                // runs == 0 to 4
+  logic [1:0]  runs_is_5;                // one run, two runs
+  logic [2:0][3:0] up_4, down_4;         // p + s and -(p + s), mod 15, for s = -2, 0, 2
+  logic [14:0] starts_4, ends_4;         // run starts, and the stages after run ends
+  logic [14:0] singles_4, after_singles_4;  // the two bubble patterns, and the stage after the second
+  logic [14:0] one_run_5, two_runs_5;    // of the arc with the two stages at w flipped
+  logic [14:0] gap_before_5, gap_after_5;
+  logic [14:0][3:0] up_5, down_5;        // w + q and w - q of that arc
+  logic [3:0]  start_5, end_5, single_5, after_single_5;
+  logic        any_gap_before_5, any_gap_after_5;
+  logic [14:0] starts_6, ends_6;
+  logic [14:0][7:0] plain_6, masked_6;
+  logic [14:0][1:0] masked_shift_6;
+  logic [14:0][3:0] next_a_7, next_l_7, next_b_7;  // next wavefront by state class
+  logic [14:0] bubble_a_7, bubble_b_7, miss_a_7, miss_b_7;
+  logic [14:0][2:0] info_a_7;            // {fits, kind}
+  logic [14:0][4:0] info_b_7;            // {fits, kind, shift}
+  logic [2:0][4:0] short_8, long_8;      // q and 30 - q, q = p + s
+
+  // The loop state is one-hot over the 45 reachable states: wavefront times {no bubble,
+  // no bubble and a long guess next, bubble}. A long guess never follows a bubble.
+  logic [14:0] state_a, state_l, state_b;
+  logic [14:0] lookup_a, lookup_l, lookup_b;  // the same state, for the count's lookup
+  logic [4:0]  info_8;
+  logic        guess_8;
   logic        locked;
   logic [4:0]  count;
-  logic [5:0]  state_now;
-  logic [5:0]  counted_now;
-  logic [5:0]  counted_8;
-  logic        guess_8;
-  logic [4:0]  long_7, short_7;
 
+  always_ff @(posedge clk) begin
+    logic [14:0] ph_starts;
+
+    // edge 2: popcount and run count in three parts
+    ph_starts = rises(ph_q);
+    ph_2 <= ph_q;
+    for (int part = 0; part < 3; part++) begin
+      ones_part_2[part] <= ones5(ph_q[5 * part +: 5]);
+      runs_part_2[part] <= 2'(ones5(ph_starts[5 * part +: 5]));
+    end
+
+    // edge 3
+    ph_3 <= ph_2;
+    ones_3 <= 4'(ones_part_2[0]) + 4'(ones_part_2[1]) + 4'(ones_part_2[2]);
+    runs_3 <= 3'(runs_part_2[0]) + 3'(runs_part_2[1]) + 3'(runs_part_2[2]);
+
+    // edge 4
+    ph_4 <= ph_3;
+    ones_4 <= ones_3;
+    for (int k = 0; k < 16; k++) ones_is_4[k] <= ones_3 == 4'(k);
+    for (int k = 0; k < 5; k++) runs_is_4[k] <= runs_3 == 3'(k);
+    for (int shift = 0; shift < 3; shift++) begin
+      up_4[shift] <= plus(ones_3, 2 * shift - 2);
+      down_4[shift] <= plus(4'd15 - ones_3, 2 - 2 * shift);
+    end
+    for (int r = 0; r < 15; r++) begin
+      starts_4[r] <= rise(ph_3, r);
+      ends_4[r] <= fall(ph_3, r - 1);
+      singles_4[r] <= gap_before(ph_3, r);
+      after_singles_4[r] <= gap_after(ph_3, r - 1);
+    end
+
+    // edge 5: the flipped arc at each wavefront, and the plain arc's run and pattern positions
+    ph_5 <= ph_4;
+    ones_5 <= ones_4;
+    ones_is_5 <= ones_is_4;
+    runs_is_5 <= runs_is_4[2:1];
+    for (int w = 0; w < 15; w++) begin
+      logic [14:0] flipped;
+      logic [2:0]  gained;
+      logic        far_before, far_after, near_before, near_after, one_run, two_runs;
+      logic [1:0]  shift;
+      flipped = ph_4 ^ (15'(1) << ring(w - 1)) ^ (15'(1) << w);
+      gained = runs_gained({stage(ph_4, w + 1), stage(ph_4, w), stage(ph_4, w - 1), stage(ph_4, w - 2)});
+      one_run = 1'b0;
+      two_runs = 1'b0;
+      for (int d = 0; d < 5; d++)
+        if (gained == 3'(d)) begin
+          if (d <= 3) one_run = runs_is_4[3 - d];
+          two_runs = runs_is_4[4 - d];
+        end
+      one_run_5[w] <= one_run;
+      two_runs_5[w] <= two_runs;
+      far_before = 1'b0;
+      for (int x = 3; x < 13; x++) far_before |= singles_4[ring(w + x)];
+      near_before = gap_before(flipped, w - 2) | gap_before(flipped, w - 1)
+                    | gap_before(flipped, w + 1) | gap_before(flipped, w + 2);
+      gap_before_5[w] <= far_before | near_before;
+      far_after = 1'b0;
+      for (int x = 3; x < 13; x++) far_after |= after_singles_4[ring(w + x)];
+      near_after = gap_after(flipped, w - 3) | gap_after(flipped, w - 2)
+                   | gap_after(flipped, w) | gap_after(flipped, w + 1);
+      gap_after_5[w] <= far_after | near_after;
+      shift = shift_of(ph_4, w);
+      up_5[w] <= plus(up_4[shift], w);
+      down_5[w] <= plus(down_4[shift], w);
+    end
+    start_5 <= index_of(starts_4);
+    end_5 <= index_of(ends_4);
+    single_5 <= index_of(singles_4);
+    after_single_5 <= index_of(after_singles_4);
+    any_gap_before_5 <= singles_4 != '0;
+    any_gap_after_5 <= after_singles_4 != '0;
+
+    // edge 6: fits of the plain arc from each stage and of the flipped arc at each
+    // wavefront. The shapes of one arc exclude each other, so each field is an OR.
+    ones_6 <= ones_5;
+    for (int r = 0; r < 15; r++) begin
+      starts_6[r] <= rise(ph_5, r);
+      ends_6[r] <= fall(ph_5, r);
+    end
+    for (int r = 0; r < 15; r++) begin
+      logic [14:0] flipped;
+      logic [1:0]  shift;
+      logic        every, none, run, bubble_1, bubble_2, bubble_14;
+      logic        run_up, bubble_up_1, bubble_up_2, bubble_up_14, bubble_13;
+      logic        short, long, self;
+      logic [4:0]  flipped_ones;
+
+      every = ones_is_5[15];
+      run = runs_is_5[0] && rise(ph_5, r);
+      bubble_1 = ones_is_5[1] && rise(ph_5, r + 1);
+      bubble_2 = runs_is_5[1] && rise(ph_5, r) && any_gap_before_5 && !gap_before(ph_5, r);
+      bubble_14 = ones_is_5[14] && rise(ph_5, r - 1);
+      run_up = runs_is_5[0] && fall(ph_5, r - 1);
+      bubble_up_1 = ones_is_5[1] && rise(ph_5, r - 2);
+      bubble_up_2 = runs_is_5[1] && fall(ph_5, r - 1) && any_gap_after_5 && !gap_after(ph_5, r - 1);
+      bubble_up_14 = ones_is_5[14] && !stage(ph_5, r + 1);
+      bubble_13 = ones_is_5[13] && runs_is_5[0] && rise(ph_5, r + 1);
+      short = run | bubble_1 | bubble_2 | bubble_14;
+      long = run_up | bubble_up_1 | bubble_up_2 | bubble_up_14;
+      self = every | bubble_13;
+      plain_6[r] <= {short | long | self,
+                     bubble_1 | bubble_2 | bubble_14 | bubble_up_1 | bubble_up_2 | bubble_up_14 | bubble_13,
+                     short | long, self | long,
+                     4'(r) & {4{self}} | end_5 & {4{run | bubble_up_1 | bubble_up_14}}
+                     | start_5 & {4{bubble_1 | bubble_14 | run_up}} | single_5 & {4{bubble_2}}
+                     | after_single_5 & {4{bubble_up_2}}};
+
+      flipped = ph_5 ^ (15'(1) << ring(r - 1)) ^ (15'(1) << r);
+      shift = shift_of(ph_5, r);
+      flipped_ones = {ones_is(ones_is_5, 15, shift), ones_is(ones_is_5, 0, shift), ones_is(ones_is_5, 1, shift),
+                      ones_is(ones_is_5, 13, shift), ones_is(ones_is_5, 14, shift)};
+      every = flipped_ones[4];
+      none = flipped_ones[3];
+      run = one_run_5[r] && rise(flipped, r);
+      bubble_1 = flipped_ones[2] && rise(flipped, r + 1);
+      bubble_2 = two_runs_5[r] && rise(flipped, r) && gap_before_5[r];
+      bubble_14 = flipped_ones[0] && rise(flipped, r - 1);
+      run_up = one_run_5[r] && fall(flipped, r - 1);
+      bubble_up_1 = flipped_ones[2] && rise(flipped, r - 2);
+      bubble_up_2 = two_runs_5[r] && fall(flipped, r - 1) && gap_after_5[r];
+      bubble_up_14 = flipped_ones[0] && !stage(flipped, r + 1);
+      bubble_13 = flipped_ones[1] && one_run_5[r] && rise(flipped, r + 1);
+      short = run | bubble_1 | bubble_2 | bubble_14;
+      long = run_up | bubble_up_1 | bubble_up_2 | bubble_up_14;
+      self = every | none | bubble_13;
+      masked_6[r] <= {short | long | self,
+                      bubble_1 | bubble_2 | bubble_14 | bubble_up_1 | bubble_up_2 | bubble_up_14 | bubble_13,
+                      short | long, every | bubble_13 | long,
+                      4'(r) & {4{self}} | up_5[r] & {4{short}} | down_5[r] & {4{long}}};
+      masked_shift_6[r] <= shift;
+    end
+
+    // edge 7: an arc that fits one stage either side of the wavefront is read from
+    // there. One that fits nothing is counted short, then long on the next miss, with
+    // the wavefront put after its last end or at its first start, so that the decode
+    // locks again.
+    ones_7 <= ones_6;
+    for (int w = 0; w < 15; w++) begin
+      logic [7:0]  either, behind, ahead, plain, masked, here;
+      logic [3:0]  first_start, after_last_end;
+      logic [14:0] seen;
+      logic [1:0]  shift;
+      behind = plain_6[ring(w - 1)];
+      ahead = plain_6[ring(w + 1)];
+      either = behind[FIT] ? behind : ahead;
+      first_start = '0;
+      seen = '0;
+      for (int d = 0; d < 15; d++) begin
+        seen[d] = starts_6[ring(w + d)];
+        if (d > 0) seen[d] = seen[d] | seen[d - 1];
+        if (starts_6[ring(w + d)] && (d == 0 || !seen[d - 1])) first_start |= 4'(ring(w + d));
+      end
+      after_last_end = '0;
+      seen = '0;
+      for (int d = 14; d >= 0; d--) begin
+        seen[d] = ends_6[ring(w + d)];
+        if (d < 14) seen[d] = seen[d] | seen[d + 1];
+        if (ends_6[ring(w + d)] && (d == 14 || !seen[d + 1])) after_last_end |= 4'(ring(w + d + 1));
+      end
+
+      plain = plain_6[w];
+      masked = masked_6[w];
+      here = plain[FIT] ? plain : either;
+      next_a_7[w] <= here[FIT] ? here[3:0] : after_last_end;
+      next_l_7[w] <= here[FIT] ? here[3:0] : first_start;
+      bubble_a_7[w] <= here[FIT] && here[NEXT_BUBBLE];
+      miss_a_7[w] <= !here[FIT];
+      info_a_7[w] <= {here[FIT], here[5:4]};
+
+      shift = masked[FIT] ? masked_shift_6[w] : 2'd1;
+      here = masked[FIT] ? masked : either;
+      next_b_7[w] <= here[FIT] ? here[3:0] : after_last_end;
+      bubble_b_7[w] <= here[FIT] && here[NEXT_BUBBLE];
+      miss_b_7[w] <= !here[FIT];
+      info_b_7[w] <= {here[FIT], here[5:4], shift};
+    end
+
+    // edge 8: count of each kind of advance
+    for (int shift = 0; shift < 3; shift++) begin
+      short_8[shift] <= 5'(ones_7) + 5'(2 * shift) - 5'd2;
+      long_8[shift] <= 5'(6'd32 - 6'(ones_7) - 6'(2 * shift));
+    end
+  end
+
+  // edge 8: the wavefront loop, and edge 9: the count
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      ph_1 <= '0;
-      ph_2 <= '0;
-      ph_3 <= '0;
-      ph_ones <= '0;
-      ones_2 <= '0;
-      ones_3 <= '0;
-      ones_4 <= '0;
-      ones_5 <= '0;
-      above_3 <= '0;
-      at_3 <= '0;
-      shift_3 <= '0;
-      plain_reach <= '0;
-      masked_reach <= '0;
-      counts_4 <= '0;
-      changed_1 <= 1'b0;
       changed_2 <= 1'b0;
       changed_3 <= 1'b0;
       changed_4 <= 1'b0;
       changed_5 <= 1'b0;
       changed_6 <= 1'b0;
-      plain_match <= '0;
-      masked_match <= '0;
-      flipped_4 <= '0;
-      flipped_5 <= '0;
-      rise_4 <= '0;
-      fall_4 <= '0;
-      plain <= '0;
-      masked <= '0;
-      start_at <= '0;
-      end_after <= '0;
-      advances_5 <= '0;
-      long_6 <= '0;
-      short_6 <= '0;
-      next_state <= '0;
-      counted <= '0;
-    end else begin
-      // edge 2: popcount in three parts
-      ph_1 <= ph_q;
-      changed_1 <= ph_q != '0;
-      for (int part = 0; part < 3; part++) ph_ones[part] <= ones5(ph_q[5 * part +: 5]);
-
-      // edge 3
-      ph_2 <= ph_1;
-      changed_2 <= changed_1;
-      ones_2 <= 4'(ph_ones[0]) + 4'(ph_ones[1]) + 4'(ph_ones[2]);
-
-      // edge 4
-      ph_3 <= ph_2;
-      changed_3 <= changed_2;
-      ones_3 <= ones_2;
-      for (int j = 0; j < 23; j++) begin
-        above_3[j] <= int'(ones_2) > j - GUARD;
-        at_3[j] <= int'(ones_2) == j - GUARD;
-      end
-      for (int r = 0; r < 15; r++)
-        case ({ph_2[r], ph_2[ring(r - 1)]})
-          2'b11: shift_3[r] <= 3'b001;
-          2'b00: shift_3[r] <= 3'b100;
-          default: shift_3[r] <= 3'b010;
-        endcase
-
-      // edge 5: every stage as the wavefront. Flipping the bubble flag's two stages
-      // changes the count by two, or leaves it.
-      changed_4 <= changed_3;
-      ones_4 <= ones_3;
-      for (int shift = -2; shift <= 2; shift += 2)
-        counts_4[shift / 2 + 1] <= {at_3[15 - shift + GUARD], at_3[-shift + GUARD], at_3[13 - shift + GUARD]};
-      for (int r = 0; r < 15; r++) begin
-        logic [14:0] arc;
-        logic [2:0]  shift;
-        arc = rotate(ph_3, r);
-        shift = shift_3[r];
-        plain_match[r] <= shape_matches(arc, shapes(above_3, at_3, 0));
-        flipped_4[r] <= {arc[0], arc[14]};
-        masked_match[r] <= shape_matches(arc ^ 15'h4001,
-                                         shapes(above_3, at_3, -2) & {60{shift[0]}}
-                                         | shapes(above_3, at_3, 0) & {60{shift[1]}}
-                                         | shapes(above_3, at_3, 2) & {60{shift[2]}});
-        plain_reach[r] <= reach(r, ones_3, 0);
-        masked_reach[r] <= reach(r, ones_3, -2) & {8{shift[0]}} | reach(r, ones_3, 0) & {8{shift[1]}}
-                           | reach(r, ones_3, 2) & {8{shift[2]}};
-        rise_4[r] <= ph_3[r] && !ph_3[ring(r - 1)];
-        fall_4[r] <= ph_3[r] && !ph_3[ring(r + 1)];
-      end
-
-      // edge 6: fits and the wavefronts they lead to
-      changed_5 <= changed_4;
-      ones_5 <= ones_4;
-      flipped_5 <= flipped_4;
-      for (int shift = -2; shift <= 2; shift += 2) begin
-        advances_5[shift + 3] <= 5'(ones_4) + 5'(shift);
-        advances_5[shift + 2] <= 5'd30 - 5'(ones_4) - 5'(shift);
-      end
-      for (int r = 0; r < 15; r++) begin
-        logic [3:0] fitted;
-        fitted = fit(plain_match[r], counts_4[1]);
-        plain[r] <= {fitted, leads_to(fitted[1:0], r, plain_reach[r])};
-        case (flipped_4[r])
-          2'b11: fitted = fit(masked_match[r], counts_4[0]);
-          2'b00: fitted = fit(masked_match[r], counts_4[2]);
-          default: fitted = fit(masked_match[r], counts_4[1]);
-        endcase
-        masked[r] <= {fitted, leads_to(fitted[1:0], r, masked_reach[r])};
-        // first stage of an arc at or after r, and the stage after the last end
-        // before r, read as the arc's first_start and last_end from r
-        start_at[r] <= 4'(r);
-        for (int d = 14; d >= 0; d--)
-          if (rise_4[ring(r + d)]) start_at[r] <= 4'(ring(r + d));
-        end_after[r] <= 4'(ring(r + 1));
-        for (int d = 0; d < 15; d++)
-          if (fall_4[ring(r + d)]) end_after[r] <= 4'(ring(r + d + 1));
-      end
-
-      // edge 7: an arc that fits one stage either side of the wavefront is read from
-      // there, one that fits nothing is counted short, then long on the next miss,
-      // with the wavefront put after its end or at its start, so that the decode
-      // locks again. A sample with no changed stage keeps the state.
-      changed_6 <= changed_5;
-      long_6 <= 5'd30 - 5'(ones_5);
-      short_6 <= 5'(ones_5);
-      for (int w = 0; w < 15; w++) begin
-        for (int b = 0; b < 2; b++) begin
-          logic [7:0] here, behind, ahead, chosen;
-          logic [4:0] advance;
-          logic [1:0] shift;
-          here = b == 1 ? masked[w] : plain[w];
-          behind = plain[ring(w - 1)];
-          ahead = plain[ring(w + 1)];
-          shift = 2'd1;
-          if (here[7]) begin
-            chosen = here;
-            if (b == 1) shift = flipped_5[w] == 2'b11 ? 2'd0 : flipped_5[w] == 2'b00 ? 2'd2 : 2'd1;
-          end else if (behind[7]) chosen = behind;
-          else chosen = ahead;
-          case (chosen[5:4])
-            2'd0: advance = 5'd0;
-            2'd1: advance = 5'd15;
-            2'd2: advance = advances_5[2 * shift + 1];
-            default: advance = advances_5[2 * shift];
-          endcase
-          if (!changed_5) counted[2 * w + b] <= {1'b1, 5'd0};
-          else counted[2 * w + b] <= {chosen[7], advance};
-          for (int guess = 0; guess < 2; guess++) begin
-            if (!changed_5) next_state[4 * w + 2 * b + guess] <= {4'(w), 1'(b), 1'(guess)};
-            else if (chosen[7]) next_state[4 * w + 2 * b + guess] <= {chosen[3:0], chosen[6], 1'b0};
-            else if (guess == 1) next_state[4 * w + 2 * b + guess] <= {start_at[w], 2'b00};
-            else next_state[4 * w + 2 * b + guess] <= {end_after[w], 2'b01};
-          end
-        end
-      end
-    end
-  end
-
-  // edge 8: the wavefront loop, and edge 9: the count
-  assign state_now = next_state[{wavefront, bubble, guess_long}];
-  assign counted_now = counted[{wavefront, bubble}];
-
-  always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) begin
-      wavefront <= '0;
-      bubble <= 1'b0;
-      guess_long <= 1'b0;
-      counted_8 <= {1'b1, 5'd0};
+      changed_7 <= 1'b0;
+      state_a <= 15'd1;
+      state_l <= '0;
+      state_b <= '0;
+      lookup_a <= 15'd1;
+      lookup_l <= '0;
+      lookup_b <= '0;
+      info_8 <= {3'b100, 2'd1};
       guess_8 <= 1'b0;
-      long_7 <= '0;
-      short_7 <= '0;
       locked <= 1'b1;
       count <= '0;
     end else begin
-      {wavefront, bubble, guess_long} <= state_now;
-      counted_8 <= counted_now;
-      guess_8 <= guess_long;
-      long_7 <= long_6;
-      short_7 <= short_6;
-      locked <= counted_8[5];
-      count <= counted_8[5] ? counted_8[4:0] : guess_8 ? long_7 : short_7;
+      changed_2 <= ph_q != '0;
+      changed_3 <= changed_2;
+      changed_4 <= changed_3;
+      changed_5 <= changed_4;
+      changed_6 <= changed_5;
+      changed_7 <= changed_6;
+      if (changed_7) begin
+        logic [3:0]  next;
+        logic        to_bubble, to_long;
+        logic [14:0] found;
+        logic [4:0]  info;
+        next = '0;
+        to_bubble = 1'b0;
+        to_long = 1'b0;
+        info = '0;
+        for (int w = 0; w < 15; w++) begin
+          next |= next_a_7[w] & {4{state_a[w]}} | next_l_7[w] & {4{state_l[w]}}
+                  | next_b_7[w] & {4{state_b[w]}};
+          to_bubble |= bubble_a_7[w] & (state_a[w] | state_l[w]) | bubble_b_7[w] & state_b[w];
+          to_long |= miss_a_7[w] & state_a[w] | miss_b_7[w] & state_b[w];
+          info |= {info_a_7[w], 2'd1} & {5{lookup_a[w] | lookup_l[w]}} | info_b_7[w] & {5{lookup_b[w]}};
+        end
+        for (int w = 0; w < 15; w++) found[w] = next == 4'(w);
+        state_a <= found & {15{!to_bubble && !to_long}};
+        state_l <= found & {15{to_long}};
+        state_b <= found & {15{to_bubble}};
+        lookup_a <= found & {15{!to_bubble && !to_long}};
+        lookup_l <= found & {15{to_long}};
+        lookup_b <= found & {15{to_bubble}};
+        info_8 <= info;
+      end else info_8 <= {3'b100, 2'd1};
+      guess_8 <= lookup_l != '0;
+      locked <= info_8[4];
+      if (!info_8[4]) count <= guess_8 ? long_8[1] : short_8[1];
+      else
+        case (info_8[3:2])
+          2'd0: count <= 5'd0;
+          2'd1: count <= 5'd15;
+          2'd2: count <= short_8[info_8[1:0]];
+          default: count <= long_8[info_8[1:0]];
+        endcase
     end
   end
 
@@ -518,7 +606,7 @@ module dootick_logic #(
       if (rounded[15]) dout <= 12'd0;
       else if (rounded[14:12] != '0) dout <= 12'hfff;
       else dout <= rounded[11:0];
-      valid <= kept_ready && flags_line[13] == 3'b000;
+      valid <= kept_ready && !void_line[13];
     end
   end
 
@@ -538,6 +626,7 @@ module dootick_logic #(
   logic [11:0]              multiplier;
   logic [3:0]               multiply_steps;
   logic [3:0]               add_steps;
+  logic                     multiplying, adding;  // steps left
   logic                     product_carry_in;
   logic [5:0]               product_part;
   logic [LEVEL_WIDTH-1:0]   negate_source, negated;
@@ -551,41 +640,24 @@ module dootick_logic #(
   assign product_part = {1'b0, product_sum[3:0], product_carry_in} + {1'b0, product_carry[3:0], product_carry_in};
   assign negate_part = {1'b0, ~negate_source[2:0]} + 4'(negate_carry);
 
-  always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) begin
-      product_sum <= '0;
-      product_carry <= '0;
-      product <= '0;
-      product_carry_in <= 1'b0;
-      multiplicand <= '0;
-      multiplier <= '0;
-      multiply_steps <= '0;
-      add_steps <= '0;
-      negate_source <= '0;
-      negated <= '0;
-      negate_carry <= 1'b0;
-      base_term <= '0;
-      negative_g <= '0;
-      ready <= 1'b0;
-    end else if (coefficients_new) begin
+  // The product's data registers are loaded whenever G or N2 changes, so only the
+  // steps and the ready flag are reset.
+  always_ff @(posedge clk) begin
+    if (coefficients_new) begin
       product_sum <= PRODUCT_START;
       product_carry <= '0;
       product_carry_in <= 1'b0;
       multiplicand <= PRODUCT_WIDTH'(g);
       multiplier <= n2;
-      multiply_steps <= 4'd6;
-      add_steps <= 4'd8;
       negate_source <= LEVEL_WIDTH'(g);
       negate_carry <= 1'b1;
-      ready <= 1'b0;
-    end else if (multiply_steps != 4'd0) begin
+    end else if (multiplying) begin
       product_sum <= half_sum ^ half_carry ^ addend_next;
       product_carry <= ((half_sum & half_carry) | (half_sum & addend_next)
                         | (half_carry & addend_next)) << 1;
       multiplicand <= multiplicand << 2;
       multiplier <= multiplier >> 2;
-      multiply_steps <= multiply_steps - 4'd1;
-    end else if (add_steps != 4'd0) begin
+    end else if (adding) begin
       product <= {product_part[4:1], product[PRODUCT_WIDTH-1:4]};
       product_carry_in <= product_part[5];
       product_sum <= product_sum >> 4;
@@ -593,7 +665,30 @@ module dootick_logic #(
       negated <= {negate_part[2:0], negated[LEVEL_WIDTH-1:3]};
       negate_carry <= negate_part[3];
       negate_source <= negate_source >> 3;
+    end
+  end
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      multiply_steps <= '0;
+      add_steps <= '0;
+      multiplying <= 1'b0;
+      adding <= 1'b0;
+      base_term <= '0;
+      negative_g <= '0;
+      ready <= 1'b0;
+    end else if (coefficients_new) begin
+      multiply_steps <= 4'd6;
+      add_steps <= 4'd8;
+      multiplying <= 1'b1;
+      adding <= 1'b1;
+      ready <= 1'b0;
+    end else if (multiplying) begin
+      multiply_steps <= multiply_steps - 4'd1;
+      multiplying <= multiply_steps != 4'd1;
+    end else if (adding) begin
       add_steps <= add_steps - 4'd1;
+      adding <= add_steps != 4'd1;
     end else if (loaded && !ready) begin
       base_term <= LEVEL_WIDTH'(product[PRODUCT_WIDTH-1:8]);
       negative_g <= negated;
@@ -608,6 +703,7 @@ module dootick_logic #(
   logic [3:0]                  state;
   logic [STEP_WIDTH-1:0]       step;
   logic [TAKE_DELAY-1:0][1:0]  take_line;     // {take, tap 4}
+  logic                        sums_clear;
   logic [SUM_LOW-1:0]          low_tap2, low_tap4;
   logic [SUM_WIDTH-1:SUM_LOW]  high_tap2, high_tap4;
   logic                        carry_tap2, carry_tap4;
@@ -615,7 +711,8 @@ module dootick_logic #(
   logic [SUM_WIDTH-1:0]        sum_tap4;
   logic [SUM_LOW:0]            low_next_tap2, low_next_tap4;
   logic [SUM_WIDTH:0]          difference;
-  logic [8:0]                  difference_part;
+  logic [4:0]                  difference_first;
+  logic [5:0]                  difference_second;
   logic                        borrow;
   logic                        in_band, in_band_q;
   logic                        quotient_over, n2_over;
@@ -638,7 +735,8 @@ module dootick_logic #(
   assign sum_tap4 = {high_tap4, low_tap4};
   assign low_next_tap2 = {1'b0, low_tap2} + (SUM_LOW+1)'(count);
   assign low_next_tap4 = {1'b0, low_tap4} + (SUM_LOW+1)'(count);
-  assign difference_part = {1'b0, sum_tap4[7:0]} - {1'b0, sum_tap2[7:0]};
+  assign difference_first = {1'b0, sum_tap4[3:0]} - {1'b0, sum_tap2[3:0]};
+  assign difference_second = {1'b0, sum_tap4[7:4], 1'b1} + {1'b1, ~sum_tap2[7:4], ~borrow};
   assign in_band = !difference[SUM_WIDTH] && (difference >= (SUM_WIDTH+1)'(DIFF_LOW))
                    && (difference <= (SUM_WIDTH+1)'(DIFF_HIGH));
   assign remainder_shifted = {remainder, dividend[DIVIDEND_WIDTH-1]};
@@ -658,7 +756,9 @@ module dootick_logic #(
       high_tap4 <= '0;
       carry_tap2 <= 1'b0;
       carry_tap4 <= 1'b0;
-    end else if (state == IDLE && cal_start) begin
+      sums_clear <= 1'b0;
+    end else if (sums_clear) begin
+      sums_clear <= 1'b0;
       take_line <= '0;
       low_tap2 <= '0;
       low_tap4 <= '0;
@@ -667,6 +767,9 @@ module dootick_logic #(
       carry_tap2 <= 1'b0;
       carry_tap4 <= 1'b0;
     end else begin
+      // The sums are cleared one edge after cal_start, to keep the start off the
+      // accumulators' path. Their first take comes more than SETTLE edges later.
+      sums_clear <= state == IDLE && cal_start;
       take_line <= {take_line[TAKE_DELAY-2:0], {state == SUM_TAP2 || state == SUM_TAP4, state == SUM_TAP4}};
       high_tap2 <= high_tap2 + (SUM_WIDTH-SUM_LOW)'(carry_tap2);
       high_tap4 <= high_tap4 + (SUM_WIDTH-SUM_LOW)'(carry_tap4);
@@ -753,16 +856,21 @@ module dootick_logic #(
           end else step <= step + 1'b1;
         end
 
-        // the last tagged counts and their carries
+        // The drain waits for the last tagged counts and their carries. S4 - S2 is then
+        // formed in 4, 4 and the remaining bits, the first part already on the last
+        // drain edge, at which the sums are complete.
         DRAIN: begin
-          if (step == '0) state <= DIFFERENCE_LOW;
-          else step <= step - 1'b1;
+          if (step == '0) begin
+            state <= DIFFERENCE_LOW;
+            difference[3:0] <= difference_first[3:0];
+            borrow <= difference_first[4];
+          end else step <= step - 1'b1;
         end
 
         DIFFERENCE_LOW: begin
           state <= DIFFERENCE_HIGH;
-          difference[7:0] <= difference_part[7:0];
-          borrow <= difference_part[8];
+          difference[7:4] <= difference_second[4:1];
+          borrow <= difference_second[5];
         end
 
         DIFFERENCE_HIGH: begin

@@ -73,3 +73,22 @@ None of these is in the selector yet. The last one is the base for the next step
 86 ps cut (the blank ends 1.03 ns after sd and the enables follow within 0.16 ns, so the clear it leaves is
 the suspect) and the few-ps losses after jumps from the ends of the range. It was not run at tt or ff, nor on
 the whole converter.
+
+## A tri-state merge with a blank (not in the product yet)
+
+A later selector, kept on the branch selector-tristate, takes both faults together. Each delayed tap enters
+pin A of a nand3 with its selection and a blank, then an inverter and a tri-state inverter (einvp_1) onto one
+node, clear_b, so every tap reaches the clear through the same cells. The blank holds the selection off from
+s0_hold until a copy of the window, taken from window_b through an inverter and a clkdlybuf4s25, has passed.
+A pfet restores clear_b during the blank, and overrange moves into a nor3 at clear_s. On the short bench
+(schematic, vtrim of the last trims) it converts all nineteen jumps of the jump run within 1.0 ps at ss (0.4
+and 0.3 ps at tt and ff), the two jumps after a late Stop within 1.2 ps, and the timing run, and the clk
+early margin at ss is 0.197 ns. The tap paths' res widths agree within 3.6 ps at ss, 1.6 ps at tt and 1.0 ps
+at ff, against 34.5 ps at ss before. It adds about 36 uW at tt.
+
+It is not in the product because the whole converter has not run on it. The dynamic bench at tt stopped in
+the model's block benches: with this selector the transfer deck gives res 20 ps longer than the top at the
+same interval (0.195 ns against 0.175 ns above the interval at tt), so the forced tap-4 row of the sparse
+held table lies 20.4 ps below the front end's tap-4 interval, past the 20 ps that `model.path_shifts`
+allows. Why the deck and the top differ by 20 ps with this selector, and not with the tree, is the next
+question, before the static, dynamic and sndr benches run on it.

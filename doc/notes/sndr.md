@@ -154,6 +154,15 @@ Both rows need the selector's paths matched (the pulse former's clear through on
 three groups' delays equalised) and a ring transfer whose per-sample scatter is well under 0.1 transition,
 which is what the transfer rows hold on transistors.
 
+## Path shifts with a tri-state merge
+
+A selector whose taps reach the clear through one tri-state inverter each (doc/notes/selection-against-
+delayed-stop.md, not in the product yet) gives tap paths within 3.6 ps at ss on the model's front-end run,
+against 34.5 ps for the nand3 tree. The model on the parameters of the ss run above, with only the path
+shifts replaced by that pattern (`python -m dootick.sndr --parameters`), gives 38.97 dB on the per-sample
+table and 53.27 dB on the held table, against 38.29 and 38.5 dB. The per-sample table's scatter then holds
+the figure.
+
 ## Linearity and long spectrum
 
 `make linearity CORNER=ss` converts every 5 ps from 0 to 1.595 ns in the model, each interval held for 4
