@@ -166,10 +166,12 @@ first whole-converter runs on transistors added R4 to R19.
      - CI took 39 minutes, 250 of its 281 core-minutes in the static bench.
      - minor
      - Both forced taps run in one transient, three intervals share each converter run, and the model's
-       block benches run beside the converter runs: a front-end run at 10 ps, a width map and one held
-       transfer run, which cut the static bench at ss to 31 minutes. Not met: the whole ``.ci/run`` took 57
-       minutes (commit 50682be) before the sndr and calibration benches, which add the model's block benches
-       at three corners each, and memory allows only two converter workers a corner.
+       block benches run beside the converter runs: a front-end run at 10 ps with the phase sampler replaced
+       by its input loads, a width map and one held transfer run. The sndr bench holds only the forced taps
+       in its held run, the tests run on four processes and the ring's sign-off runs beside the converter's.
+       Not met: the whole ``.ci/run`` took 62 minutes and 471 CPU-minutes (commit 3a0fab5, 86 minutes at
+       commit 8865453), because ten model parameter sets each run a held transfer run and memory allows only
+       two converter workers a corner.
      - The README gives each bench's run time and the whole ``.ci/run``.
    * - R11
      - A model with a linear ring would overstate SNDR and agree with the transistors only by luck.

@@ -27,7 +27,7 @@ in `dootick/tables/` (rebuilt by `make tables`). The logic is `rtl/dootick_logic
 ## Results
 
 The figures below come from one whole `signoff run signoff/dootick.toml` and `signoff run signoff/ring.toml`,
-made by `bash .ci/run` on a fresh clone of commit 50682be with an empty HOME. The bench that printed each
+made by `bash .ci/run` on a fresh clone of commit 3a0fab5 with an empty HOME. The bench that printed each
 figure is named beside it, and the last column says what was simulated: the schematic (transistors with
 junction areas and estimated wire loads), the extracted ring core (Magic's capacitance of the drawn core), or
 the real-number model fed by block benches at the same corner. Rows that are not met stand in
@@ -38,60 +38,54 @@ the real-number model fed by block benches at the same corner. Rows that are not
 | ring frequency at IH, 1.62 / 1.98 V | >= 400 MHz | 545 / 769 | 456 / 709 | 628 / 836 | `ring` | schematic |
 | ring core alone at IH, 1.62 / 1.98 V | >= 400 MHz | 501 / 708 | 419 / 653 | 578 / 769 | `ring_core` (ring.toml) | extracted |
 | ring frequency at IL, 1.62 / 1.98 V | (budget <= 10 MHz) | 6.3 / 9.2 | 5.2 / 9.5 | 6.7 / 8.1 | `ring` | schematic |
-| ring start-up from the supply ramp, 1.62 V | <= 20 ns | 1.9 | 7.3 | 0.7 | `ring` | schematic |
+| ring start-up from the supply ramp, 1.62 V | <= 20 ns | 1.8 | 7.3 | 1.6 | `ring` | schematic |
 | trimmed cell delay (vtrim) | 200 ps | 199.99 (1.004 V) | 200.11 (1.106 V) | 199.82 (0.956 V) | `static` | schematic |
 | tap position error, nominal | (budget <= 0.8 ps rms) | 0.001 | 0.002 | 0.005 | `static` | schematic |
-| calibrated G (N2), forced-tap run | | 0.2353 (6.00) | 0.3333 (4.00) | 0.1975 (7.875) | `static` | schematic |
-| static INL, nine intervals | <= 0.25 LSB | 0.056 | 0.107 | 0.057 | `static` | schematic |
-| gain error, nine intervals | <= 2 % | 0.80 | 0.13 | 0.12 | `static` | schematic |
-| stepping error, every sample | <= 1.0 LSB | 0.856 (54 samples, slope 1.025) | | | `dynamic` | schematic |
+| G (N2) loaded, the model's 256-sample calibration | | 0.2376 (6.004) | 0.3257 (3.996) | 0.1978 (7.867) | `static` | model from schematic block benches |
+| G (N2), forced-tap transistor run | | 0.2353 (6.00) | 0.3333 (4.00) | 0.1975 (7.875) | `static` | schematic |
+| static INL, nine intervals | <= 0.25 LSB | 0.057 | 0.106 | 0.055 | `static` | schematic |
+| gain error, nine intervals | <= 2 % | 0.78 | 0.03 | 0.13 | `static` | schematic |
+| stepping error, every sample | <= 1.0 LSB | 0.861 (54 samples, slope 1.024) | | | `dynamic` | schematic |
 | power | <= 1.5 mW | 1.443 | (1.036) | (1.977) | `static` | schematic |
-| INL over 20 mismatch seeds | <= 0.5 LSB | 0.046 (worst seed) | | | `mismatch` | model from schematic block benches |
-| model against transistors, nine codes | <= 0.1 LSB | 0.029 | 0.083 | 0.025 | `static` | model against schematic |
-| forced-tap check, over the 16-sample resolution | <= 1 (project row) | 0.48 | 0.00 | 0.00 | `static` | model against schematic |
+| INL over 20 mismatch seeds | <= 0.5 LSB | 0.048 (worst seed) | | | `mismatch` | model from schematic block benches |
+| model against transistors, nine codes | <= 0.1 LSB | 0.029 | 0.078 | 0.013 | `static` | model against schematic |
+| SNDR in 5 MHz, -1 dBFS, 200 MS/s | >= 48 dB (ss) | (43.62) | **38.36** | (40.97) | `sndr` | model from schematic block benches |
+| SNDR in 7.5 MHz, 300 MS/s (stretch) | 52 dB | 43.77 | 38.57 | 40.96 | `sndr` | model |
+| calibrated G against the ideal, 1024 cycles | <= 1 % | 0.064 | **5.99** | **1.05** | `calibration` | model from schematic block benches |
+| forced-tap check, over the 16-sample resolution | <= 1 (project row) | 0.48 | 0.48 | 0.00 | `static` | model against schematic |
 | clk after the latest residue | >= 0.1 ns (project row) | 1.35 | 0.32 | 1.71 | `static` | schematic |
 | largest ring advance, forced taps included | <= 27 (project row) | 15 | 10 | 18 | `static` | schematic |
 | ring transfer, slope against chord | <= 1 % (project row) | **3.57** | **9.02** | 0.97 | `transfer` | schematic |
 | ring transfer, rms residual | <= 1 ps (project row) | **8.41** | **14.68** | **6.53** | `transfer` | schematic |
+| logic bench around the model | 0 failures | 0 of 22,400 checks | | | `logic` | Icarus |
 | logic outputs unknown after reset | 0 | 0 | | | `logic` | Icarus |
+| flow: setup slack, slow corner, 5 % derate | >= 0 ns | **-0.15** after clock tree repair, not routed | | | `flow/run.sh` (run r5), one thread, outside sign-off | OpenROAD |
+| flow: hold slack, fast corner | >= 0 ns | 0.14 (earlier RTL) | | | `flow/run.sh`, eight threads, outside sign-off | OpenROAD |
+| flow: violations | 0 | **288** routing violations left after eight passes, stopped at 56 minutes | | | `flow/run.sh` (run r5), one thread | OpenROAD |
 
-The benches of the model's dynamics, the calibration and the logic were built after that run. Their figures
-come from the runs named here, each at one corner unless the table shows more.
+Figures in bold miss their row, and figures in parentheses are printed but not judged at that corner. The
+SNDR row is held by distortion (THD -38.4 dB, SNR 56.7 dB at ss). A tap's residue width depends on the nand3
+input that its path takes in the selector's tap merge (-41, -25 and -12 ps at ss), a fixed pattern that
+repeats every three cells, and the per-sample transfer table that the model converts on carries the transfer
+bench's sample-to-sample scatter as a fixed shape (doc/notes/sndr.md). A selector that merges the taps
+through identical tri-state drivers brings the tap paths within 3.6 ps at ss and converts every code jump on
+the short front-end bench, but it is not in the product yet (doc/notes/selection-against-delayed-stop.md).
+cal_g misses at ss and ff because the ring transfer over the converting residues is steeper than the chord
+that the calibration measures through taps 2 and 4 (doc/notes/calibration.md), the same bend as the
+transfer rows, which are pending with their attempts (doc/notes/ring-transfer.md, doc/notes/ring-power.md).
 
-| row | limit | tt | ss | ff | run | view |
-|---|---|---|---|---|---|---|
-| SNDR in 5 MHz, -1 dBFS, 200 MS/s | >= 48 dB (ss) | | **38.29** | | `signoff sim ... sndr --corner ss` | model from schematic block benches |
-| SNDR in 7.5 MHz, 300 MS/s (stretch) | 52 dB | | 38.26 | | same run | model |
-| calibrated G against the ideal, 1024 cycles | <= 1 % | **1.70** | | | `signoff sim ... calibration --corner tt` | model from schematic block benches |
-| the same, on the block-bench parameters of the 50682be run | <= 1 % | 0.95 | **8.17** | 0.59 | `python -m dootick.calibration --parameters` | model |
-| logic bench around the model | 0 failures | 0 of 22,400 checks | | | `python -m dootick.logic_bench` | Icarus |
-| static INL, G and N2 from the model's calibration | <= 0.25 LSB | | 0.106 | | `python -m dootick.static --corner ss` | schematic |
-| model against transistors, same run | <= 0.1 LSB | | 0.078 | | same run | model against schematic |
-| forced-tap check, same run | <= 1 | | 0.48 | | same run | model against schematic |
-| stepping error, G and N2 from the model's calibration | <= 1.0 LSB | 0.861 (54 samples, slope 1.024) | | | `python -m dootick.dynamic --corner tt` | schematic |
-| flow: setup slack, slow corner, 5 % derate | >= 0 ns | **-0.90** | | | `flow/run.sh`, eight threads, outside sign-off | OpenROAD |
-| flow: hold slack, fast corner | >= 0 ns | 0.14 | | | same run | OpenROAD |
-| flow: violations | 0 | **1** (slew) | | | same run | OpenROAD |
-
-SNDR is held by distortion (THD -38.4 dB, SNR 55.6 dB): a tap's residue width depends on the nand3 input that
-its path takes in the selector's tap merge (-41, -25 and -12 ps at ss), a fixed pattern that repeats every
-three cells (doc/notes/sndr.md). The jitter estimated from .noise costs under 1 dB. cal_g misses at ss because
-the ring transfer over the converting residues is 8 % steeper than the chord that the calibration measures
-through taps 2 and 4 (doc/notes/calibration.md), the same bend as the transfer rows. The flow bench is not in
-the sign-off configuration yet: under sign-off's one thread the flow had not finished detailed routing after
-46 minutes (doc/notes/logic-slow-corner-timing.md).
-
-Figures in bold miss their row. The transfer rows are pending with their attempts
-(doc/notes/ring-transfer.md, doc/notes/ring-power.md). The ring with the phase sampler gives 380 MHz at ss and
-1.62 V on the extracted core (`signoff sim` of the ring deck with the ring's layout key, outside the sign-off
-run), under the row, so the converter benches still simulate the ring's schematic
-(doc/notes/ring-layout.md). Power at ss and ff is printed but not judged.
+The flow bench is not in the sign-off configuration. The logic is now 83,100 um2 (123,000 before), with the
+arc decode written as conditions on the arc's own runs, and every check of the logic passes, but on one
+thread, as sign-off runs a bench, the stock flow had not finished detailed routing after 56 minutes
+(doc/notes/logic-slow-corner-timing.md). The ring with the phase sampler gives 380 MHz at ss and 1.62 V on
+the extracted core (`signoff sim` of the ring deck with the ring's layout key, outside the sign-off run),
+under the row, so the converter benches still simulate the ring's schematic (doc/notes/ring-layout.md).
 
 Both planted faults of the converter (ring_switch_width, dout_reset_missing) and the layout fault of the ring
-core (gate_contact_spacing) were caught in the same run. `doc/static_inl.png` (`make plots`, from that run's
-static logs) shows the nine codes and their INL at each corner, and `doc/ring_layout.png` (`make layout-plot`)
-the drawn ring core. `doc/datasheet.md` has the pins, the timing of one sample and the notes behind these
-figures.
+core (gate_contact_spacing) were caught in the same run. `make plots` made `doc/static_inl.png` (the nine
+codes and their INL at each corner), `doc/ring_transfer.png`, `doc/ring_supply.png` and
+`doc/sndr_spectrum.png` from that run's logs, and `make layout-plot` made `doc/ring_layout.png` (the drawn
+ring core). `doc/datasheet.md` has the pins, the timing of one sample and the notes behind these figures.
 
 ## Running it
 
@@ -128,26 +122,26 @@ KLU, because the converter's operating point does not converge and ngspice's fal
 (doc/notes/converter-run-time.md). The static bench holds three intervals in each transient and runs two of
 them at a time beside the model's block benches.
 
-| bench | runs | wall time in the sign-off run | simulated |
+The whole `.ci/run` of commit 3a0fab5 took 62 minutes on 8 cores and 471 CPU-minutes (`/usr/bin/time` around
+it), of which the converter's sign-off took 59 minutes (spec group 3,544 s) with `signoff/ring.toml` beside
+it. That is over the CI's budget of 45 minutes and 360 core-minutes. The run of commit 8865453 took 86
+minutes. signoff runs eight bench jobs at once, and with each job's own workers up to 21 ngspice processes
+shared the 8 cores (load 19.5, 18.7 GB in use at the peak), so the wall times below are two to three times
+what the same runs take alone.
+
+| bench | runs | wall time in the sign-off run | alone |
 |---|---|---|---|
-| `static`, each corner | trim, forced run and three converter runs on two workers, model block benches on two more | 51.5 to 53 minutes | about 175 minutes of ngspice wall time a corner |
-| `dynamic`, tt | trim, forced run and four converter runs on three workers | 27 minutes | 75 minutes |
-| `transfer`, each corner | one run | 15 to 16 minutes | 15 to 16 minutes |
-| `mismatch`, 20 seeds at tt | trim and ring core run a seed | 3 to 4 minutes a seed | 64 minutes in all |
+| `static`, each corner | trim, forced run and three converter runs on two workers, the model's block benches on a third | 52 to 53 minutes | 30 to 35 minutes and 74 to 85 CPU-minutes at ss (`signoff sim`, with other work on the machine) |
+| `dynamic`, tt | trim, four converter runs on two workers, the model's block benches on a third | 18 minutes | |
+| `sndr`, each corner | trim, per-sample transfer run, front-end run, ring core, width map, held run at the forced taps, .noise, model | 20 to 28 minutes | 10.3 minutes and 15.5 CPU-minutes at ss |
+| `calibration`, each corner | trim, front-end run, ring core, width map, held run over the span, model | 35 to 38 minutes | 19.6 minutes and 21 CPU-minutes at ff |
+| `transfer`, each corner | one run | 7 to 8 minutes | |
+| `mismatch`, 20 seeds at tt | trim and ring core run a seed | 2 to 3 minutes a seed | |
 | `ring`, `logic`, faults, `signoff/ring.toml` | | under 2 minutes each | |
 
-In that run the spec group took 3,231 s and the whole `.ci/run` 57 minutes on 8 cores (414 CPU-minutes), over
-the 45-minute budget of the CI. The ngspice wall times above overstate the CPU they used, because up to 20
-processes shared the 8 cores. Memory bounds the workers: a converter run and the model's front-end run hold
-1.2 GB each, and with four converter workers a corner the kernel killed a run (doc/notes/converter-run-time.md).
-The model's block benches (front-end run at a 5 ps step, two held transfer runs) took as long as the
-converter runs. They are now a front-end run at 10 ps, a short width map and one held transfer run, and the
-static bench at ss took 31 minutes with them (doc/notes/converter-run-time.md).
-
-The sndr and calibration benches, which run at all three corners, each repeat the trim and the model's block
-benches with the span held, about 28 CPU-minutes a corner for sndr at ss (`signoff sim`, 25 minutes) and
-20 minutes for calibration at tt. With them the whole `.ci/run` grows past an hour: in the run of commit
-8865453 the static converter runs took 1,380 to 1,820 s each, and the dynamic, transfer and logic benches had
-not started 37 minutes into the spec group. That run's total is not recorded here. The flow alone needs more
-than 46 minutes on one thread. `make start-width CORNER=ss` (the Start width runs) takes
-about 6 minutes on 3 cores.
+The model's parts of these benches take about a minute each. The rest is ngspice: each of the ten model
+parameter sets (three corners of static, sndr and calibration, and dynamic) runs a front-end run, a ring core
+run, a width map and a held transfer run, and the held runs (8 s of CPU a frame) cost more than the
+front-end runs since those dropped the phase sampler (doc/notes/converter-run-time.md). The flow is not in
+the run: on one thread it needs more than 56 minutes. `make start-width CORNER=ss` (the Start width runs)
+takes about 6 minutes on 3 cores.

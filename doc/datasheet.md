@@ -70,20 +70,23 @@ the rows do not show. Each figure names its run, and all are schematic unless ma
 
 - Calibration: the whole-converter transistor runs load G and N2 from the logic's own 256-sample
   calibration in the model at the same corner. At ss that gave G 0.3257 and N2 3.996, against 0.3333 and 4.00
-  from the 16-sample forced-tap transistor run beside it (`python -m dootick.static --corner ss`, model and
-  schematic). The calibration takes 627 cycles of the 1024 with the pipelined logic. Against the ideal G,
-  the least-squares G over the range, it misses by 1.70 % at tt (`signoff sim`, calibration bench, model) and
-  by 8.17 % at ss on the block-bench parameters of the 50682be run, because the ring transfer over the
-  converting residues is steeper than the chord through taps 2 and 4 (doc/notes/calibration.md).
-- SNDR at ss is 38.3 dB in 5 MHz at 200 MS/s and 38.3 dB in 7.5 MHz at 300 MS/s (`signoff sim`, sndr bench,
-  model from schematic block benches; `doc/sndr_spectrum.png`). The jitter estimated from .noise is 0.06 ps
-  per sample from the ring and 0.61 ps from the line, D chains and Stop path, and costs under 1 dB. The
-  distortion comes from the selector's tap merge, whose nand3 input positions give the residues of
-  neighbouring taps widths that differ by up to 29 ps at ss (doc/notes/sndr.md).
-- The logic (`dootick_logic`) is pipelined to a latency of 15 clk cycles. Its bench around the model passes
-  22,400 checks with no failure. The stock OpenROAD flow on eight threads routed it with no DRC or antenna
-  violation, one slew violation, a hold slack of 0.14 ns at the fast corner and a setup slack of -0.90 ns at
-  the slow corner with the 5 % derate (doc/notes/logic-slow-corner-timing.md).
+  from the 16-sample forced-tap transistor run beside it (static bench, model and schematic, sign-off run of
+  commit 3a0fab5). The calibration takes 627 cycles of the 1024 with the pipelined logic. Against the ideal G,
+  the least-squares G over the range, it misses by 0.064 % at tt, 5.99 % at ss and 1.05 % at ff (calibration
+  bench, model, same run), because the ring transfer over the converting residues is steeper than the chord
+  through taps 2 and 4 (doc/notes/calibration.md).
+- SNDR at ss is 38.4 dB in 5 MHz at 200 MS/s and 38.6 dB in 7.5 MHz at 300 MS/s, and at tt 43.6 and 43.8 dB
+  (sndr bench, model from schematic block benches, same run; `doc/sndr_spectrum.png`). The jitter estimated
+  from .noise is 0.06 ps per sample from the ring and 0.61 ps from the line, D chains and Stop path, and costs
+  under 1 dB. The distortion comes from the selector's tap merge, whose nand3 input positions give the
+  residues of neighbouring taps widths that differ by up to 29 ps at ss, and from the per-sample transfer
+  table's scatter (doc/notes/sndr.md).
+- The logic (`dootick_logic`) is pipelined to a latency of 15 clk cycles, and its arc decode is written as
+  conditions on the arc's own runs (83,100 um2 after synthesis). Its bench around the model passes 22,400
+  checks with no failure. The stock OpenROAD flow on one thread reached a setup slack of -0.15 ns at the
+  slow corner with the 5 % derate after the clock tree repair, and had 288 routing violations left when it
+  was stopped in detailed routing after 56 minutes. The last routed run, on eight threads and an earlier RTL,
+  had a hold slack of 0.14 ns at the fast corner and one slew violation (doc/notes/logic-slow-corner-timing.md).
 - The ring locks to the frame when an interval is held: at ss the forced tap-2 run counts exactly 4 in every
   sample and tap 4 exactly 10. The quantization error is then not carried over, so held intervals average
   to the locked count rather than to the true phase. The model follows this with transfer rows held at the
@@ -98,7 +101,8 @@ the rows do not show. Each figure names its run, and all are schematic unless ma
   with its drivers draws 0.418 mW of it at tt (transfer bench, doc/notes/ring-power.md).
 - Code jumps: a jump of three cells up or down converts at ss (`make dynamic CORNER=ss PIECES=jumps`, all 16
   samples valid, largest error 0.41 LSB). A jump of six cells or more from the bottom of the range loses its
-  residue at ss (doc/notes/selection-against-delayed-stop.md).
+  residue at ss. A selector with a tri-state tap merge and a blank converts every jump on the short front-end
+  bench at three corners, but has not run in the whole converter (doc/notes/selection-against-delayed-stop.md).
 - Late and missing Stops: a Stop at 4.4 ns sets over, and a frame without a Stop holds valid low; the
   in-range samples after each convert (dynamic bench, piece late, at tt in every sign-off run).
 - Crossing corners: the trim, the front end and the ring deck work at ss -40 C 1.62 V, ff 85 C 1.62 V,
@@ -106,6 +110,6 @@ the rows do not show. Each figure names its run, and all are schematic unless ma
   1.98 V fL is 11.1 MHz against the 10 MHz budget, with the largest advance at 21.5 of 26 transitions. The
   transfer bench misses its two rows at every crossing, as at the locked corners (doc/notes/crossing-corners.md).
 - Plots: `doc/static_inl.png` (nine static codes and their INL), `doc/ring_transfer.png` (the ring transfer
-  at three corners) and `doc/ring_supply.png` (fH against supply) come from the sign-off run of commit 50682be,
-  `doc/sndr_spectrum.png` from the sndr bench at ss, and `doc/ring_layout.png` is the drawn ring core. `make
-  plots` remakes the first four from the last sign-off run.
+  at three corners), `doc/ring_supply.png` (fH against supply) and `doc/sndr_spectrum.png` (the sndr bench at
+  ss) come from the sign-off run of commit 3a0fab5 (`make plots`), and `doc/ring_layout.png` is the drawn ring
+  core.

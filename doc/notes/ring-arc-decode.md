@@ -19,7 +19,9 @@ that end just before w. With p the number of changed stages:
 | every stage | 15 | w |
 | none | 0 | w |
 
-The logic keeps w (4 bits) and a bubble flag, and reads each arc against templates built from p.
+The logic keeps w (4 bits) and a bubble flag. Each shape of the table is a condition on the arc's own run
+starts and ends against w (an arc that starts at w has its one run start there), so the logic needs no
+template of p (doc/notes/logic-slow-corner-timing.md).
 
 ## Late sampler flops
 
@@ -32,12 +34,12 @@ Two neighbouring flops can also resolve out of order: the last stage to flip rea
 reads flipped. The arc then has a one-stage gap before its last stage (or after its first, for a long arc). We
 count it as p, which is what the sampled state holds, set the bubble flag, and place the wavefront as for a
 clean arc of p stages. On the next sample the same two stages show up at the near end, and the flag flips them
-back before the templates are matched. With every stage changed and a bubble on the stage the arc started from,
+back before the shapes are matched. With every stage changed and a bubble on the stage the arc started from,
 13 stages show and the advance is 15.
 
 ## Arcs that fit nothing
 
-An arc that fits no template against w is tried one stage either side of it. If it still fits nothing the
+An arc that fits no shape against w is tried one stage either side of it. If it still fits nothing the
 advance is taken as p, the wavefront is put after the arc's last stage, and the flag is cleared. A second miss
 in a row takes the arc as long (30 - p) and puts the wavefront at its first stage. A short advance then locks
 on the next sample whichever way the guess went, and so does a long one after at most two. Such arcs come
