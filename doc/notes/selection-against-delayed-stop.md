@@ -90,5 +90,16 @@ It is not in the product because the whole converter has not run on it. The dyna
 the model's block benches: with this selector the transfer deck gives res 20 ps longer than the top at the
 same interval (0.195 ns against 0.175 ns above the interval at tt), so the forced tap-4 row of the sparse
 held table lies 20.4 ps below the front end's tap-4 interval, past the 20 ps that `model.path_shifts`
-allows. Why the deck and the top differ by 20 ps with this selector, and not with the tree, is the next
-question, before the static, dynamic and sndr benches run on it.
+allows.
+
+A debug run of both benches at tt with the selector's inner nodes saved (the width map's deck at 0.16, 0.2
+and 0.56 ns, and the front-end run, schematic, outside the tree) found the cause in the transfer deck's
+stimulus. Inside the selector every stage takes the same time in both (window_d to res rising 280 ps, td2
+to clear_b falling 249 ps, clear_b to res falling 378 ps). The deck drives sd and t2 from 60 ps ramps
+through 100 ohm, 36 ps from 20 to 80 %, while the top's buffers give 87 ps on sd and the line gives 74 ps on
+t2. With the slower edges sd to window_d takes 946 ps against 914 ps, and t2 to td2 774 ps against 761 ps,
+so the top's pulse is 20 ps shorter. The tree had the same offset in part, since its path shifts at tt lay
+between -20 and +2 ps (-9 ps on average) and its tap-4 calibration path at +1 ps, but the merge makes every
+path take the full 20 ps, and the tap-4 row lands just outside the check. Two ways remain. The deck's sd
+and t2 can come through cells that give the top's edges, so that the deck measures the same widths, or the
+check can allow the 20 ps, since the path shifts carry the offset into the model exactly.
