@@ -410,4 +410,3 @@ def test_front_top_fails_without_one_sampler_or_include(tmp_path):
         model.front_top(f".include {top}\n", tmp_path, top)
     with pytest.raises(model.ModelError, match="0 times"):
         model.front_top(".include cells.sp\n", tmp_path, top)
-
