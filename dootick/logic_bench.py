@@ -25,7 +25,7 @@ BAND_COUNTS_PER_CELL = (1.5, 6.0)
 GRACE_EDGES = 24
 DOUT_STEP = 1.0 / logic.DOUT_ONE
 EXTEND_NS = 0.02   # the model's extension of the transfer table's end segments
-EDGE_FIELDS = 17
+EDGE_FIELDS = 18
 
 
 class BenchError(RuntimeError):
@@ -137,6 +137,7 @@ class Edge(NamedTuple):
     force_en: bool
     force_sel: bool
     unknown: bool                # an output of the logic was X or Z
+    phase: float = None          # the model ring's phase after the edge, transitions
 
 
 def stimulus_text(steps):
@@ -157,7 +158,8 @@ def read_edges(path, frames):
     edges = []
     for number, text in enumerate(path.read_text().splitlines(), 1):
         fields = text.split()
-        if len(fields) != EDGE_FIELDS or not all(re.fullmatch(r"[0-9xzXZ]+", field) for field in fields):
+        if (len(fields) != EDGE_FIELDS or not all(re.fullmatch(r"[0-9xzXZ]+", field) for field in fields[:-1])
+                or not re.fullmatch(r"-?[0-9]+\.[0-9]+", fields[-1])):
             raise BenchError(f"{path.name} line {number}: garbled {text!r}")
         if any(re.search(r"[xzXZ]", field) for field in fields[:4] + [fields[9]]):
             raise BenchError(f"{path.name} line {number}: unknown bench or model value {text!r}")
@@ -171,22 +173,34 @@ def read_edges(path, frames):
             bool(bit) if bit is not None else None for bit in binary)
         edges.append(Edge(int(fields[0]), rst_n, cal_start, cal_load, value(4), valid, value(6, 2), over, hit,
                           int(fields[9]), value(10), value(11), cal_done, cal_fail, cal_en, force_en, force_sel,
-                          unknown))
+                          unknown, float(fields[17])))
     if [edge.frame for edge in edges] != list(range(frames)):
         raise BenchError(f"{path.name}: {len(edges)} edges, not one for each of {frames} frames in order")
     return edges
 
 
-def run_steps(parameters, steps, work, cal_samples=CAL_SAMPLES, settle=SETTLE, name="check", logic_source=None,
-              model_source=None):
-    """Run the check bench on the model with these parameters, one step a frame; returns its edges."""
-    folder = Path(work).resolve()
+def compile_check(folder, frames, cal_samples=CAL_SAMPLES, settle=SETTLE, logic_source=None, model_source=None):
+    """The check bench around the model and the logic, for up to frames frames."""
+    folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     binary = folder / f"check_{cal_samples}_{settle}.vvp"
     model._run([model._tool("iverilog"), "-g2012", "-s", "dootick_check_tb", "-o", str(binary),
                 f"-Pdootick_check_tb.CAL_SAMPLES={cal_samples}", f"-Pdootick_check_tb.SETTLE={settle}",
-                f"-Pdootick_check_tb.MAX_FRAMES={max(len(steps), 16)}",
+                f"-Pdootick_check_tb.MAX_FRAMES={max(frames, 16)}",
                 str(logic_source or logic.LOGIC), str(model_source or model.MODEL), str(CHECK_BENCH)], folder)
+    return binary
+
+
+def run_steps(parameters, steps, work, cal_samples=CAL_SAMPLES, settle=SETTLE, name="check", logic_source=None,
+              model_source=None, binary=None, ring_phase=0.0):
+    """Run the check bench on the model with these parameters, one step a frame; returns its edges.
+
+    binary is a check bench already compiled for enough frames; ring_phase is the ring's phase at power-up.
+    """
+    folder = Path(work).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    if binary is None:
+        binary = compile_check(folder, len(steps), cal_samples, settle, logic_source, model_source)
     parameter_path = parameters.write(folder / f"{name}.par")
     stimulus = folder / f"{name}.stim"
     stimulus.write_text(stimulus_text(steps))
@@ -194,7 +208,7 @@ def run_steps(parameters, steps, work, cal_samples=CAL_SAMPLES, settle=SETTLE, n
     if output.exists():
         output.unlink()
     model._run([model._tool("vvp"), "-n", str(binary), f"+model_parameters={parameter_path}",
-                f"+stimulus={stimulus}", f"+out={output}"], folder)
+                f"+stimulus={stimulus}", f"+out={output}", f"+ring_phase={ring_phase:.6f}"], folder)
     return read_edges(output, len(steps))
 
 
@@ -526,6 +540,82 @@ def band_case(f_high_ghz, seed, case, rng):
     return parameters, steps
 
 
+# HELD FROM RESET
+# Under reset the ring runs at IH and stops wherever it is, so the first arc after reset can start at any
+# stage. Each ring here turns whole cycles in a 5 ns reset frame (fH a multiple of 0.2 GHz), so the first arc
+# that the logic decodes is the held input's own, and the ring's phase at power-up sets where it starts.
+RESET_CASE = "held from reset"
+RESET_ADVANCES = (5.0, 6.5, 7.0, 7.5, 8.0, 9.0, 11.0)
+RESET_RINGS_GHZ = (0.6, 0.8, 1.0)
+RESET_HELD_FRAMES = 60
+RESET_CHECKED = 38
+RESET_PHASE_OFFSET = 0.37   # keeps every sampled phase clear of a threshold, for whole and half advances
+
+
+def held_from_reset(advance):
+    """The slowest ideal ring whose residue for advance lies within Tc to 2Tc, and the Stop that gives it."""
+    for f_high in RESET_RINGS_GHZ:
+        parameters = ideal_parameters(f_high)
+        width = float(np.interp(advance, parameters.transfer_advance, parameters.transfer_width_ns))
+        if 1.05 * TC_NS <= width <= 1.95 * TC_NS:
+            interval = float(np.interp(width, parameters.transfer_width_ns, parameters.transfer_ns))
+            stop = round(parameters.taps_ns[1] + parameters.stop_offset_ns - interval, 6)
+            found = response(parameters, [stop])
+            if found.selected[0] != 2 or abs(found.advance[0] - advance) > 1e-4:
+                raise BenchError(f"a Stop at {stop} ns gives tap {found.selected[0]} and an advance of "
+                                 f"{found.advance[0]:.5f}, not tap 2 and {advance}")
+            return parameters, stop
+    raise BenchError(f"no ring of {RESET_RINGS_GHZ} GHz advances {advance} transitions within Tc to 2Tc")
+
+
+def reset_runs():
+    """One run for each advance and each stage of the wavefront at reset release."""
+    runs = []
+    for advance in RESET_ADVANCES:
+        parameters, stop = held_from_reset(advance)
+        steps = reset(RESET_CASE)
+        steps += [Step(stop, RESET_CASE, load=loaded_coefficients(parameters))]
+        steps += held(RESET_CASE, [stop] * RESET_HELD_FRAMES)
+        for start in range(model.STAGES):
+            runs.append((advance, start, parameters, steps))
+    return runs
+
+
+def release_stage(edges):
+    """The next stage to flip when reset is released, from the model's phase at the last reset edge."""
+    last = max(k for k, edge in enumerate(edges) if not edge.rst_n)
+    return (int(np.floor(edges[last].phase)) + 1) % model.STAGES
+
+
+def run_reset_bench(workdir, logic_source=None, model_source=None):
+    """Checks and misses of the held-from-reset runs: every output, and every wavefront reached."""
+    checks, misses = Counter(), []
+    folder = Path(workdir) / "model" / "reset"
+    runs = reset_runs()
+    binary = compile_check(folder, max(len(steps) for *_, steps in runs), logic_source=logic_source,
+                           model_source=model_source)
+    released = {}
+    for advance, start, parameters, steps in runs:
+        name = f"advance {advance:g} from power-up phase {start + RESET_PHASE_OFFSET:.2f}"
+        edges = run_steps(parameters, steps, folder, name=f"reset_{advance:g}_{start}", binary=binary,
+                          ring_phase=start + RESET_PHASE_OFFSET)
+        outcome = check(parameters, steps, edges)
+        checks.update(outcome.checks)
+        misses += [miss._replace(message=f"{name}: {miss.message}") for miss in outcome.misses]
+        stage = release_stage(edges)
+        released.setdefault(advance, set()).add(stage)
+        converted = sum(1 for edge in edges[logic.LATENCY:] if edge.valid)
+        checks[RESET_CASE] += 1
+        if converted < RESET_CHECKED:
+            misses.append(Miss(RESET_CASE, -1, f"{name}: {converted} outputs valid, fewer than {RESET_CHECKED}"))
+    for advance, stages in released.items():
+        checks[RESET_CASE] += 1
+        if len(stages) != model.STAGES:
+            misses.append(Miss(RESET_CASE, -1, f"advance {advance:g}: reset released the wavefront at stages "
+                               f"{sorted(stages)} only"))
+    return checks, misses
+
+
 def cases(seed=7):
     rng = np.random.default_rng(seed)
     return {
@@ -594,6 +684,9 @@ def run_model_bench(workdir, seed=7, logic_source=None, model_source=None):
         checks.update(covered)
         misses += found
         calibrations[name] = outcome.calibrations
+    covered, found = run_reset_bench(workdir, logic_source, model_source)
+    checks.update(covered)
+    misses += found
     return checks, misses, calibrations
 
 

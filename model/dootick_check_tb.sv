@@ -113,9 +113,9 @@ module dootick_check_tb;
   end
 
   // LOG
-  // Just after every clk edge: frame, rst_n, cal_start, cal_load at the edge, then the logic's outputs and
-  // the model's code and ring transitions of the frame. The next frame's Start comes 0.2 ns after the edge,
-  // and in calibration it sets a new code at once, so the log must come before it.
+  // Just after every clk edge: frame, rst_n, cal_start, cal_load at the edge, then the logic's outputs,
+  // the model's code, the ring transitions of the frame and the ring's phase. The next frame's Start comes
+  // 0.2 ns after the edge, and in calibration it sets a new code at once, so the log must come before it.
   logic [2:0] at_edge;
   int         edge_frame;
 
@@ -123,9 +123,9 @@ module dootick_check_tb;
     at_edge = {rst_n, cal_start, cal_load};
     edge_frame = frame_index;
     #0.1;
-    $fdisplay(output_file, "%0d %b %b %b %0d %b %b %b %b %0d %0d %0d %b %b %b %b %b", edge_frame, at_edge[2],
+    $fdisplay(output_file, "%0d %b %b %b %0d %b %b %b %b %0d %0d %0d %b %b %b %b %b %.6f", edge_frame, at_edge[2],
               at_edge[1], at_edge[0], dout, valid, code, over, hit, transitions, g, n2, cal_done, cal_fail,
-              cal_en, force_en, force_sel);
+              cal_en, force_en, force_sel, phase);
   end
 
   initial begin

@@ -331,8 +331,9 @@ module dootick_model #(
   real last_clk;
   logic [14:0] sampled;
 
+  // The ring's phase at power-up is arbitrary; +ring_phase sets it, in transitions (default 0).
   initial begin
-    phase = 0.0;
+    if (!$value$plusargs("ring_phase=%f", phase)) phase = 0.0;
     last_clk = -FRAME_NS;
     transitions = 0;
     ph_x = '0;
