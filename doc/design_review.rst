@@ -4,7 +4,7 @@ Design review
 The plan was reviewed before design work by readers who saw only the requirements and the plan. Each
 finding below was worked as a concrete failing case. The table keeps the case, its severity, the fix that the
 design carries, and the test or run that covers it. A second reading of the plan added R1 to R3, and the
-first whole-converter runs on transistors added R4 to R19.
+first whole-converter runs on transistors added R4 to R19, and runs at intervals that no bench held added R37.
 
 .. list-table::
    :header-rows: 1
@@ -237,3 +237,8 @@ first whole-converter runs on transistors added R4 to R19.
      - ``static`` prints the sums S2 and S4 and the sample count that the calibration used.
      - ``static`` checks G = 2N / (S4 - S2) and N2 = S2 / N as the logic rounds them;
        ``tests/test_converter.py``.
+   * - R37
+     - Held from reset, advances of 7 or 8 read as 23 or 22 in every sample.
+     - serious
+     - Long readings only where N2 + 1/G reaches 14, or at tap 4. The first arc after reset fits nothing.
+     - ``logic`` bench; ``static``.

@@ -63,8 +63,9 @@ def main(argv=None):
     x_all, code_all = [], []
     misses = 0
     counts_max = 0
+    long_allowed = logic.long_advances(calibration.g, calibration.n2)
     for name, kept in chosen.items():
-        capture = measure.parse_capture(runs[name].capture, 0, COUNT_MAX)
+        capture = measure.parse_capture(runs[name].capture, 0, COUNT_MAX, long_allowed=long_allowed)
         result = logic.run_converter(capture, calibration.g, calibration.n2)
         for k, x in enumerate(kept):
             if result.valid[k] != converts(x):

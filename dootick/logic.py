@@ -25,6 +25,8 @@ DOUT_ONE = 1 << 8
 OUTPUT_FIELDS = 11
 BINARY_FIELDS = {1, 4, 5, 6, 7, 8, 10}
 RUN_LIMIT = 120   # seconds for one Icarus step
+# the logic reads a ring advance as long in normal operation only where N2 + 1/G reaches this
+TOP_COUNTS = 14
 
 
 class LogicError(RuntimeError):
@@ -58,6 +60,12 @@ def n2_raw(n2):
     if not 0 <= raw < 1 << 12:
         raise ValueError(f"N2 = {n2} does not fit 4.8")
     return raw
+
+
+def long_advances(g, n2):
+    """Whether the logic allows long readings in normal operation with G and N2 loaded, as it rounds them."""
+    gain, offset = g_raw(g), n2_raw(n2)
+    return gain * (TOP_COUNTS * N2_ONE - offset) <= G_ONE * N2_ONE
 
 
 def _tool(name):
@@ -121,10 +129,10 @@ def _read_outputs(path):
     return np.array(rows, dtype=np.int64)
 
 
-def _capture(item):
+def _capture(item, long_allowed=True):
     if isinstance(item, Capture):
         return item
-    return parse_capture(item, 0, RING_CYCLE - 1)
+    return parse_capture(item, 0, RING_CYCLE - 1, long_allowed=long_allowed)
 
 
 def _write_vectors(capture, path):
@@ -134,7 +142,8 @@ def _write_vectors(capture, path):
 def run_converter(captures, g, n2, work=None):
     """Pass captures through the RTL with G and N2 loaded by cal_load.
 
-    captures is one capture (a path or a parsed Capture) or a list of them. Each
+    captures is one capture (a path or a parsed Capture) or a list of them; a path is
+    decoded with long readings where these G and N2 allow them. Each
     result holds dout in cells and valid for every record, aligned to the record
     that carries the sample's code. The last record has no ring count after it,
     so it is never valid.
@@ -145,7 +154,7 @@ def run_converter(captures, g, n2, work=None):
     results = []
     with _folder(work) as folder:
         for index, item in enumerate(items):
-            capture = _capture(item)
+            capture = _capture(item, long_advances(g, n2))
             vectors = folder / f"convert_{index}.vec"
             _write_vectors(capture, vectors)
             rows = _simulate(folder, f"convert_{index}",
@@ -171,7 +180,7 @@ def run_calibration(capture_tap2, capture_tap4, samples=16, settle=0, work=None)
     """
     if samples < 1 or samples & (samples - 1):
         raise ValueError("samples must be a power of two")
-    taps = [_capture(capture_tap2), _capture(capture_tap4)]
+    taps = [_capture(capture_tap2, False), _capture(capture_tap4, True)]
     for tap, capture in zip((2, 4), taps):
         if len(capture) < settle + samples + 2:
             raise ValueError(f"tap-{tap} capture has {len(capture)} records, "

@@ -261,50 +261,63 @@ class ArcState:
     wavefront: int = 0
     bubble: bool = False
     guess_long: bool = False
+    after_reset: bool = False   # no arc since reset, so the wavefront is not known
 
 
-def decode_arc(ph_x, state):
+def decode_arc(ph_x, state, long_allowed=True):
     """Ring advance of one sample from ph_x, as dootick_logic decodes it.
 
     Returns (advance, locked) and updates state. The arc of changed stages is read
-    against the previous wavefront, then one stage either side of it. An arc that fits
-    none of these is counted as a short advance, then as a long one on the next miss,
-    and the wavefront is put at the arc's end, so the decode locks again.
+    against the previous wavefront, and for a short advance also one stage either side
+    of it. A long advance fits only at the wavefront itself, and only where
+    long_allowed. An arc that fits none of these, and the first arc after reset, is
+    counted as a short advance, then as a long one on the next miss where
+    long_allowed, and the wavefront is put at the arc's end, so the decode locks again.
     """
     if ph_x == 0:
         return 0, True
-    for offset in (0, -1, 1):
+    for offset in () if state.after_reset else (0, -1, 1):
         y = _rotate(ph_x, state.wavefront + offset)
         if offset == 0 and state.bubble:
             y ^= BUBBLE_ENDS
         fit = _fit(y)
-        if fit is not None:
+        if fit is not None and (fit[0] <= RING_BITS or offset == 0 and long_allowed):
             advance, bubble = fit
             state.wavefront = (state.wavefront + offset + advance) % RING_BITS
             state.bubble = bubble
             state.guess_long = False
             return advance, True
 
+    state.after_reset = False
     y = _rotate(ph_x, state.wavefront)
     ones = bin(y).count("1")
     stage = [(y >> r) & 1 for r in range(RING_BITS)]
     ends = [r for r in range(RING_BITS) if stage[r] and not stage[(r + 1) % RING_BITS]]
     starts = [r for r in range(RING_BITS) if stage[r] and not stage[r - 1]]
-    if state.guess_long:
+    long_guess = state.guess_long and long_allowed
+    if not ends:
+        # every stage changed, which only the first arc after reset can leave here
+        advance = RING_BITS
+        state.wavefront = 0
+    elif long_guess:
         advance = RING_CYCLE - ones
         state.wavefront = (state.wavefront + min(starts)) % RING_BITS
     else:
         advance = ones
         state.wavefront = (state.wavefront + max(ends) + 1) % RING_BITS
     state.bubble = False
-    state.guess_long = not state.guess_long
+    state.guess_long = long_allowed and not long_guess
     return advance, False
 
 
-def ring_advances(phases):
-    """Decode a sequence of ph_x from reset: advances and whether each arc fitted."""
-    state = ArcState()
-    decoded = [decode_arc(int(ph), state) for ph in phases]
+def ring_advances(phases, long_allowed=True):
+    """Decode a sequence of ph_x from reset: advances and whether each arc fitted.
+
+    long_allowed is one flag for every arc or a sequence with one flag an arc.
+    """
+    flags = np.broadcast_to(np.asarray(long_allowed, dtype=bool), (len(phases),))
+    state = ArcState(after_reset=True)
+    decoded = [decode_arc(int(ph), state, bool(flag)) for ph, flag in zip(phases, flags)]
     return (np.array([advance for advance, _ in decoded], dtype=np.int64),
             np.array([locked for _, locked in decoded], dtype=bool))
 
@@ -352,11 +365,12 @@ def _bits(text, width, name, where):
     return int(text, 2)
 
 
-def parse_capture(path, count_min, count_max, records=None, skip=0):
+def parse_capture(path, count_min, count_max, records=None, skip=0, long_allowed=True):
     """Read a capture: one 'time_ns code over hit ph_x' line per rising clk edge.
 
     The ring advances are decoded from the first line on, as the logic does from
-    reset. The first line only locks the wavefront, its count belonging to the
+    reset, with long readings where long_allowed (one flag, or one a line). The first
+    line only locks the wavefront, its count belonging to the
     sample before the first kept one. Fails on a missing file, a garbled line,
     times out of order, a record count other than records (after the skip leading
     lines), and an advance outside [count_min, count_max] in any later kept record.
@@ -388,7 +402,7 @@ def parse_capture(path, count_min, count_max, records=None, skip=0):
 
     if skip < 0 or skip > len(times):
         raise CaptureError(f"{path.name}: cannot skip {skip} of {len(times)} records")
-    counts, locked = ring_advances(phases)
+    counts, locked = ring_advances(phases, long_allowed)
     kept = slice(skip, None)
     capture = Capture(
         path=path,

@@ -17,8 +17,10 @@ INTERVALS_NS = tuple(round((k + 0.5) * 1.6 / 9, 4) for k in range(9))
 WORKERS = {"ss": 2, "tt": 2, "ff": 2}
 # Three neighbouring intervals share one transient, 16 kept samples each, so the power-up and the discarded
 # samples are paid three times a corner instead of nine. Neighbours differ by under one cell, so the code
-# never jumps by more than one cell at a change.
-GROUPS = ((0, 1, 2), (3, 4, 5), (6, 7, 8))
+# never jumps by more than one cell at a change. The middle run goes downwards, so that interval 5, at the top
+# of its cell, is held from reset beside interval 0, and each corner holds two advances from reset: the arc
+# decode must read them whatever the ring's wavefront when reset is released.
+GROUPS = ((0, 1, 2), (5, 4, 3), (6, 7, 8))
 # The model's block benches (front end, ring core, width map, then one held transfer run) take about two
 # thirds of the converter runs' time on one worker, so one is enough and saves 1.2 GB a corner.
 MODEL_WORKERS = 1
@@ -69,9 +71,15 @@ def forced_sums(tap2, tap4, samples=converter.KEPT_SAMPLES, settle=CAL_SETTLE):
     return int(tap2.counts[window].sum()), int(tap4.counts[window].sum())
 
 
+def forced_long(records, samples=converter.KEPT_SAMPLES, settle=CAL_SETTLE):
+    """Where the logic's calibration allows long readings in a forced run: from the first tap-4 record."""
+    return np.arange(records) >= settle + samples + 2
+
+
 def calibrate(run, samples=converter.KEPT_SAMPLES):
     """G and N2 from the forced run through the logic's own calibration, checked against its sums."""
-    capture = measure.parse_capture(run.capture, COUNT_MIN, COUNT_MAX)
+    records = len(measure.parse_capture(run.capture, 0, measure.RING_CYCLE - 1))
+    capture = measure.parse_capture(run.capture, COUNT_MIN, COUNT_MAX, long_allowed=forced_long(records, samples))
     tap2, tap4 = forced_parts(capture, samples)
     sum2, sum4 = forced_sums(tap2, tap4, samples)
     print(f"cal_samples = {samples}")
@@ -159,12 +167,15 @@ def main(argv=None):
     print(f"g_cells_per_count = {calibration.g:.5f}")
     print(f"n2_counts = {calibration.n2:.4f}")
 
-    captures = [measure.parse_capture(run.capture, COUNT_MIN, COUNT_MAX) for run in held]
+    long_allowed = logic.long_advances(calibration.g, calibration.n2)
+    captures = [measure.parse_capture(run.capture, COUNT_MIN, COUNT_MAX, long_allowed=long_allowed)
+                for run in held]
     judged = [judged_counts(capture) for capture in [forced_capture] + captures]
     print(f"count_max = {max(int(counts.max()) for counts, _ in judged)}")
     print(f"arc_relocks = {sum(int((~locked).sum()) for _, locked in judged)}")
-    codes = np.array([code for capture, group in zip(captures, GROUPS)
-                      for code in averaged_codes(capture, calibration.g, calibration.n2, len(group))])
+    codes = np.empty(len(INTERVALS_NS))
+    for capture, group in zip(captures, GROUPS):
+        codes[list(group)] = averaged_codes(capture, calibration.g, calibration.n2, len(group))
     x_lsb = np.array(INTERVALS_NS) / TC_NS
     for k, (x, code) in enumerate(zip(INTERVALS_NS, codes)):
         print(f"code_{k} = {code:.4f}")

@@ -215,6 +215,7 @@ module dootick_logic #(
   // and 3 advances 30 - q
   localparam int FIT = 7;
   localparam int NEXT_BUBBLE = 6;
+  localparam logic [1:0] LONG = 2'd3;
 
   // Edges count from the sample's code register, and each name carries the edge at
   // which it is registered. Only the changed flags and the loop are reset: a sample's
@@ -244,6 +245,10 @@ module dootick_logic #(
   logic [14:0][2:0] info_a_7;            // {fits, kind}
   logic [14:0][4:0] info_b_7;            // {fits, kind, shift}
   logic [2:0][4:0] short_8, long_8;      // q and 30 - q, q = p + s
+  logic        long_6, long_7;           // a long reading is allowed for this arc
+  logic        long_normal;              // the coefficients allow long advances
+  logic [4:0]  long_line;                // force_sel of each sample, from edge 2 to edge 6
+  logic [3:0]  first_next_7;             // after the arc's last end, seen from stage 0
 
   // The loop state is one-hot over the 45 reachable states: wavefront times {no bubble,
   // no bubble and a long guess next, bubble}. A long guess never follows a bubble.
@@ -251,6 +256,7 @@ module dootick_logic #(
   logic [14:0] lookup_a, lookup_l, lookup_b;  // the same state, for the count's lookup
   logic [4:0]  info_8;
   logic        guess_8;
+  logic        after_reset;              // no arc since reset: the wavefront is not known
   logic        locked;
   logic [4:0]  count;
 
@@ -388,11 +394,13 @@ module dootick_logic #(
       masked_shift_6[r] <= shift;
     end
 
-    // edge 7: an arc that fits one stage either side of the wavefront is read from
-    // there. One that fits nothing is counted short, then long on the next miss, with
-    // the wavefront put after its last end or at its first start, so that the decode
-    // locks again.
+    // edge 7: an arc that fits a short advance one stage either side of the wavefront
+    // is read from there. A long advance fits only at the wavefront itself, and only
+    // where one can occur. An arc that fits nothing is counted short, then long on the
+    // next miss where a long advance can occur, with the wavefront put after its last
+    // end or at its first start, so that the decode locks again.
     ones_7 <= ones_6;
+    long_7 <= long_6;
     for (int w = 0; w < 15; w++) begin
       logic [7:0]  either, behind, ahead, plain, masked, here;
       logic [3:0]  first_start, after_last_end;
@@ -400,6 +408,8 @@ module dootick_logic #(
       logic [1:0]  shift;
       behind = plain_6[ring(w - 1)];
       ahead = plain_6[ring(w + 1)];
+      behind[FIT] = behind[FIT] && behind[5:4] != LONG;
+      ahead[FIT] = ahead[FIT] && ahead[5:4] != LONG;
       either = behind[FIT] ? behind : ahead;
       first_start = '0;
       seen = '0;
@@ -418,18 +428,21 @@ module dootick_logic #(
 
       plain = plain_6[w];
       masked = masked_6[w];
+      plain[FIT] = plain[FIT] && (long_6 || plain[5:4] != LONG);
+      masked[FIT] = masked[FIT] && (long_6 || masked[5:4] != LONG);
       here = plain[FIT] ? plain : either;
       next_a_7[w] <= here[FIT] ? here[3:0] : after_last_end;
-      next_l_7[w] <= here[FIT] ? here[3:0] : first_start;
+      next_l_7[w] <= here[FIT] ? here[3:0] : long_6 ? first_start : after_last_end;
       bubble_a_7[w] <= here[FIT] && here[NEXT_BUBBLE];
-      miss_a_7[w] <= !here[FIT];
+      miss_a_7[w] <= !here[FIT] && long_6;
       info_a_7[w] <= {here[FIT], here[5:4]};
+      if (w == 0) first_next_7 <= after_last_end;
 
       shift = masked[FIT] ? masked_shift_6[w] : 2'd1;
       here = masked[FIT] ? masked : either;
       next_b_7[w] <= here[FIT] ? here[3:0] : after_last_end;
       bubble_b_7[w] <= here[FIT] && here[NEXT_BUBBLE];
-      miss_b_7[w] <= !here[FIT];
+      miss_b_7[w] <= !here[FIT] && long_6;
       info_b_7[w] <= {here[FIT], here[5:4], shift};
     end
 
@@ -439,6 +452,8 @@ module dootick_logic #(
       long_8[shift] <= 5'(6'd32 - 6'(ones_7) - 6'(2 * shift));
     end
   end
+
+  assign long_6 = long_normal || long_line[4];
 
   // edge 8: the wavefront loop, and edge 9: the count
   always_ff @(posedge clk or negedge rst_n) begin
@@ -457,6 +472,7 @@ module dootick_logic #(
       lookup_b <= '0;
       info_8 <= {3'b100, 2'd1};
       guess_8 <= 1'b0;
+      after_reset <= 1'b1;
       locked <= 1'b1;
       count <= '0;
     end else begin
@@ -482,6 +498,15 @@ module dootick_logic #(
           to_long |= miss_a_7[w] & state_a[w] | miss_b_7[w] & state_b[w];
           info |= {info_a_7[w], 2'd1} & {5{lookup_a[w] | lookup_l[w]}} | info_b_7[w] & {5{lookup_b[w]}};
         end
+        // The ring ran at IH under reset and stopped anywhere, so the first arc after
+        // reset fits nothing: it is counted short, with the wavefront after its last end.
+        if (after_reset) begin
+          next = first_next_7;
+          to_bubble = 1'b0;
+          to_long = long_7;
+          info = '0;
+        end
+        after_reset <= 1'b0;
         for (int w = 0; w < 15; w++) found[w] = next == 4'(w);
         state_a <= found & {15{!to_bubble && !to_long}};
         state_l <= found & {15{to_long}};
@@ -491,7 +516,7 @@ module dootick_logic #(
         lookup_b <= found & {15{to_bubble}};
         info_8 <= info;
       end else info_8 <= {3'b100, 2'd1};
-      guess_8 <= lookup_l != '0;
+      guess_8 <= lookup_l != '0 && long_7;
       locked <= info_8[4];
       if (!info_8[4]) count <= guess_8 ? long_8[1] : short_8[1];
       else
@@ -693,6 +718,47 @@ module dootick_logic #(
       base_term <= LEVEL_WIDTH'(product[PRODUCT_WIDTH-1:8]);
       negative_g <= negated;
       ready <= 1'b1;
+    end
+  end
+
+  // LONG ADVANCES
+  // In normal operation a ring advance over 15 transitions can occur only where the
+  // count at the top of the range, N2 + 1/G, reaches TOP_COUNTS, so only there is a
+  // long reading allowed. Elsewhere every arc is read short, and no wavefront left
+  // wrong by a reset or a bubble can hold a long reading. The test is
+  // G (TOP_COUNTS - N2) <= 1, formed from the offset multiplier's carry-save G N2 on
+  // the two edges after its last multiply step, so that it holds before the new
+  // coefficients are used, and it keeps its last value meanwhile. In calibration the
+  // tap-4 samples allow a long reading, tagged like the sums.
+  localparam int TOP_COUNTS = 14;
+  localparam logic [PRODUCT_WIDTH-1:0] TOP_LIMIT = PRODUCT_WIDTH'((1 << 24) - (128 + (128 << 8)));
+
+  logic [PRODUCT_WIDTH-1:0] top_scaled;                // TOP_COUNTS G, Q4.24
+  logic [PRODUCT_WIDTH-1:0] margin_sum, margin_carry;  // TOP_COUNTS G - G N2 - start, carry-save
+  logic [PRODUCT_WIDTH-1:0] margin;
+  logic [1:0]               margin_steps;
+  logic                     product_summed;
+
+  // The margin is formed modulo 2^32, and its true value lies well within 2^31.
+  assign product_summed = !multiplying && adding && add_steps == 4'd8;
+
+  always_ff @(posedge clk) begin
+    top_scaled <= PRODUCT_WIDTH'(g) * PRODUCT_WIDTH'(TOP_COUNTS << 8);
+    margin_sum <= top_scaled ^ ~product_sum ^ ~product_carry;
+    margin_carry <= ((top_scaled & ~product_sum) | (top_scaled & ~product_carry)
+                     | (~product_sum & ~product_carry)) << 1 | PRODUCT_WIDTH'(1);
+    margin <= margin_sum + margin_carry + PRODUCT_WIDTH'(1);
+  end
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      margin_steps <= '0;
+      long_normal <= 1'b0;
+      long_line <= '0;
+    end else begin
+      margin_steps <= {margin_steps[0], loaded && product_summed};
+      if (margin_steps[1]) long_normal <= margin[PRODUCT_WIDTH-1] || margin <= TOP_LIMIT;
+      long_line <= {long_line[3:0], force_sel};
     end
   end
 

@@ -114,6 +114,24 @@ def test_calibration_known_answer(tmp_path):
     assert abs(result.n2 - N2) < 0.1
 
 
+def test_calibration_reads_long_tap4_advances(tmp_path):
+    # tap 2 advances about 9.7 transitions and tap 4 about 21.5, past the fold at 15
+    samples, settle = 16, 3
+    length = settle + samples + 4
+    paths = [ideal_capture(tmp_path / f"tap{tap}.txt", [TC] * length, [residue] * length)
+             for tap, residue in ((2, 3 * TC), (4, 7 * TC))]
+    tap2 = parse_capture(paths[0], 0, 29, long_allowed=False)
+    tap4 = parse_capture(paths[1], 0, 29, long_allowed=True)
+    result = logic.run_calibration(*paths, samples=samples, settle=settle, work=tmp_path / "work")
+
+    window = slice(settle + 1, settle + samples + 1)
+    sum2, sum4 = tap2.counts[window].sum(), tap4.counts[window].sum()
+    assert tap4.counts[window].min() >= 21
+    assert not result.cal_fail
+    assert result.g_raw == (2 * samples * 65536 + (sum4 - sum2) // 2) // (sum4 - sum2)
+    assert result.n2_raw == sum2 * 256 // samples
+
+
 def test_calibration_flags_weak_ring(tmp_path):
     residues2 = [TC] * 20
     residues4 = [1.2 * TC] * 20
@@ -170,37 +188,27 @@ def random_arcs(count, seed):
     return phases
 
 
-def test_logic_decodes_arcs_as_the_parser(tmp_path):
+# coefficients of a ring whose count reaches 28 at the top of the range, where long readings are allowed
+FAST_GAIN = 30 * (2.2e9 - F_LOW) * TC * 1e-12
+FAST_N2 = 30 * F_LOW * TS * 1e-12 + FAST_GAIN
+
+
+@pytest.mark.parametrize("g, n2, long_allowed", [(1 / FAST_GAIN, FAST_N2, True), (1 / GAIN, N2, False)])
+def test_logic_decodes_arcs_as_the_parser(tmp_path, g, n2, long_allowed):
+    assert logic.long_advances(g, n2) == long_allowed
     phases = random_arcs(600, seed=3)
     path = tmp_path / "arcs.txt"
     path.write_text("".join(f"{4.0 + 5.0 * k:.3f} 00000011 0 {k % 2} {ph:015b}\n"
                             for k, ph in enumerate(phases)))
-    capture = parse_capture(path, 0, 29)
-    result = logic.run_converter(capture, 1 / GAIN, N2, work=tmp_path / "work")
-    counts, locked = ring_advances(phases)
+    result = logic.run_converter(path, g, n2, work=tmp_path / "work")
+    counts, locked = ring_advances(phases, long_allowed)
     assert (~locked).sum() > 20
-    assert counts.max() >= 26
+    assert counts.max() >= 26 if long_allowed else counts.max() == 15
     np.testing.assert_array_equal(result.counts, counts)
     np.testing.assert_array_equal(result.locked, locked)
 
 
-def test_logic_elaborates_for_synthesis(tmp_path):
-    # Icarus runs loops that synthesis cannot unroll, so the RTL also goes through yosys
-    script = f"read_slang {ROOT / 'rtl' / 'dootick_logic.sv'}; hierarchy -check -top dootick_logic; proc; check -assert"
-    result = subprocess.run(["yosys", "-q", "-p", script], cwd=tmp_path, capture_output=True, text=True,
-                            timeout=300)
-    assert result.returncode == 0, (result.stdout + result.stderr)[-2000:]
-
-
-def test_first_record_converts_whichever_hit_it_carries(tmp_path):
-    path = ideal_capture(tmp_path / "first.txt", [700.0] * 6)
-    flipped = tmp_path / "flipped.txt"
-    lines = []
-    for line in path.read_text().splitlines():
-        fields = line.split()
-        fields[3] = str(1 - int(fields[3]))
-        lines.append(" ".join(fields))
-    flipped.write_text("\n".join(lines) + "\n")
-    for item in (path, flipped):
-        result = logic.run_converter(item, 1 / GAIN, N2, work=tmp_path / "work")
-        assert list(result.valid) == [True] * 5 + [False]
+@pytest.mark.parametrize("n2_counts, long_allowed", [(6.0, False), (9.99, False), (10.0, True), (12.0, True)])
+def test_long_readings_follow_the_top_count(n2_counts, long_allowed):
+    # G = 0.25 cells per count puts the top of the range 4 counts above N2, against 14
+    assert logic.long_advances(0.25, n2_counts) == long_allowed

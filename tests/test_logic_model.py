@@ -102,9 +102,18 @@ def test_garbled_log_fails(tmp_path, short_run):
 
 def test_unknown_output_is_flagged(tmp_path):
     path = tmp_path / "check.out"
-    path.write_text("0 1 0 0 x 1 00000011 0 1 6 19000 1500 0 0 0 0 0\n")
+    path.write_text("0 1 0 0 x 1 00000011 0 1 6 19000 1500 0 0 0 0 0 12.370000\n")
     (read,) = logic_bench.read_edges(path, 1)
     assert read.unknown and read.dout is None
+    assert read.phase == 12.37
+
+
+@pytest.mark.parametrize("phase", ["", "x", "12.3.4"])
+def test_garbled_ring_phase_fails(tmp_path, phase):
+    path = tmp_path / "check.out"
+    path.write_text(f"0 1 0 0 100 1 00000011 0 1 6 19000 1500 0 0 0 0 0 {phase}\n")
+    with pytest.raises(logic_bench.BenchError, match="garbled"):
+        logic_bench.read_edges(path, 1)
 
 
 # REFERENCE AGAINST THE LOGIC

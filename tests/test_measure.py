@@ -167,6 +167,53 @@ def test_arc_one_stage_off_the_wavefront_fits():
     assert state.wavefront == 13
 
 
+def ring_arcs(wavefront, advances):
+    """ph_x of an ideal ring that stands at wavefront and then advances as given, in whole transitions."""
+    done = wavefront
+    arcs = []
+    for advance in advances:
+        arc = 0
+        for transition in range(done, done + advance):
+            arc ^= 1 << (transition % 15)
+        arcs.append(arc)
+        done += advance
+    return arcs
+
+
+@pytest.mark.parametrize("wavefront", range(15))
+@pytest.mark.parametrize("advances", [[7] * 40, [8] * 40, [7, 8] * 20, [8, 8, 7] * 13])
+@pytest.mark.parametrize("long_allowed", [False, True])
+def test_held_advance_reads_true_from_any_wavefront_at_reset(wavefront, advances, long_allowed):
+    counts, locked = ring_advances(ring_arcs(wavefront, advances), long_allowed)
+    assert list(counts) == advances
+    assert not locked[0] and locked[1:].all()
+
+
+@pytest.mark.parametrize("first", range(16, 30))
+@pytest.mark.parametrize("advances", [[7, 8] * 20, [8, 8, 7] * 13, [6] * 40])
+def test_held_advance_after_a_long_reset_arc_reads_true_where_no_long_reading_is_allowed(first, advances):
+    # the ring runs at IH into the first sample after reset, so its first arc can mean anything
+    counts, _ = ring_advances(ring_arcs(3, [first] + advances), long_allowed=False)
+    assert list(counts[1:]) == advances
+
+
+def test_long_arc_one_stage_off_the_wavefront_is_no_fit():
+    # 7 stages ending two stages before the wavefront would read 23 from one stage behind it
+    state = ArcState(wavefront=9)
+    assert decode_arc(stages(*range(1, 8)), state) == (7, False)
+    assert state.wavefront == 8
+    assert decode_arc(stages(*range(8, 16)), state) == (8, True)
+
+
+def test_long_reading_only_where_allowed():
+    state = ArcState(wavefront=5)
+    assert decode_arc(stages(3, 4), state, long_allowed=False) == (2, False)
+    assert (state.wavefront, state.guess_long) == (5, False)
+    state = ArcState(wavefront=5)
+    assert decode_arc(stages(3, 4), state, long_allowed=True) == (28, True)
+    assert state.wavefront == 3
+
+
 def test_stray_arc_relocks_short_then_long():
     state = ArcState(wavefront=0)
     assert decode_arc(stages(4, 5, 6), state) == (3, False)
@@ -247,7 +294,8 @@ def test_capture_count_outside_band_fails():
 def test_capture_long_arcs():
     capture = parse_capture(CASES / "capture_arcs.txt", 4, 28, records=10)
     assert list(capture.counts) == [0, 5, 14, 15, 16, 28, 6, 4, 4, 7]
-    assert capture.locked.all()
+    # the first arc after reset fits nothing and only locks the wavefront
+    assert list(capture.locked) == [True, False] + [True] * 8
     with pytest.raises(CaptureError, match="advance 28"):
         parse_capture(CASES / "capture_arcs.txt", 4, 27)
 

@@ -462,7 +462,10 @@ module dootick_logic_tb;
     idle(LATENCY + 2);
     check_groups("late and missing Stop", first);
 
-    // R6: advances either side of half a ring cycle and near a whole one
+    // R6: advances either side of half a ring cycle and near a whole one. A long reading
+    // is allowed only where the coefficients let the count reach 14, so these run with
+    // those of a ring fast enough to give them.
+    load(1.0 / ring_gain(2.2e9, conv.f_low), ideal_n2(2.2e9, conv.f_low));
     advance(14, 4);
     advance(15, 4);
     advance(16, 4);
@@ -472,6 +475,8 @@ module dootick_logic_tb;
     advance(16, 1);
     advance(15, 1);
     advance(26, 2);
+    idle(LATENCY + 2);
+    load(1.0 / gain, ideal_n2(conv.f_high, conv.f_low));
     first = groups;
     hold(1700.0, 4);
     hold(700.0, 4);

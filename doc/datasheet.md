@@ -15,7 +15,10 @@ tap 4 (residue 3Tc), so G = 2 / (c4 - c2).
 
 The ring count c is the ring's phase advance in transitions, 30 to a ring cycle. The logic reads it from where
 the arc of stages that changed between two samples lies against the previous wavefront, so it is unambiguous
-up to 29 transitions.
+up to 29 transitions once the wavefront is known. An arc is read as more than 15 transitions only where such
+an advance can occur: in normal operation when N2 + 1/G reaches 14 counts, and in the calibration's tap-4
+samples. With the converter's coefficients (N2 + 1/G of about 7 at ss to 13 at ff) every arc in normal
+operation is read as its number of changed stages, whatever the ring's wavefront when reset is released.
 
 ## Pins
 
