@@ -46,7 +46,7 @@ the real-number model fed by block benches at the same corner. Rows that are not
 | static INL, nine intervals | <= 0.25 LSB | 0.057 | 0.106 | 0.055 | `static` | schematic |
 | gain error, nine intervals | <= 2 % | 0.78 | 0.03 | 0.13 | `static` | schematic |
 | stepping error, every sample | <= 1.0 LSB | 0.861 (54 samples, slope 1.024) | | | `dynamic` | schematic |
-| power | <= 1.5 mW | 1.443 | (1.036) | (1.977) | `static` | schematic |
+| power (analog top from vdd, without dootick_logic and the ibias reference) | <= 1.5 mW | 1.443 | (1.036) | (1.977) | `static` | schematic |
 | INL over 20 mismatch seeds | <= 0.5 LSB | 0.048 (worst seed) | | | `mismatch` | model from schematic block benches |
 | model against transistors, nine codes | <= 0.1 LSB | 0.029 | 0.078 | 0.013 | `static` | model against schematic |
 | SNDR in 5 MHz, -1 dBFS, 200 MS/s | >= 48 dB (ss) | (43.62) | **38.36** | (40.97) | `sndr` | model from schematic block benches |
@@ -77,9 +77,12 @@ transfer rows, which are pending with their attempts (doc/notes/ring-transfer.md
 The flow bench is not in the sign-off configuration. The logic is now 83,100 um2 (123,000 before), with the
 arc decode written as conditions on the arc's own runs, and every check of the logic passes, but on one
 thread, as sign-off runs a bench, the stock flow had not finished detailed routing after 56 minutes
-(doc/notes/logic-slow-corner-timing.md). The ring with the phase sampler gives 380 MHz at ss and 1.62 V on
-the extracted core (`signoff sim` of the ring deck with the ring's layout key, outside the sign-off run),
-under the row, so the converter benches still simulate the ring's schematic (doc/notes/ring-layout.md).
+(doc/notes/logic-slow-corner-timing.md). The ring with the phase sampler gives 380 MHz at ss and 1.62 V on the
+extracted core (`signoff sim` of the ring deck with the ring's layout key, outside the sign-off run), under
+the row, so the converter benches still simulate the ring's schematic (doc/notes/ring-layout.md). With the
+drawn core in place of its schematic the whole converter fails the static INL row at every corner and its
+calibration fails at ff, because the core's switch drivers are much slower than the schematic's wire estimates
+allow and short residues barely move the ring.
 
 Both planted faults of the converter (ring_switch_width, dout_reset_missing) and the layout fault of the ring
 core (gate_contact_spacing) were caught in the same run. `make plots` made `doc/static_inl.png` (the nine

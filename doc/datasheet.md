@@ -24,7 +24,7 @@ operation is read as its number of changed stages, whatever the ring's wavefront
 
 | pin | direction | description |
 |---|---|---|
-| start | in | Start edge, 200 MHz, high 2.0 to 3.0 ns (2.5 ns nominal) |
+| start | in | Start edge, 200 MHz, high 2.0 to 2.5 ns (2.5 ns nominal) |
 | stop | in | Stop edge, 0 to 1.6 ns after Start; only its rising edge is used, and it stays low 0.5 ns or more between Stops |
 | clk | in | 200 MHz sample clock, rising 4.8 ns after Start |
 | rst_n | in | low holds the ring at IH (start-up) |
@@ -45,26 +45,19 @@ All times are from the Start pin edge.
 
 | event | time |
 |---|---|
-| Stop | 0 to 1.6 ns (1.6 to 1.75 ns still converts, 1.8 ns and later is overrange) |
+| Stop | 0 to 1.6 ns (1.8 ns and later is overrange) |
 | code valid | Stop + 0.3 to 0.7 ns |
-| residue | from Stop + D to tap n + 2 + D, D = 0.8 ns (tt) to 1.3 ns (ss) |
-| Start falling | 2.0 to 3.0 ns after its rise; the Stop window closes a copy of D later |
-| clk rising | 4.8 ns, inside the window below |
+| residue | from Stop + D to tap n + 2 + D, D being two clkdlybuf4s50 |
+| Start falling | 2.0 to 2.5 ns after its rise; the Stop window closes a copy of D later |
+| clk rising | 4.8 ns |
 | next code change | 5.4 ns or later |
 
-The clk window opens 0.1 ns after the latest residue ends, which gives the IH switches time to turn off, and
-closes at the next change of the code flops' outputs less the logic's setup. For the latest Stop that
-converts (1.75 ns, tap 10) the short front-end bench (`make start-width-short`, schematic) gives:
+clk must rise after the latest residue has ended and the IH switches have turned off, and before the next
+change of the code flops' outputs less the logic's setup. On the kit cells' extracted layouts D is longer,
+and at ss the residue of a late Stop ends after the clk edge, so its count falls into the next sample.
 
-| corner | latest residue end | next output change | clk at 4.8 ns: after the residue | before the next change |
-|---|---|---|---|---|
-| tt | 3.515 ns | 5.569 ns | 1.185 ns | 0.769 ns |
-| ss | 4.461 ns | 5.903 ns | 0.239 ns | 1.103 ns |
-| ff | 3.178 ns | 5.454 ns | 1.522 ns | 0.654 ns |
-
-The logic's own setup time is not in these margins. The residue does not depend on Start's width: over 2.0,
-2.5 and 3.0 ns the top interval (1.511 ns) gives the same code at tt, ss and ff, and residues within 1.5 ps
-(`make start-width CORNER=...`, whole converter, schematic; doc/notes/start-width-window-clear.md).
+A Start high for 3.0 ns fails at ss: the Stop window never clears, and no residue forms after the first
+frame.
 
 ## Measured
 
@@ -98,20 +91,23 @@ the rows do not show. Each figure names its run, and all are schematic unless ma
   (transfer bench, 10 ps step ceiling; doc/notes/ring-power.md).
 - fH of the ring with the phase sampler is 456 to 836 MHz over the corners and both supply ends (ring bench).
   Extracted, the ring core alone gives 418.5 MHz at ss and 1.62 V (`signoff/ring.toml`), and with the phase
-  sampler 380 MHz, under the 400 MHz row (doc/notes/ring-layout.md). The converter benches simulate the
-  ring's schematic.
-- Power at tt is 1.443 mW (static bench). At ss and ff the same bench gives 1.036 and 1.977 mW. The ring core
-  with its drivers draws 0.418 mW of it at tt (transfer bench, doc/notes/ring-power.md).
+  sampler 380 MHz, under the 400 MHz row (doc/notes/ring-layout.md). The converter benches simulate the ring's
+  schematic. With the drawn core in place of its schematic the whole converter fails the static INL row at
+  every corner and its calibration fails at ff, because the core's switch drivers are much slower than the
+  schematic's wire estimates allow and short residues barely move the ring.
+- Power at tt is 1.443 mW, analog top from vdd, without dootick_logic and the ibias reference (static bench).
+  At ss and ff the same bench gives 1.036 and 1.977 mW. The ring core with its drivers draws 0.418 mW of it at
+  tt (transfer bench, doc/notes/ring-power.md).
 - Code jumps: a jump of three cells up or down converts at ss (`make dynamic CORNER=ss PIECES=jumps`, all 16
   samples valid, largest error 0.41 LSB). A jump of six cells or more from the bottom of the range loses its
   residue at ss. A selector with a tri-state tap merge and a blank converts every jump on the short front-end
   bench at three corners, but has not run in the whole converter (doc/notes/selection-against-delayed-stop.md).
 - Late and missing Stops: a Stop at 4.4 ns sets over, and a frame without a Stop holds valid low; the
   in-range samples after each convert (dynamic bench, piece late, at tt in every sign-off run).
-- Crossing corners: the trim, the front end and the ring deck work at ss -40 C 1.62 V, ff 85 C 1.62 V,
-  ff -40 C 1.98 V and the two passive crossings, and the ring exceeds 400 MHz at all five. At ff, -40 C and
-  1.98 V fL is 11.1 MHz against the 10 MHz budget, with the largest advance at 21.5 of 26 transitions. The
-  transfer bench misses its two rows at every crossing, as at the locked corners (doc/notes/crossing-corners.md).
+- Crossing corners: the trim, the front end and the ring deck work at ss -40 C 1.62 V, ff 85 C 1.62 V, ff -40
+  C 1.98 V and the two passive crossings, and the ring exceeds 400 MHz at all five. At ff, -40 C and 1.98 V fL
+  is 11.1 MHz against the 10 MHz budget, with the largest advance at 21.5 of 26 transitions. The transfer
+  bench misses its two rows at every crossing, as at the locked corners (doc/notes/crossing-corners.md).
 - Plots: `doc/static_inl.png` (nine static codes and their INL), `doc/ring_transfer.png` (the ring transfer
   at three corners), `doc/ring_supply.png` (fH against supply) and `doc/sndr_spectrum.png` (the sndr bench at
   ss) come from the sign-off run of commit 3a0fab5 (`make plots`), and `doc/ring_layout.png` is the drawn ring

@@ -27,3 +27,6 @@ front-end bench (`python -m dootick.start_width --short --runs timing`, schemati
 clk at 4.8 ns sits inside the window at every corner. A Stop at 1.79 ns is already 7 ps past tap 9 at the
 line at ss (Stop's path is 17 ps slower than Start's) and read as overrange at Start high 2.0 ns, so the bench
 takes 1.75 ns as the latest Stop. The logic's own setup time is not in these margins.
+
+These runs take the kit cells from their plain netlists. On the kit cells' extracted layouts D is longer, and
+at ss the residue of a late Stop ends after the clk edge, so its count falls into the next sample.

@@ -61,4 +61,6 @@ the top interval 1.511 ns held for 16 kept samples, Start high for 2.0, 2.5 and 
 | ss | 7 | 5.4375 / 5.5 / 5.5 | 0.4008 / 0.4017 / 0.4014 ns |
 | ff | 7 | 9.375 / 9.375 / 9.375 | 0.3627 / 0.3638 / 0.3642 ns |
 
-The code never differs, the residue moves by 1.5 ps at most (ff), and the count by one sample in 16 at ss.
+The code never differs, the residue moves by 1.5 ps at most (ff), and the count by one sample in 16 at ss. These runs take the kit
+cells from their plain netlists. On the kit cells' extracted layouts a Start high for 3.0 ns fails at ss: the
+Stop window never clears, and no residue forms after the first frame.
