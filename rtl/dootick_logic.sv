@@ -731,7 +731,7 @@ module dootick_logic #(
   // coefficients are used, and it keeps its last value meanwhile. In calibration the
   // tap-4 samples allow a long reading, tagged like the sums.
   localparam int TOP_COUNTS = 14;
-  localparam logic [PRODUCT_WIDTH-1:0] TOP_LIMIT = PRODUCT_WIDTH'((1 << 24) - (128 + (128 << 8)));
+  localparam logic [PRODUCT_WIDTH-1:0] TOP_LIMIT = PRODUCT_WIDTH'(1 << 24) - PRODUCT_START;
 
   logic [PRODUCT_WIDTH-1:0] top_scaled;                // TOP_COUNTS G, Q4.24
   logic [PRODUCT_WIDTH-1:0] margin_sum, margin_carry;  // TOP_COUNTS G - G N2 - start, carry-save
