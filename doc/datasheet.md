@@ -97,7 +97,10 @@ the rows do not show. Each figure names its run, and all are schematic unless ma
   schematic's wire estimates allow and short residues barely move the ring.
 - Power at tt is 1.443 mW, analog top from vdd, without dootick_logic and the ibias reference (static bench).
   At ss and ff the same bench gives 1.036 and 1.977 mW. The ring core with its drivers draws 0.418 mW of it at
-  tt (transfer bench, doc/notes/ring-power.md).
+  tt (transfer bench, doc/notes/ring-power.md). With the kit cells taken from their extracted layouts the
+  static bench gives 1.955 mW at tt and 2.606 mW at ff, over the 1.5 mW row, and stops at ss, where the
+  residue of the top interval ends after clk (signoff sim of the static bench with the kit cells listed with
+  parasitics = "c", outside the sign-off run; doc/notes/power-kit-layouts.md).
 - Code jumps: a jump of three cells up or down converts at ss (`make dynamic CORNER=ss PIECES=jumps`, all 16
   samples valid, largest error 0.41 LSB). A jump of six cells or more from the bottom of the range loses its
   residue at ss. A selector with a tri-state tap merge and a blank converts every jump on the short front-end
