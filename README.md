@@ -27,7 +27,7 @@ in `dootick/tables/` (rebuilt by `make tables`). The logic is `rtl/dootick_logic
 ## Results
 
 The figures below come from one whole `signoff run signoff/dootick.toml` and `signoff run signoff/ring.toml`,
-made by `bash .ci/run` on a fresh clone of commit 3a0fab5 with an empty HOME. The bench that printed each
+made by `bash .ci/run` on a fresh clone of commit ce6796c with an empty HOME. The bench that printed each
 figure is named beside it, and the last column says what was simulated: the schematic (transistors with
 junction areas and estimated wire loads), the extracted ring core (Magic's capacitance of the drawn core), or
 the real-number model fed by block benches at the same corner. Rows that are not met stand in
@@ -43,12 +43,12 @@ the real-number model fed by block benches at the same corner. Rows that are not
 | tap position error, nominal | (budget <= 0.8 ps rms) | 0.001 | 0.002 | 0.005 | `static` | schematic |
 | G (N2) loaded, the model's 256-sample calibration | | 0.2376 (6.004) | 0.3257 (3.996) | 0.1978 (7.867) | `static` | model from schematic block benches |
 | G (N2), forced-tap transistor run | | 0.2353 (6.00) | 0.3333 (4.00) | 0.1975 (7.875) | `static` | schematic |
-| static INL, nine intervals | <= 0.25 LSB | 0.057 | 0.106 | 0.055 | `static` | schematic |
-| gain error, nine intervals | <= 2 % | 0.78 | 0.03 | 0.13 | `static` | schematic |
+| static INL, nine intervals | <= 0.25 LSB | 0.054 | 0.099 | 0.053 | `static` | schematic |
+| gain error, nine intervals | <= 2 % | 0.81 | 0.07 | 0.13 | `static` | schematic |
 | stepping error, every sample | <= 1.0 LSB | 0.861 (54 samples, slope 1.024) | | | `dynamic` | schematic |
-| power (analog top from vdd, without dootick_logic and the ibias reference) | <= 1.5 mW | 1.443 | (1.036) | (1.977) | `static` | schematic |
+| power (analog top from vdd, without dootick_logic and the ibias reference) | <= 1.5 mW | 1.442 | (1.044) | (1.987) | `static` | schematic |
 | INL over 20 mismatch seeds | <= 0.5 LSB | 0.048 (worst seed) | | | `mismatch` | model from schematic block benches |
-| model against transistors, nine codes | <= 0.1 LSB | 0.029 | 0.078 | 0.013 | `static` | model against schematic |
+| model against transistors, nine codes | <= 0.1 LSB | 0.029 | 0.060 | 0.025 | `static` | model against schematic |
 | SNDR in 5 MHz, -1 dBFS, 200 MS/s | >= 48 dB (ss) | (43.62) | **38.36** | (40.97) | `sndr` | model from schematic block benches |
 | SNDR in 7.5 MHz, 300 MS/s (stretch) | 52 dB | 43.77 | 38.57 | 40.96 | `sndr` | model |
 | calibrated G against the ideal, 1024 cycles | <= 1 % | 0.064 | **5.99** | **1.05** | `calibration` | model from schematic block benches |
@@ -57,7 +57,7 @@ the real-number model fed by block benches at the same corner. Rows that are not
 | largest ring advance, forced taps included | <= 27 (project row) | 15 | 10 | 18 | `static` | schematic |
 | ring transfer, slope against chord | <= 1 % (project row) | **3.57** | **9.02** | 0.97 | `transfer` | schematic |
 | ring transfer, rms residual | <= 1 ps (project row) | **8.41** | **14.68** | **6.53** | `transfer` | schematic |
-| logic bench around the model | 0 failures | 0 of 22,400 checks | | | `logic` | Icarus |
+| logic bench around the model | 0 failures | 0 of 64,302 checks | | | `logic` | Icarus |
 | logic outputs unknown after reset | 0 | 0 | | | `logic` | Icarus |
 | flow: setup slack, slow corner, 5 % derate | >= 0 ns | **-0.15** after clock tree repair, not routed | | | `flow/run.sh` (run r5), one thread, outside sign-off | OpenROAD |
 | flow: hold slack, fast corner | >= 0 ns | 0.14 (earlier RTL) | | | `flow/run.sh`, eight threads, outside sign-off | OpenROAD |
@@ -74,15 +74,23 @@ cal_g misses at ss and ff because the ring transfer over the converting residues
 that the calibration measures through taps 2 and 4 (doc/notes/calibration.md), the same bend as the
 transfer rows, which are pending with their attempts (doc/notes/ring-transfer.md, doc/notes/ring-power.md).
 
-The flow bench is not in the sign-off configuration. The logic is now 83,100 um2 (123,000 before), with the
-arc decode written as conditions on the arc's own runs, and every check of the logic passes, but on one
-thread, as sign-off runs a bench, the stock flow had not finished detailed routing after 56 minutes
-(doc/notes/logic-slow-corner-timing.md). The ring with the phase sampler gives 380 MHz at ss and 1.62 V on the
-extracted core (`signoff sim` of the ring deck with the ring's layout key, outside the sign-off run), under
-the row, so the converter benches still simulate the ring's schematic (doc/notes/ring-layout.md). With the
-drawn core in place of its schematic the whole converter fails the static INL row at every corner and its
-calibration fails at ff, because the core's switch drivers are much slower than the schematic's wire estimates
-allow and short residues barely move the ring.
+The static bench holds 0.137 ns and 1.012 ns from reset at every corner, advances of 8 and 6.5 transitions a
+sample at tt, 5.8 and 4.3 at ss and 10.4 and 8.3 at ff, and the logic bench holds advances of 5 to 11 from
+every stage of the ring's wavefront at reset release (static and logic benches, same run;
+doc/notes/arc-decode-after-reset.md). With the kit cells from their extracted layouts the static bench gives
+1.955 mW at tt, over the power row, and stops at ss, where the top interval's residue ends after clk. The
+sign-off configuration keeps the kit's plain netlists, and the item stands in signoff/pending
+(doc/notes/power-kit-layouts.md).
+
+The flow bench is not in the sign-off configuration. The logic is 89,400 um2 after the flow's synthesis step
+(83,100 before the arc decode's long-reading limit, 123,000 before the decode was written as conditions on the
+arc's own runs), and every check of the logic passes, but on one thread, as sign-off runs a bench, the stock
+flow had not finished detailed routing after 56 minutes (doc/notes/logic-slow-corner-timing.md). The ring with
+the phase sampler gives 380 MHz at ss and 1.62 V on the extracted core (`signoff sim` of the ring deck with
+the ring's layout key, outside the sign-off run), under the row, so the converter benches still simulate the
+ring's schematic (doc/notes/ring-layout.md). With the drawn core in place of its schematic the whole converter
+fails the static INL row at every corner and its calibration fails at ff, because the core's switch drivers
+are much slower than the schematic's wire estimates allow and short residues barely move the ring.
 
 Both planted faults of the converter (ring_switch_width, dout_reset_missing) and the layout fault of the ring
 core (gate_contact_spacing) were caught in the same run. `make plots` made `doc/static_inl.png` (the nine
@@ -125,19 +133,19 @@ KLU, because the converter's operating point does not converge and ngspice's fal
 (doc/notes/converter-run-time.md). The static bench holds three intervals in each transient and runs two of
 them at a time beside the model's block benches.
 
-The whole `.ci/run` of commit 3a0fab5 took 62 minutes on 8 cores and 471 CPU-minutes (`/usr/bin/time` around
-it), of which the converter's sign-off took 59 minutes (spec group 3,544 s) with `signoff/ring.toml` beside
-it. That is over the CI's budget of 45 minutes and 360 core-minutes. The run of commit 8865453 took 86
-minutes. signoff runs eight bench jobs at once, and with each job's own workers up to 21 ngspice processes
-shared the 8 cores (load 19.5, 18.7 GB in use at the peak), so the wall times below are two to three times
-what the same runs take alone.
+The whole `.ci/run` of commit ce6796c took 58 minutes on 8 cores and 422 CPU-minutes (`/usr/bin/time` around
+it), with the converter's spec group at 3,153 s and `signoff/ring.toml` beside it. That is over the CI's
+budget of 45 minutes and 360 core-minutes. The run of commit 3a0fab5 took 62 minutes and that of commit
+8865453 86 minutes. signoff runs eight bench jobs at once, and with each job's own workers up to 21 ngspice
+processes shared the 8 cores (load 19.5, 18.7 GB in use at the peak of the run of 3a0fab5), so the wall
+times below are two to three times what the same runs take alone.
 
 | bench | runs | wall time in the sign-off run | alone |
 |---|---|---|---|
-| `static`, each corner | trim, forced run and three converter runs on two workers, the model's block benches on a third | 52 to 53 minutes | 30 to 35 minutes and 74 to 85 CPU-minutes at ss (`signoff sim`, with other work on the machine) |
+| `static`, each corner | trim, forced run and three converter runs on two workers, the model's block benches on a third | 48 to 50 minutes | 30 to 35 minutes and 74 to 85 CPU-minutes at ss (`signoff sim`, with other work on the machine) |
 | `dynamic`, tt | trim, four converter runs on two workers, the model's block benches on a third | 18 minutes | |
-| `sndr`, each corner | trim, per-sample transfer run, front-end run, ring core, width map, held run at the forced taps, .noise, model | 20 to 28 minutes | 10.3 minutes and 15.5 CPU-minutes at ss |
-| `calibration`, each corner | trim, front-end run, ring core, width map, held run over the span, model | 35 to 38 minutes | 19.6 minutes and 21 CPU-minutes at ff |
+| `sndr`, each corner | trim, per-sample transfer run, front-end run, ring core, width map, held run at the forced taps, .noise, model | 19 to 23 minutes | 10.3 minutes and 15.5 CPU-minutes at ss |
+| `calibration`, each corner | trim, front-end run, ring core, width map, held run over the span, model | 33 to 34 minutes | 19.6 minutes and 21 CPU-minutes at ff |
 | `transfer`, each corner | one run | 7 to 8 minutes | |
 | `mismatch`, 20 seeds at tt | trim and ring core run a seed | 2 to 3 minutes a seed | |
 | `ring`, `logic`, faults, `signoff/ring.toml` | | under 2 minutes each | |

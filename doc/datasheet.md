@@ -78,11 +78,12 @@ the rows do not show. Each figure names its run, and all are schematic unless ma
   residues of neighbouring taps widths that differ by up to 29 ps at ss, and from the per-sample transfer
   table's scatter (doc/notes/sndr.md).
 - The logic (`dootick_logic`) is pipelined to a latency of 15 clk cycles, and its arc decode is written as
-  conditions on the arc's own runs (83,100 um2 after synthesis). Its bench around the model passes 22,400
-  checks with no failure. The stock OpenROAD flow on one thread reached a setup slack of -0.15 ns at the
-  slow corner with the 5 % derate after the clock tree repair, and had 288 routing violations left when it
-  was stopped in detailed routing after 56 minutes. The last routed run, on eight threads and an earlier RTL,
-  had a hold slack of 0.14 ns at the fast corner and one slew violation (doc/notes/logic-slow-corner-timing.md).
+  conditions on the arc's own runs (89,400 um2 after the flow's synthesis step, outside the sign-off run). Its
+  bench around the model passes 64,302 checks with no failure (sign-off run of commit ce6796c). The stock
+  OpenROAD flow on one thread reached a setup slack of -0.15 ns at the slow corner with the 5 % derate after
+  the clock tree repair, and had 288 routing violations left when it was stopped in detailed routing after 56
+  minutes. The last routed run, on eight threads and an earlier RTL, had a hold slack of 0.14 ns at the fast
+  corner and one slew violation (doc/notes/logic-slow-corner-timing.md).
 - The ring locks to the frame when an interval is held: at ss the forced tap-2 run counts exactly 4 in every
   sample and tap 4 exactly 10. The quantization error is then not carried over, so held intervals average
   to the locked count rather than to the true phase. The model follows this with transfer rows held at the
@@ -95,8 +96,8 @@ the rows do not show. Each figure names its run, and all are schematic unless ma
   schematic. With the drawn core in place of its schematic the whole converter fails the static INL row at
   every corner and its calibration fails at ff, because the core's switch drivers are much slower than the
   schematic's wire estimates allow and short residues barely move the ring.
-- Power at tt is 1.443 mW, analog top from vdd, without dootick_logic and the ibias reference (static bench).
-  At ss and ff the same bench gives 1.036 and 1.977 mW. The ring core with its drivers draws 0.418 mW of it at
+- Power at tt is 1.442 mW, analog top from vdd, without dootick_logic and the ibias reference (static bench,
+  sign-off run of commit ce6796c). At ss and ff the same bench gives 1.044 and 1.987 mW. The ring core with its drivers draws 0.418 mW of it at
   tt (transfer bench, doc/notes/ring-power.md). With the kit cells taken from their extracted layouts the
   static bench gives 1.955 mW at tt and 2.606 mW at ff, over the 1.5 mW row, and stops at ss, where the
   residue of the top interval ends after clk (signoff sim of the static bench with the kit cells listed with
@@ -111,7 +112,7 @@ the rows do not show. Each figure names its run, and all are schematic unless ma
   C 1.98 V and the two passive crossings, and the ring exceeds 400 MHz at all five. At ff, -40 C and 1.98 V fL
   is 11.1 MHz against the 10 MHz budget, with the largest advance at 21.5 of 26 transitions. The transfer
   bench misses its two rows at every crossing, as at the locked corners (doc/notes/crossing-corners.md).
-- Plots: `doc/static_inl.png` (nine static codes and their INL), `doc/ring_transfer.png` (the ring transfer
-  at three corners), `doc/ring_supply.png` (fH against supply) and `doc/sndr_spectrum.png` (the sndr bench at
-  ss) come from the sign-off run of commit 3a0fab5 (`make plots`), and `doc/ring_layout.png` is the drawn ring
+- Plots: `doc/static_inl.png` (nine static codes and their INL), `doc/ring_transfer.png` (the ring transfer at
+  three corners), `doc/ring_supply.png` (fH against supply) and `doc/sndr_spectrum.png` (the sndr bench at ss)
+  come from the sign-off run of commit ce6796c (`make plots`), and `doc/ring_layout.png` is the drawn ring
   core.

@@ -52,3 +52,8 @@ corner. On the converter's own deck, with the kit cells' plain netlists, 1.012 n
 about 4 transitions a sample, and 0.137 ns about 6 (`signoff sim signoff/dootick.toml static --corner ss`,
 schematic, two runs with the middle run starting at 1.012 ns and at 0.837 ns): the static rows hold at ss,
 with no arc that had to relock, and the old decode read those ss captures right too.
+
+In the whole sign-off run of commit ce6796c the static bench held 0.137 ns and 1.012 ns from reset at every
+corner: advances of 8 and 6.5 transitions a sample at tt, 5.8 and 4.3 at ss and 10.4 and 8.3 at ff, with no
+arc that had to relock and every static row met. The logic bench passed all 64,302 of its checks in the same
+run.
