@@ -185,3 +185,25 @@ def test_model_bench_reaches_every_case(tmp_path):
     finished = [result for results in calibrations.values() for result in results]
     assert [result["cal_fail"] for result in finished] == [False, False, False, True, True]
     assert max(result["cycles"] for result in finished) <= 1024
+
+
+# HELD FROM RESET
+
+@pytest.mark.parametrize("advance", logic_bench.RESET_ADVANCES)
+def test_held_interval_gives_its_advance(advance):
+    parameters, stop = logic_bench.held_from_reset(advance)
+    found = logic_bench.response(parameters, [stop])
+    assert found.selected[0] == 2
+    assert found.advance[0] == pytest.approx(advance, abs=1e-4)
+    assert 0.2 < found.width_ns[0] < 0.4
+
+
+def test_unreachable_advance_fails():
+    with pytest.raises(logic_bench.BenchError, match="no ring"):
+        logic_bench.held_from_reset(20.0)
+
+
+def test_release_stage_reads_the_last_reset_edge():
+    # phase 22.37 after the last reset edge: 23 transitions done, so stage 23 mod 15 = 8 flips next
+    edges = [edge(k, 0)._replace(rst_n=k > 3, phase=22.37 if k == 3 else 40.0 + k) for k in range(6)]
+    assert logic_bench.release_stage(edges) == 8
