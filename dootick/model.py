@@ -621,7 +621,7 @@ def front_top(include_text, workdir, top=TOP):
     text, found = instance.subn(rf"\g<1>{SAMPLER_LOAD}", Path(top).read_text())
     if found != 1:
         raise ModelError(f"{top} has {found} {SAMPLER} instances, not one")
-    copy = Path(workdir) / "front_top.sp"
+    copy = Path(workdir).resolve() / "front_top.sp"
     copy.write_text(SAMPLER_LOAD_TEXT + text)
     return "\n".join(f".include {copy}" if entry == line else entry for entry in include_text.splitlines()) + "\n"
 

@@ -410,3 +410,14 @@ def test_front_top_fails_without_one_sampler_or_include(tmp_path):
         model.front_top(f".include {top}\n", tmp_path, top)
     with pytest.raises(model.ModelError, match="0 times"):
         model.front_top(".include cells.sp\n", tmp_path, top)
+
+
+def test_front_top_include_resolves_from_a_relative_run_folder(tmp_path, monkeypatch):
+    # ngspice runs inside the run folder, so an include relative to the project would not be found there
+    top = tmp_path / "top.sp"
+    top.write_text(".subckt top a clk\nxsample a clk q vdd vss phase_sampler\n.ends\n")
+    (tmp_path / "run").mkdir()
+    monkeypatch.chdir(tmp_path)
+    changed = model.front_top(f".include {top}\n", "run", top)
+    assert changed == f".include {tmp_path / 'run' / 'front_top.sp'}\n"
+    assert (tmp_path / "run" / "front_top.sp").is_file()
