@@ -109,6 +109,9 @@ calibration, and prints the codes, INL, gain error, power and the model's agreem
 make converter
 ```
 
+On a fresh clone of commit 5aa2454 with an empty HOME it took 13 minutes and 32 CPU-minutes on 8 cores (the
+test suite ran beside it for its first two minutes), and printed the same figures as the sign-off run at tt.
+
 Run the tests:
 
 ```
