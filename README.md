@@ -138,10 +138,12 @@ them at a time beside the model's block benches.
 
 The whole `.ci/run` of commit ce6796c took 58 minutes on 8 cores and 422 CPU-minutes (`/usr/bin/time` around
 it), with the converter's spec group at 3,153 s and `signoff/ring.toml` beside it. That is over the CI's
-budget of 45 minutes and 360 core-minutes. The run of commit 3a0fab5 took 62 minutes and that of commit
-8865453 86 minutes. signoff runs eight bench jobs at once, and with each job's own workers up to 21 ngspice
-processes shared the 8 cores (load 19.5, 18.7 GB in use at the peak of the run of 3a0fab5), so the wall
-times below are two to three times what the same runs take alone.
+budget of 45 minutes and 360 core-minutes. The run of commit 11557f1, with the same figures, took 36 minutes
+and 263 CPU-minutes (spec group 1,956 s) on the same machine, within the budget. Both runs did the same
+simulations, so these times depend much on what else the machine carries. The run of commit 3a0fab5 took 62
+minutes and that of commit 8865453 86 minutes. signoff runs eight bench jobs at once, and with each job's own
+workers up to 21 ngspice processes shared the 8 cores (load 19.5, 18.7 GB in use at the peak of the run of
+3a0fab5), so the wall times below are two to three times what the same runs take alone.
 
 | bench | runs | wall time in the sign-off run | alone |
 |---|---|---|---|
