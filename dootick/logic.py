@@ -151,10 +151,11 @@ def run_converter(captures, g, n2, work=None):
     single = isinstance(captures, (str, os.PathLike, Capture))
     items = [captures] if single else list(captures)
     raw = {"g": g_raw(g), "n2": n2_raw(n2)}
+    long_allowed = long_advances(g, n2)
     results = []
     with _folder(work) as folder:
         for index, item in enumerate(items):
-            capture = _capture(item, long_advances(g, n2))
+            capture = _capture(item, long_allowed)
             vectors = folder / f"convert_{index}.vec"
             _write_vectors(capture, vectors)
             rows = _simulate(folder, f"convert_{index}",

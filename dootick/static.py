@@ -78,8 +78,7 @@ def forced_long(records, samples=converter.KEPT_SAMPLES, settle=CAL_SETTLE):
 
 def calibrate(run, samples=converter.KEPT_SAMPLES):
     """G and N2 from the forced run through the logic's own calibration, checked against its sums."""
-    records = len(measure.parse_capture(run.capture, 0, measure.RING_CYCLE - 1))
-    capture = measure.parse_capture(run.capture, COUNT_MIN, COUNT_MAX, long_allowed=forced_long(records, samples))
+    capture = measure.parse_capture(run.capture, COUNT_MIN, COUNT_MAX, long_allowed=forced_long(run.records, samples))
     tap2, tap4 = forced_parts(capture, samples)
     sum2, sum4 = forced_sums(tap2, tap4, samples)
     print(f"cal_samples = {samples}")
