@@ -3,8 +3,9 @@ Design review
 
 The plan was reviewed before design work by readers who saw only the requirements and the plan. Each
 finding below was worked as a concrete failing case. The table keeps the case, its severity, the fix that the
-design carries, and the test or run that covers it. A second reading of the plan added R1 to R3, and the
-first whole-converter runs on transistors added R4 to R19, and runs at intervals that no bench held added R37.
+design carries, and the test or run that covers it. A second reading of the plan added R1 to R3, the first
+whole-converter runs on transistors added R4 to R19, runs at intervals that no bench held added R37, and the
+kit cells' extracted layouts added R38.
 
 .. list-table::
    :header-rows: 1
@@ -103,9 +104,9 @@ first whole-converter runs on transistors added R4 to R19, and runs at intervals
      - The clk window was timed from the Start pin while the residue was timed from the conditioned edge, so
        a permitted clk could cut a late residue at ss.
      - serious
-     - Every event is timed from the Start pin. clk rises 4.8 ns after Start, 0.3 ns after the latest
-       residue ends at ss (4.49 ns including the front end, interval 8) and before the next code change
-       (5.4 ns or later). At 4.5 ns the margin at ss was 13 ps.
+     - Every event is timed from the Start pin. clk rises 5.5 ns after Start, 0.13 ns after the latest
+       residue ends at ss on the extracted kit cells (5.37 ns including the front end, interval 8) and
+       before the next code change (5.6 ns or later at ff). At 4.5 ns the margin at ss was 13 ps.
      - ``static`` prints ``residue_end_max_ns``, the latest end of a kept residue after its Start pin edge
        over the nine intervals, and ``clk_margin_ns`` from there to clk, at every corner; the project's row
        ``clk_after_residue`` holds that margin to 0.1 ns or more. The clk position is
@@ -227,8 +228,9 @@ first whole-converter runs on transistors added R4 to R19, and runs at intervals
    * - R18
      - Stops from 1.6 to 1.8 ns end their residue at the clk edge at ss.
      - minor
-     - For the latest Stop that converts (1.75 ns) the clk window keeps 0.24 ns after the residue ends at ss
-       and 0.65 ns or more before the next code change at every corner.
+     - For the latest Stop that converts (1.75 ns) the clk window at 4.8 ns kept 0.24 ns after the residue
+       ended at ss and 0.65 ns or more before the next code change, on the kit's plain netlists. clk is now
+       5.5 ns (R38), and these runs have not been repeated.
      - ``make start-width-short`` timing runs (doc/notes/clk-after-residue.md); the logic's own setup is not
        included.
    * - R19
@@ -242,3 +244,8 @@ first whole-converter runs on transistors added R4 to R19, and runs at intervals
      - serious
      - Long readings only where N2 + 1/G reaches 14, or at tap 4. The first arc after reset fits nothing.
      - ``logic`` bench; ``static``.
+   * - R38
+     - On the kit cells' extracted layouts power is 1.955 mW at tt, and at ss the top residue ended after clk.
+     - serious
+     - The static bench takes the extracted kit cells, clk rises at 5.5 ns, and power stays open.
+     - ``static``.

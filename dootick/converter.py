@@ -22,9 +22,10 @@ START_HIGH_NS = 2.5
 STOP_HIGH_NS = 1.0
 # the flops that Stop clocks miss an edge after a shorter low time
 MIN_LOW_NS = 0.5
-# clk rises between the end of the latest residue (4.49 ns after the Start pin at ss, interval 8) with 0.1 ns
-# for the ring to leave IH, and the next code change (Stop + 0.3 ns, 5.4 ns at the earliest)
-CLK_AFTER_START_NS = 4.8
+# clk rises 0.5 ns after the next Start pin edge: after the latest residue (5.37 ns after its Start at ss on
+# the kit cells' extracted layouts, interval 8) with 0.1 ns for the ring to leave IH, and before the next
+# code change (the next Stop plus 0.62 ns at ff)
+CLK_AFTER_START_NS = 5.5
 RESET_NS = 20.0
 # samples that start before this are discarded, the ring having started at IH under reset
 DISCARD_NS = 25.0
@@ -256,11 +257,14 @@ def extract(table, supply, timing):
     rises = _rising(time_s, table["v(xdut.res)"], level)
     falls = _falling(time_s, table["v(xdut.res)"], level)
     starts_s = np.array(timing["starts"]) * 1e-9
+    # a residue belongs to the sample whose clk edge comes next, which is after the next Start
+    clocks_s = np.array(timing["clocks"]) * 1e-9
+    kept = (clocks_s[first_kept - 1], clocks_s[last_kept - 1])
     widths, ends, samples = [], [], []
-    for rise in rises[(rises >= window[0]) & (rises < window[1])]:
+    for rise in rises[(rises >= kept[0]) & (rises < kept[1])]:
         later = falls[falls > rise]
         if later.size:
-            sample = int(np.flatnonzero(starts_s <= rise)[-1])
+            sample = int(np.flatnonzero(clocks_s > rise)[0])
             widths.append((later[0] - rise) * 1e9)
             # the end of the residue, timed from the Start pin edge of its own sample
             ends.append((later[0] - starts_s[sample]) * 1e9)

@@ -74,6 +74,7 @@ class Parameters:
     jitter_cell_ns: float = 0.0     # one line cell, rising tap
     jitter_delay_ns: float = 0.0    # one D chain
     jitter_path_ns: float = 0.0     # one Start or Stop path: conditioner, mux and buffer
+    code_hold_ns: float = None      # a code flop that holds 1 keeps it for a tap this long before sd
 
     def __post_init__(self):
         if self.transfer_width_ns is None:
@@ -82,6 +83,8 @@ class Parameters:
             self.path_shift_ns = {tap: 0.0 for tap in PATH_TAPS}
         if self.cal_shift_ns is None:
             self.cal_shift_ns = {tap: 0.0 for tap in CAL_TAPS}
+        if self.code_hold_ns is None:
+            self.code_hold_ns = self.code_setup_ns
 
     @property
     def f_high_ghz(self):
@@ -98,7 +101,8 @@ class Parameters:
                              f"{sorted(self.cal_shift_ns)}, expected {list(PATH_TAPS)} and {list(CAL_TAPS)}")
         shifts = list(self.path_shift_ns.values()) + list(self.cal_shift_ns.values())
         values = np.concatenate([taps, stages, intervals, widths, advances, shifts,
-                                 [self.stop_offset_ns, self.cal_offset_ns, self.f_low_ghz, self.code_setup_ns]])
+                                 [self.stop_offset_ns, self.cal_offset_ns, self.f_low_ghz, self.code_setup_ns,
+                                  self.code_hold_ns]])
         if not np.all(np.isfinite(values)):
             raise ModelError("a model parameter is not finite")
         if taps.size != TAPS or stages.size != STAGES:
@@ -119,7 +123,8 @@ class Parameters:
         self.check()
         lines = [f"tap {k} {value:.6f}" for k, value in enumerate(self.taps_ns, 1)]
         lines += [f"stop_offset {self.stop_offset_ns:.6f}", f"cal_offset {self.cal_offset_ns:.6f}",
-                  f"code_setup {self.code_setup_ns:.6f}", f"f_low {self.f_low_ghz:.7f}"]
+                  f"code_setup {self.code_setup_ns:.6f}", f"code_hold {self.code_hold_ns:.6f}",
+                  f"f_low {self.f_low_ghz:.7f}"]
         lines += [f"stage {k} {value:.6f}" for k, value in enumerate(self.stages_ns)]
         lines += [f"transfer {x:.6f} {w:.6f} {y:.6f}"
                   for x, w, y in zip(self.transfer_ns, self.transfer_width_ns, self.transfer_advance)]
@@ -156,7 +161,8 @@ class Parameters:
                     target[int(fields[1])] = float(fields[2])
                 elif fields[0] == "transfer" and len(fields) == 4:
                     rows.append(tuple(float(value) for value in fields[1:]))
-                elif fields[0] in ("stop_offset", "cal_offset", "code_setup", "f_low") and len(fields) == 2:
+                elif fields[0] in ("stop_offset", "cal_offset", "code_setup", "code_hold", "f_low") \
+                        and len(fields) == 2:
                     if fields[0] in scalars:
                         raise ValueError
                     scalars[fields[0]] = float(fields[1])
@@ -168,12 +174,14 @@ class Parameters:
                     raise ValueError
             except ValueError:
                 raise ModelError(f"{path.name} line {number}: garbled or repeated {line!r}") from None
-        if len(scalars) != 4 or sorted(taps) != list(range(1, TAPS + 1)) or sorted(stages) != list(range(STAGES)):
-            raise ModelError(f"{path.name}: taps, stages, offsets, code_setup and f_low must all be given")
+        if len(scalars) != 5 or sorted(taps) != list(range(1, TAPS + 1)) or sorted(stages) != list(range(STAGES)):
+            raise ModelError(f"{path.name}: taps, stages, offsets, code_setup, code_hold and f_low must all be "
+                             "given")
         intervals, widths, advances = (list(column) for column in zip(*rows)) if rows else ([], [], [])
         parameters = cls([taps[k] for k in sorted(taps)], scalars["stop_offset"], scalars["cal_offset"],
                          scalars["f_low"], [stages[k] for k in sorted(stages)], intervals, advances,
-                         scalars["code_setup"], sources, widths, paths, cal, **jitters)
+                         scalars["code_setup"], sources, widths, paths, cal, **jitters,
+                         code_hold_ns=scalars["code_hold"])
         parameters.check()
         return parameters
 
@@ -314,21 +322,27 @@ def simulate(parameters, frames, mode="calibrate", g=None, n2=None, cal_samples=
     return records, calibration
 
 
-def averaged_codes(records, intervals_ns, settle=SETTLE_FRAMES, kept=KEPT_SAMPLES):
-    """Mean dout of the kept samples of each interval, the intervals held in turn for settle + kept frames."""
+def block_codes(records, intervals_ns, blocks):
+    """Mean dout of each interval over its block of stimulus lines (first, end)."""
     by_line = {record.line: index for index, record in enumerate(records) if record.line >= 0}
     codes = []
-    for block in range(len(intervals_ns)):
+    for x, (first, end) in zip(intervals_ns, blocks):
         values = []
-        for line in range(block * (settle + kept) + settle, (block + 1) * (settle + kept)):
+        for line in range(first, end):
             if line not in by_line or by_line[line] + logic.LATENCY >= len(records):
                 raise ModelError(f"stimulus line {line} has no output")
             output = records[by_line[line] + logic.LATENCY]
             if not output.valid:
-                raise ModelError(f"interval {intervals_ns[block]} ns, stimulus line {line}: output not valid")
+                raise ModelError(f"interval {x} ns, stimulus line {line}: output not valid")
             values.append(output.dout)
         codes.append(float(np.mean(values)))
     return np.array(codes)
+
+
+def averaged_codes(records, intervals_ns, settle=SETTLE_FRAMES, kept=KEPT_SAMPLES):
+    """Mean dout of the kept samples of each interval, the intervals held in turn for settle + kept frames."""
+    blocks = [(block * (settle + kept) + settle, (block + 1) * (settle + kept)) for block in range(len(intervals_ns))]
+    return block_codes(records, intervals_ns, blocks)
 
 
 def static_frames(intervals_ns, settle=SETTLE_FRAMES, kept=KEPT_SAMPLES):
@@ -336,6 +350,24 @@ def static_frames(intervals_ns, settle=SETTLE_FRAMES, kept=KEPT_SAMPLES):
     for x in intervals_ns:
         frames += [x] * (settle + kept)
     return frames
+
+
+def group_frames(intervals_ns, groups, settle=SETTLE_FRAMES, kept=KEPT_SAMPLES):
+    """Frames that hold the intervals group by group, as the transistor runs do, and each interval's kept block.
+
+    A Stop at the Start pin time opens every group. It clears the code flops, as the transistor run of a
+    group starts them from power-up, so a flop's hold behaves the same in both.
+    """
+    frames, blocks = [], {}
+    for group in groups:
+        frames.append(0.0)
+        for k in group:
+            first = len(frames) + settle
+            frames += [intervals_ns[k]] * (settle + kept)
+            blocks[k] = (first, len(frames))
+    if sorted(blocks) != list(range(len(intervals_ns))):
+        raise ModelError(f"the groups {groups} do not hold each of {len(intervals_ns)} intervals once")
+    return frames, [blocks[k] for k in range(len(intervals_ns))]
 
 
 def convert(parameters, intervals_ns, g=None, n2=None, cal_samples=256, settle=8, work=None,
@@ -400,8 +432,8 @@ def _first_after(times, at, name):
 
 # FRONT END AND LINE
 # One short run of the whole top at the trimmed vtrim, with rst_n high so that the ring idles: a frame
-# with Stop and Start at the same pin time, frames whose Stop follows tap 3 by a stepped margin, one frame
-# with sd in the middle of each cell, and calibration frames in which sd comes from C_REP and tap 2, then
+# with Stop and Start at the same pin time, frames whose Stop follows tap 3 by a stepped margin, down and
+# then up again, one frame with sd in the middle of each cell, and calibration frames in which sd comes from C_REP and tap 2, then
 # tap 4, is forced.
 # vtrim comes through 100 ohm here, not the converter runs' 1 kohm, so that the line's footer gates
 # settle within a few ns of the supply ramp and the first frame already sees the trimmed delay.
@@ -411,7 +443,10 @@ FRONT_TRIM_OHM = 100
 FRONT_SETTLED_NS = 0.002
 FRONT_STEP_PS = 10
 # sd after tap 3 in the setup frames. The Stop path's own offset (30 to 45 ps) adds to these, so the span
-# brackets the code flops' decision point at every corner, and the 5 ps steps place it to 2.5 ps.
+# brackets the code flops' decision point at every corner, and the 5 ps steps place it to 2.5 ps. On the
+# kit cells' extracted layouts at ss a flop that already holds 1 keeps it at a margin 8 ps shorter than
+# one that holds 0 needs, so the margins step down from a caught tap and then up again, and the model
+# takes both.
 SETUP_TAP = 3
 SETUP_MARGINS_NS = tuple(round(-0.025 + 0.005 * k, 3) for k in range(15))
 # Stop pin interval of the frame for cell n is (n + PATH_STOP_CELLS) Tc, which puts sd near the middle of
@@ -437,7 +472,7 @@ SAMPLER_LOAD_TEXT = (
 
 
 class Frame(NamedTuple):
-    kind: str          # offset, setup, path, cal, or switch (dropped while force_sel rises)
+    kind: str          # offset, setup, hold, path, cal, or switch (dropped while force_sel rises)
     stop_ns: float     # Stop pin after Start, None in calibration
     tap: int           # tap the frame selects (path, cal), else 0
 
@@ -445,6 +480,9 @@ class Frame(NamedTuple):
 def front_end_frames(tap_ns=SETUP_TAP * TC_NS):
     """The front-end frames in run order; tap_ns is the expected tap-3 time that places the setup Stops."""
     frames = [Frame("offset", 0.0, 0)]
+    # down first and then up, so that the path frames start from code 3 as they always have: a larger jump up
+    # to tap 10 loses its residue at ss (doc/notes/selection-against-delayed-stop.md)
+    frames += [Frame("hold", round(tap_ns + margin, 4), 0) for margin in reversed(SETUP_MARGINS_NS)]
     frames += [Frame("setup", round(tap_ns + margin, 4), 0) for margin in SETUP_MARGINS_NS]
     # the last path frame has the earliest residue, which has ended before cal_en and force_en rise
     frames += [Frame("path", round((n + PATH_STOP_CELLS) * TC_NS, 4), n + 2) for n in reversed(range(TAPS - 1))]
@@ -546,8 +584,9 @@ def front_end_figures(waves, supply, starts, frames):
 
     The Stop path's offset is averaged over the frames with a Stop, the calibration offset over the
     calibration frames. The setup is the middle of the gap between the largest sd - t3 margin that code 3
-    missed and the smallest it caught. Each path frame gives the interval (selected tap less sd) and the
-    res width of its tap's path, each calibration frame those of its forced tap.
+    missed and the smallest it caught as the margin rose, the hold the same as it fell before. Each path
+    frame gives the interval (selected tap less sd) and the res width of its tap's path, each calibration
+    frame those of its forced tap.
     """
     time_s, level = waves["time"], supply / 2
     s0 = rising(time_s, waves["v(xdut.s0)"], level)
@@ -570,22 +609,27 @@ def front_end_figures(waves, supply, starts, frames):
                          "the line has not settled")
 
     def codes(start):
-        read = _first_after(clock, start * 1e-9, "clk") - READ_BEFORE_NS * 1e-9
+        # the frame's own clk edge, which comes after the next Start
+        own = (start + converter.CLK_AFTER_START_NS - PERIOD_NS / 2) * 1e-9
+        read = _first_after(clock, own, "clk") - READ_BEFORE_NS * 1e-9
         values = [float(np.interp(read, time_s, waves[f"v(code{k})"])) for k in range(1, 9)]
         for k, value in enumerate(values, 1):
             if 0.25 * supply < value < 0.75 * supply:
                 raise ModelError(f"code{k} reads {value:.3f} V, neither 0 nor 1")
         return [value > level for value in values]
 
-    # code flops' setup
-    missed, caught = [], []
-    for start, frame, (s0_at, sd_at, tap_at) in zip(starts, frames, edges):
-        if frame.kind == "setup":
-            margin = (sd_at - tap_at[SETUP_TAP - 1]) * 1e9
-            (caught if codes(start)[SETUP_TAP - 1] else missed).append(margin)
-    if not missed or not caught or max(missed) > min(caught):
-        raise ModelError(f"code{SETUP_TAP} does not switch once across sd - t{SETUP_TAP} margins: "
-                         f"missed {np.round(missed, 4).tolist()}, caught {np.round(caught, 4).tolist()}")
+    # code flops' setup, from 1 as the margin falls and from 0 as it rises again
+    decisions = {}
+    for kind in ("setup", "hold"):
+        missed, caught = [], []
+        for start, frame, (s0_at, sd_at, tap_at) in zip(starts, frames, edges):
+            if frame.kind == kind:
+                margin = (sd_at - tap_at[SETUP_TAP - 1]) * 1e9
+                (caught if codes(start)[SETUP_TAP - 1] else missed).append(margin)
+        if not missed or not caught or max(missed) > min(caught):
+            raise ModelError(f"code{SETUP_TAP} does not switch once across sd - t{SETUP_TAP} margins ({kind}): "
+                             f"missed {np.round(missed, 4).tolist()}, caught {np.round(caught, 4).tolist()}")
+        decisions[kind] = (max(missed) + min(caught)) / 2
 
     # offsets and residues
     offsets, cal_offsets, paths, cal_paths = [], [], {}, {}
@@ -599,14 +643,16 @@ def front_end_figures(waves, supply, starts, frames):
         if frame.kind == "path" and sum(codes(start)) != frame.tap - 2:
             raise ModelError(f"the frame for tap {frame.tap} reads code {codes(start)}, "
                              f"not {frame.tap - 2} ones")
-        width = _pulse_in(res_rises, res_falls, sd_at, (start + PERIOD_NS) * 1e-9, "res") * 1e9
+        clock_at = (start + converter.CLK_AFTER_START_NS) * 1e-9
+        width = _pulse_in(res_rises, res_falls, sd_at, clock_at, "res") * 1e9
         pair = ((tap_at[frame.tap - 1] - sd_at) * 1e9, width)
         (paths if frame.kind == "path" else cal_paths)[frame.tap] = pair
     return {
         "taps_ns": tap_times.mean(axis=0).tolist(),
         "stop_offset_ns": float(np.mean(offsets)),
         "cal_offset_ns": float(np.mean(cal_offsets)),
-        "code_setup_ns": (max(missed) + min(caught)) / 2,
+        "code_setup_ns": decisions["setup"],
+        "code_hold_ns": decisions["hold"],
         "paths": paths,
         "cal_paths": cal_paths,
     }
@@ -824,8 +870,10 @@ def _frame_widths(table, supply, timing, count):
 
 # The width map runs the transfer deck without the phase sampler, one frame an interval straight after
 # reset, so it costs about a tenth of a held run. The selector and its load on res are the same, so the
-# res width it reads for an interval is that of the held runs.
-WIDTH_MAP_TC = (0.5, 0.8, 1.1, 1.4, 1.7, 2.0, 2.4, 2.8, 3.2)
+# res width it reads for an interval is that of the held runs. The first residue after reset comes out
+# short (by 14 ps at ss on the kit cells' extracted layouts), so the first interval runs twice and its
+# first frame is dropped.
+WIDTH_MAP_TC = (0.4, 0.5, 0.8, 1.1, 1.4, 1.7, 2.0, 2.4, 2.8, 3.2)
 
 
 def width_map(workdir, include_text, supply, points_tc=WIDTH_MAP_TC):
@@ -835,7 +883,8 @@ def width_map(workdir, include_text, supply, points_tc=WIDTH_MAP_TC):
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
     intervals = [round(point * TC_NS, 6) for point in points_tc]
-    text, _ = transfer.deck(include_text, supply, intervals, sampler=False, il_frames=0, tail_frames=1)
+    run = intervals[:1] + intervals
+    text, _ = transfer.deck(include_text, supply, run, sampler=False, il_frames=0, tail_frames=1)
     began = time.monotonic()
     try:
         (workdir / "width_map.log").write_text(run_ngspice(text, workdir, "width_map.sp"))
@@ -843,10 +892,19 @@ def width_map(workdir, include_text, supply, points_tc=WIDTH_MAP_TC):
         raise ModelError(str(error)) from error
     _progress("width map", began)
     widths = _frame_widths(transfer.read_table(workdir / "transfer.txt"), supply,
-                           transfer.frames(intervals, 0, 1), len(intervals))
+                           transfer.frames(run, 0, 1), len(run))[1:]
     if np.any(np.diff(widths) <= 0):
         raise ModelError(f"the width map's res widths do not rise with the interval: {widths}")
     return intervals, widths
+
+
+def table_width(interval, intervals, widths):
+    """The table's res width at an interval, straight on from its end segments as the model reads it."""
+    k = 1
+    while k < len(intervals) - 1 and intervals[k] < interval:
+        k += 1
+    slope = (widths[k] - widths[k - 1]) / (intervals[k] - intervals[k - 1])
+    return float(widths[k - 1] + slope * (interval - intervals[k - 1]))
 
 
 def path_shifts(line, intervals, widths):
@@ -855,20 +913,37 @@ def path_shifts(line, intervals, widths):
         interval, width = pair
         if not intervals[0] - 0.02 <= interval <= intervals[-1] + 0.02:
             raise ModelError(f"a front-end interval of {interval:.4f} ns lies outside the transfer table")
-        return width - float(np.interp(interval, intervals, widths))
+        return width - table_width(interval, intervals, widths)
     paths = {tap: shift(line["paths"][tap]) for tap in PATH_TAPS}
     cal = {tap: shift(line["cal_paths"][tap]) for tap in CAL_TAPS}
     return paths, cal
 
 
+def held_code(taps_ns, sd_ns, setup_ns, hold_ns, held=None):
+    """The code flops' outputs for an sd held frame after frame, from the outputs held before (all 0 if None).
+
+    A flop that holds 1 keeps it for a tap that rose hold_ns before sd, one that holds 0 takes it only
+    setup_ns before, so a held Stop settles within two frames.
+    """
+    code = [False] * 8 if held is None else list(held)
+    for _ in range(3):
+        code = [tap < sd_ns - (hold_ns if bit else setup_ns) for tap, bit in zip(taps_ns[:8], code)]
+    return code
+
+
 def residue_widths(line, intervals, widths, stops_ns):
-    """Res widths that the model's equations give for Stops at stops_ns, then for forced taps 2 and 4."""
+    """Res widths that the model's equations give for Stops at stops_ns, held in that order, then for
+    forced taps 2 and 4. None in stops_ns clears the code flops, as a run from reset starts."""
     paths, _ = path_shifts(line, intervals, widths)
     taps = line["taps_ns"]
-    found = []
+    found, code = [], None
     for stop in stops_ns:
+        if stop is None:
+            code = None
+            continue
         sd = stop + line["stop_offset_ns"]
-        boundary = sum(1 for tap in taps[:8] if tap < sd - line["code_setup_ns"])
+        code = held_code(taps, sd, line["code_setup_ns"], line.get("code_hold_ns", line["code_setup_ns"]), code)
+        boundary = max((k for k, bit in enumerate(code, 1) if bit), default=0)
         found.append(float(np.interp(taps[boundary + 1] - sd, intervals, widths)) + paths[boundary + 2])
     return found + [line["cal_paths"][tap][1] for tap in CAL_TAPS]
 
@@ -1017,18 +1092,29 @@ def model_parameters(workdir, include_text, supply, vtrim, transfer=None, source
                             sources={"line": "front-end run of the trimmed top", "ring": "ring core run",
                                      "transfer": origin, "paths": "front-end run against the transfer table",
                                      **(sources or {})},
-                            transfer_width_ns=list(widths), path_shift_ns=paths, cal_shift_ns=cal)
+                            transfer_width_ns=list(widths), path_shift_ns=paths, cal_shift_ns=cal,
+                            code_hold_ns=line["code_hold_ns"])
     parameters.write(workdir / "model.par")
     return (parameters, line, mapped) if blocks else parameters
 
 
-def calibrated_codes(parameters, intervals_ns, work, logic_source=None):
+def calibrated_codes(parameters, intervals_ns, work, logic_source=None, groups=None):
     """Averaged codes at held intervals after the logic's own calibration in the model, and that Calibration.
 
     The calibration sums 256 samples at each forced tap within 1,024 cycles, as at power-up, and its G and
-    N2 are what the whole-converter transistor runs load.
+    N2 are what the whole-converter transistor runs load. groups, when given, holds the intervals in the
+    transistor runs' order (group_frames).
     """
-    codes, calibration = convert(parameters, intervals_ns, work=work, logic_source=logic_source)
+    if groups is None:
+        codes, calibration = convert(parameters, intervals_ns, work=work, logic_source=logic_source)
+    else:
+        frames, blocks = group_frames(intervals_ns, groups)
+        records, calibration = simulate(parameters, frames, "calibrate", work=work, logic_source=logic_source,
+                                        name="static")
+        if calibration.cal_fail:
+            raise ModelError(f"the model's calibration failed: S2 {calibration.sum_tap2}, "
+                             f"S4 {calibration.sum_tap4}")
+        codes = block_codes(records, intervals_ns, blocks)
     print(f"model_g_cells_per_count = {calibration.g:.5f}")
     print(f"model_n2_counts = {calibration.n2:.4f}")
     print(f"model_sum_tap2 = {calibration.sum_tap2}")
@@ -1079,4 +1165,5 @@ def report(result):
     print(f"model_f_low_mhz = {result.parameters.f_low_ghz * 1e3:.3f}")
     print(f"model_stop_offset_ps = {result.parameters.stop_offset_ns * 1e3:.2f}")
     print(f"model_code_setup_ps = {result.parameters.code_setup_ns * 1e3:.1f}")
+    print(f"model_code_hold_ps = {result.parameters.code_hold_ns * 1e3:.1f}")
     print(f"model_err_lsb = {result.model_err_lsb:.4f}")

@@ -19,7 +19,8 @@ WORKERS = {"ss": 2, "tt": 2, "ff": 2}
 # samples are paid three times a corner instead of nine. Neighbours differ by under one cell, so the code
 # never jumps by more than one cell at a change. The middle run goes downwards, so that interval 5, at the top
 # of its cell, is held from reset beside interval 0, and each corner holds two advances from reset: the arc
-# decode must read them whatever the ring's wavefront when reset is released.
+# decode must read them whatever the ring's wavefront when reset is released. The model holds the
+# intervals in the same order, because a code flop that holds 1 keeps it at a shorter margin.
 GROUPS = ((0, 1, 2), (5, 4, 3), (6, 7, 8))
 # The model's block benches (front end, ring core, width map, then one held transfer run) take about two
 # thirds of the converter runs' time on one worker, so one is enough and saves 1.2 GB a corner.
@@ -113,6 +114,14 @@ def run_name(group):
     return f"x{group[0]}_{group[-1]}"
 
 
+def run_order():
+    """The intervals in the order that the converter runs hold them, None where a run starts from reset."""
+    order = []
+    for group in GROUPS:
+        order += [None] + [INTERVALS_NS[k] for k in group]
+    return order
+
+
 def judged_counts(capture):
     """Advances and locks of every record after the first, which only locks the wavefront."""
     return capture.counts[1:], capture.locked[1:]
@@ -138,7 +147,7 @@ def main(argv=None):
     # the nine intervals' and the forced taps' res widths, found through the short width map.
     with ThreadPoolExecutor(max_workers=1) as side:
         parameters = side.submit(model.model_parameters, workdir / "model", include_text, supply, vtrim,
-                                 workers=MODEL_WORKERS, stops_ns=INTERVALS_NS, span=False)
+                                 workers=MODEL_WORKERS, stops_ns=run_order(), span=False)
         runs = converter.run_many(jobs, workers)
         parameters = parameters.result()
 
@@ -162,7 +171,8 @@ def main(argv=None):
     print(f"forced_n2_counts = {forced_calibration.n2:.4f}")
 
     # G and N2 from the logic's own calibration in the model at this corner, loaded into the transistor codes
-    model_codes, calibration = model.calibrated_codes(parameters, INTERVALS_NS, workdir / "model" / "icarus")
+    model_codes, calibration = model.calibrated_codes(parameters, INTERVALS_NS, workdir / "model" / "icarus",
+                                                      groups=GROUPS)
     print(f"g_cells_per_count = {calibration.g:.5f}")
     print(f"n2_counts = {calibration.n2:.4f}")
 

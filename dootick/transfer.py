@@ -14,7 +14,7 @@ from pathlib import Path
 
 import numpy as np
 
-from dootick import kit
+from dootick import converter, kit
 from dootick.tables import run_ngspice
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -27,7 +27,8 @@ FIRST_START_NS = 4.0
 START_HIGH_NS = 2.5
 STOP_HIGH_NS = 1.0
 TAP_HIGH_NS = 2.0
-CLK_AFTER_START_NS = 4.8
+# the converter's clk, so that the ring has as long to settle at IL after a residue before the read
+CLK_AFTER_START_NS = converter.CLK_AFTER_START_NS
 # Stop comes early in the frame, so the latest residue (3.1 Tc at ss) ends well before clk
 STOP_AFTER_START_NS = 0.3
 RESET_NS = 20.0

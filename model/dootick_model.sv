@@ -4,8 +4,9 @@
 // TIMING ASSUMED
 // Every time is from the Start pin edge. Frames are 5 ns and clk rises 4.8 ns after Start, after the
 // latest residue has ended and the ring is back at IL. The code flops settle at the Stop edge, long
-// before the logic takes them at clk. The transfer table was measured on 5 ns frames, so a longer or
-// shorter clk period only changes the IL part of the advance.
+// before the logic takes them at clk. The transistor benches raise clk 0.5 ns after the next Start, where
+// the next code has not yet changed; only this order of events enters the model. The transfer table was
+// measured on 5 ns frames, so a longer or shorter clk period only changes the IL part of the advance.
 // At 300 MS/s (3.33 ns frames) the model assumes the same order of events, every residue ended and the
 // ring back at IL before clk, which the transistors do not meet at ss (the latest residue ends near
 // 3.4 ns). The sndr bench runs that rate on 5 ns bench frames with every table advance cut by the IL
@@ -52,6 +53,7 @@ module dootick_model #(
   real stop_offset;            // sd - s0 for equal pin times, normal operation, ns
   real cal_offset;             // sd - s0 in calibration (C_REP and MUX_CAL), ns
   real code_setup;             // a tap reads 1 when it rose this long before sd, ns
+  real code_hold;              // the same for a code flop that already holds 1, ns
   real f_low;                  // ring at IL, GHz
   real stage_delay[STAGES];    // ring stages at IH, ns
   real table_interval[MAX_POINTS];  // selector input interval, ns
@@ -88,7 +90,7 @@ module dootick_model #(
     int seen_stage[STAGES];
     int seen_path[2:TAPS];
     int seen_cal[2:TAPS];
-    int seen_scalar[4];
+    int seen_scalar[5];
     int seen_jitter[4];
 
     file = $fopen(path, "r");
@@ -147,6 +149,7 @@ module dootick_model #(
         else if (name == "cal_offset") begin cal_offset = first; seen_scalar[1]++; end
         else if (name == "f_low") begin f_low = first; seen_scalar[2]++; end
         else if (name == "code_setup") begin code_setup = first; seen_scalar[3]++; end
+        else if (name == "code_hold") begin code_hold = first; seen_scalar[4]++; end
         else if (name == "jitter_ring") begin jitter_ring = first; seen_jitter[0]++; end
         else if (name == "jitter_cell") begin jitter_cell = first; seen_jitter[1]++; end
         else if (name == "jitter_delay") begin jitter_delay = first; seen_jitter[2]++; end
@@ -163,7 +166,8 @@ module dootick_model #(
     foreach (seen_stage[k])
       if (seen_stage[k] != 1) $fatal(1, "model parameters: stage %0d given %0d times", k, seen_stage[k]);
     foreach (seen_scalar[k])
-      if (seen_scalar[k] != 1) $fatal(1, "model parameters: stop_offset, cal_offset, code_setup and f_low once each");
+      if (seen_scalar[k] != 1)
+        $fatal(1, "model parameters: stop_offset, cal_offset, code_setup, code_hold and f_low once each");
     foreach (seen_path[k])
       if (seen_path[k] != 1) $fatal(1, "model parameters: path %0d given %0d times", k, seen_path[k]);
     if (seen_cal[2] != 1 || seen_cal[4] != 1) $fatal(1, "model parameters: cal_path 2 and 4 once each");
@@ -281,13 +285,15 @@ module dootick_model #(
 
   // sd is s0 plus the Stop path's offset: the Stop pin's interval in normal operation, C_REP's cell in
   // calibration (MUX_CAL then ignores the Stop pin). late is a Stop after Start has fallen. A code flop
-  // takes its tap as risen only when it came code_setup before sd, so the residue can start below Tc.
+  // takes its tap as risen only when it came code_setup before sd, or code_hold if it already holds 1,
+  // so the residue can start below Tc.
   // Every frame draws new jitter: the Stop path against the Start path moves sd, each line cell moves its
   // own tap and every tap after it, and the D chains of sd and of the selected tap move the interval only.
   task automatic sample_stop(input real sd_nominal, input logic late);
     int boundary, selected;
     real decided, sd, drift;
     real tap_at[1:TAPS];
+    logic caught[1:8];
     sd = sd_nominal + jitter_path * (gaussian() - gaussian());
     drift = 0.0;
     for (int k = 1; k <= TAPS; k++) begin
@@ -295,12 +301,17 @@ module dootick_model #(
       tap_at[k] = tap[k] + drift;
     end
     decided = sd - code_setup;
-    for (int k = 1; k <= 8; k++) code[k] <= tap_at[k] < decided && !(late && high_time + tap_at[k] < decided);
+    for (int k = 1; k <= 8; k++) begin
+      real own;
+      own = sd - (code[k] ? code_hold : code_setup);
+      caught[k] = tap_at[k] < own;
+      code[k] <= caught[k] && !(late && high_time + tap_at[k] < own);
+    end
     over <= tap_at[9] < decided || late;
     hit <= ~hit;
 
     boundary = 0;
-    for (int k = 1; k <= 8; k++) if (tap_at[k] < decided) boundary = k;
+    for (int k = 1; k <= 8; k++) if (caught[k]) boundary = k;
     selected = forced ? (forced_tap4 ? 4 : 2) : boundary + 2;
     if (forced || !(tap_at[9] < decided || late)) begin
       interval = tap_at[selected] - sd + jitter_delay * (gaussian() - gaussian());

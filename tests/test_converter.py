@@ -64,6 +64,18 @@ def test_residue_widths_are_kept_window_only():
     assert ends[-1] == pytest.approx(2.3 + 0.01 * converter.KEPT_SAMPLES, abs=0.006)
 
 
+
+def test_residue_after_the_next_start_belongs_to_its_clk():
+    plan = timing(converter.KEPT_SAMPLES + 2)
+    plan["clocks"] = [start + 5.5 for start in plan["starts"]]
+    # every residue starts 0.1 ns after the next Start pin edge and ends before its own clk
+    pulses = [(start + 5.1, 0.25) for start in plan["starts"]]
+    table = waveform_table(steady_levels(), plan["clocks"], pulses)
+    _, widths, ends, samples, _ = converter.extract(table, SUPPLY, plan)
+    assert list(samples) == list(range(1, converter.KEPT_SAMPLES + 1))
+    assert ends == pytest.approx(np.full(converter.KEPT_SAMPLES, 5.35), abs=0.006)
+    assert widths == pytest.approx(np.full(converter.KEPT_SAMPLES, 0.25), abs=0.006)
+
 def test_undecided_level_fails():
     plan = timing(converter.KEPT_SAMPLES + 2)
     levels = steady_levels()
@@ -135,7 +147,8 @@ def test_forced_run_switches_select_once():
     switch = plan["clocks"][converter.forced_switch_sample() - 1] + converter.FORCE_SWITCH_AFTER_CLK_NS
     assert f"{switch:.4f}n 0 " in select
     assert select.count(f" {SUPPLY}") == 1
-    assert switch < plan["starts"][converter.forced_switch_sample()] + 0.5
+    start = plan["starts"][converter.forced_switch_sample()]
+    assert start < switch < start + converter.PERIOD_NS
 
 
 def test_deck_places_stop_after_start_by_the_interval():

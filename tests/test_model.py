@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from dootick import model
+from dootick import converter, model
 from dootick.static import INTERVALS_NS
 
 F_HIGH = 0.476   # GHz
@@ -309,13 +309,16 @@ def test_subckt_ports_join_continuation_lines(tmp_path):
 PATH_OFFSETS = {tap: 0.14 + 0.015 * ((tap - 2) % 3) for tap in range(2, 11)}
 
 
-def _front_end_waves(setup_ns=0.05, stop_offset_ns=0.01, cal_offset_ns=0.21, flip=None, supply=1.8):
+def _front_end_waves(setup_ns=0.05, stop_offset_ns=0.01, cal_offset_ns=0.21, flip=None, supply=1.8,
+                     hold_ns=None):
     """Front-end waves with known edges: taps every 0.2 ns after s0, code k set when sd follows tap k by
     the setup, and res from 1 ns after sd for the selected tap's interval plus its path offset."""
     _, starts, frames = model.front_end_deck("", supply, 1.0)
     time_ns = np.arange(0.0, starts[-1] + 5.0, 0.002)
     names = ["clk", "xdut.s0", "xdut.sd", "xdut.res"] + [f"code{k}" for k in range(1, 9)]
     edges = {name: [] for name in names + [f"xdut.t{k}" for k in range(1, 11)]}
+    hold_ns = setup_ns if hold_ns is None else hold_ns
+    previous = [False] * 8
     for index, (start, frame) in enumerate(zip(starts, frames)):
         s0 = start + 0.4
         edges["xdut.s0"].append((s0, s0 + 2.5))
@@ -326,13 +329,17 @@ def _front_end_waves(setup_ns=0.05, stop_offset_ns=0.01, cal_offset_ns=0.21, fli
         else:
             sd = s0 + frame.stop_ns + stop_offset_ns
         edges["xdut.sd"].append((sd, sd + 1.0))
-        edges["clk"].append((start + 4.8, start + 7.3))
-        caught = [sd - (s0 + 0.2 * k) > setup_ns for k in range(1, 9)]
+        # each frame's clk comes after the next Start, and its code holds until just past it
+        clock = start + converter.CLK_AFTER_START_NS
+        edges["clk"].append((clock, clock + 2.5))
+        caught = [sd - (s0 + 0.2 * k) > (hold_ns if held else setup_ns)
+                  for k, held in zip(range(1, 9), previous)]
+        previous = caught
         if flip == index:
             caught[2] = not caught[2]
         for k, bit in enumerate(caught, 1):
             if bit:
-                edges[f"code{k}"].append((sd + 0.3, start + 4.9))
+                edges[f"code{k}"].append((sd + 0.3, clock + 0.1))
         if frame.kind == "cal" or frame.kind == "switch":
             selected, offset = frame.tap, 0.12 + 0.03 * (frame.tap == 4)
         else:
@@ -340,6 +347,7 @@ def _front_end_waves(setup_ns=0.05, stop_offset_ns=0.01, cal_offset_ns=0.21, fli
             offset = PATH_OFFSETS[selected]
         # the 20 ps ramps take 20 ps off a pulse's width at mid-level
         edges["xdut.res"].append((sd + 1.0, sd + 1.0 + s0 + 0.2 * selected - sd + offset + 0.02))
+    time_ns = np.arange(0.0, starts[-1] + 8.0, 0.002)
     waves = {"time": time_ns * 1e-9}
     for name, pairs in edges.items():
         level = np.zeros_like(time_ns)
@@ -356,6 +364,11 @@ def test_front_end_figures_read_offsets_and_setup():
     assert found["stop_offset_ns"] == pytest.approx(0.01, abs=0.001)
     assert found["cal_offset_ns"] == pytest.approx(0.21, abs=0.001)
     assert found["code_setup_ns"] == pytest.approx(0.05, abs=0.003)
+    assert found["code_hold_ns"] == pytest.approx(0.05, abs=0.003)
+    held, _, _ = _front_end_waves(hold_ns=0.035)
+    found = model.front_end_figures(held, 1.8, starts, frames)
+    assert found["code_setup_ns"] == pytest.approx(0.05, abs=0.003)
+    assert found["code_hold_ns"] == pytest.approx(0.035, abs=0.003)
     later, _, _ = _front_end_waves(setup_ns=0.02, stop_offset_ns=-0.01)
     found = model.front_end_figures(later, 1.8, starts, frames)
     assert found["code_setup_ns"] == pytest.approx(0.02, abs=0.003)
@@ -384,8 +397,10 @@ def test_front_end_figures_fail_on_a_code_that_flips_back():
 def test_front_end_figures_fail_on_a_path_frame_with_the_wrong_code():
     waves, starts, frames = _front_end_waves()
     path = next(k for k, frame in enumerate(frames) if frame.kind == "path" and frame.tap == 6)
-    waves["v(code4)"] = np.where((waves["time"] > starts[path] * 1e-9) & (waves["time"] < (starts[path] + 5) * 1e-9),
-                                 0.0, waves["v(code4)"])
+    # the frame's own code4, from its Stop past its clk, which comes after the next Start
+    clock = starts[path] + converter.CLK_AFTER_START_NS
+    own = (waves["time"] > (starts[path] + 1.0) * 1e-9) & (waves["time"] < (clock + 0.1) * 1e-9)
+    waves["v(code4)"] = np.where(own, 0.0, waves["v(code4)"])
     with pytest.raises(model.ModelError, match="the frame for tap 6"):
         model.front_end_figures(waves, 1.8, starts, frames)
 
@@ -421,3 +436,80 @@ def test_front_top_include_resolves_from_a_relative_run_folder(tmp_path, monkeyp
     changed = model.front_top(f".include {top}\n", "run", top)
     assert changed == f".include {tmp_path / 'run' / 'front_top.sp'}\n"
     assert (tmp_path / "run" / "front_top.sp").is_file()
+
+
+def test_path_shift_past_the_table_end_gives_the_front_end_width():
+    intervals, widths = [0.1, 0.3, 0.55], [0.37, 0.58, 0.83]
+    # the forced tap-4 interval lies 19 ps past the table's last interval, within the model's end extension
+    line = {"paths": {tap: (0.2, 0.48) for tap in model.PATH_TAPS},
+            "cal_paths": {2: (0.09, 0.36), 4: (0.569, 0.8314)}}
+    paths, cal = model.path_shifts(line, intervals, widths)
+    assert model.table_width(0.569, intervals, widths) == pytest.approx(0.83 + 0.019, abs=1e-9)
+    assert model.table_width(0.569, intervals, widths) + cal[4] == pytest.approx(0.8314, abs=1e-9)
+    assert model.table_width(0.09, intervals, widths) + cal[2] == pytest.approx(0.36, abs=1e-9)
+    assert model.table_width(0.2, intervals, widths) == pytest.approx(0.475, abs=1e-9)
+    assert paths[2] == pytest.approx(0.005, abs=1e-9)
+
+
+def test_width_map_drops_the_first_frame_after_reset(tmp_path, monkeypatch):
+    from dootick import transfer
+    points = (0.5, 1.0, 2.0)
+    run = [0.1, 0.1, 0.2, 0.4]
+    starts, first_kept = transfer.frames(run, 0, 1)
+    # the first residue after reset is 14 ps short, the others are the interval plus 0.25 ns
+    widths = [0.336, 0.35, 0.45, 0.65]
+    time_s = np.arange(0.0, starts[-1] + 5.0, 0.002) * 1e-9
+    res = np.zeros_like(time_s)
+    for start, width in zip(starts[first_kept:], widths):
+        res[(time_s >= (start + 2.0) * 1e-9) & (time_s < (start + 2.0 + width) * 1e-9)] = 1.8
+    monkeypatch.setattr(model, "run_ngspice", lambda text, folder, name: "")
+    monkeypatch.setattr(transfer, "read_table", lambda path: {"time": time_s, "v(res)": res})
+    intervals, found = model.width_map(tmp_path, "", 1.8, points)
+    assert intervals == [0.1, 0.2, 0.4]
+    assert found == pytest.approx([0.35, 0.45, 0.65], abs=0.003)
+
+
+def test_held_code_keeps_a_one_at_the_shorter_hold_margin():
+    taps = [0.2 * k for k in range(1, 11)]
+    # sd 50 ps after tap 4, between the 45 ps hold and the 58 ps setup
+    assert sum(model.held_code(taps, 0.85, 0.058, 0.045)) == 3
+    held = model.held_code(taps, 1.1, 0.058, 0.045)
+    assert sum(held) == 5
+    assert sum(model.held_code(taps, 0.85, 0.058, 0.045, held)) == 4
+    # a hold as long as the setup leaves no memory
+    assert sum(model.held_code(taps, 0.85, 0.058, 0.058, held)) == 3
+
+
+def test_residue_widths_follow_the_flops_that_hold_one():
+    intervals, widths = [0.1, 0.7], [0.29, 0.89]
+    line = dict(_line(setup=0.04), code_hold_ns=0.02)
+    # 0.8 ns puts sd 30 ps after tap 4: from reset tap 5 is selected, after 1.0 ns tap 6
+    fresh = model.residue_widths(line, intervals, widths, [None, 0.8])
+    after = model.residue_widths(line, intervals, widths, [None, 1.0, 0.8, None, 0.8])
+    assert fresh[0] == pytest.approx(0.17 + 0.19 + 0.15 + 0.02 - 0.19)
+    assert after[1] == pytest.approx(0.37 + 0.19 + 0.15 - 0.19)
+    assert after[2] == pytest.approx(fresh[0])
+
+
+def test_group_frames_hold_each_interval_in_the_run_order():
+    frames, blocks = model.group_frames([0.1, 0.3, 0.5], ((0,), (2, 1)), settle=2, kept=3)
+    assert frames == [0.0, 0.1, 0.1, 0.1, 0.1, 0.1, 0.0, 0.5, 0.5, 0.5, 0.5, 0.5, 0.3, 0.3, 0.3, 0.3, 0.3]
+    assert blocks == [(3, 6), (14, 17), (9, 12)]
+    with pytest.raises(model.ModelError, match="once"):
+        model.group_frames([0.1, 0.3, 0.5], ((0, 1),))
+
+
+def test_model_flop_that_holds_one_keeps_it(tmp_path):
+    parameters = ideal(transfer=model.linear_transfer(F_HIGH, F_LOW, span_tc=(0.5, 3.1)))
+    parameters.code_setup_ns, parameters.code_hold_ns = 0.06, 0.04
+    # Stops 50 ps after tap 4: from code 3 they stay at 3 ones, after a Stop at 1.0 ns they keep 4
+    records, _ = model.simulate(parameters, [0.6] * 6 + [0.85] * 6 + [1.0] * 6 + [0.85] * 6, "load", g=0.3,
+                                n2=4.0, work=tmp_path)
+    codes = [bin(record.code).count("1") for record in records if record.line >= 0]
+    assert codes[8:12] == [3] * 4
+    assert codes[20:24] == [4] * 4
+    parameters.code_hold_ns = 0.06
+    records, _ = model.simulate(parameters, [1.0] * 6 + [0.85] * 6, "load", g=0.3, n2=4.0, work=tmp_path,
+                                name="no_hold")
+    codes = [bin(record.code).count("1") for record in records if record.line >= 0]
+    assert codes[8:12] == [3] * 4

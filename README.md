@@ -77,10 +77,14 @@ transfer rows, which are pending with their attempts (doc/notes/ring-transfer.md
 The static bench holds 0.137 ns and 1.012 ns from reset at every corner, advances of 8 and 6.5 transitions a
 sample at tt, 5.8 and 4.3 at ss and 10.4 and 8.3 at ff, and the logic bench holds advances of 5 to 11 from
 every stage of the ring's wavefront at reset release (static and logic benches, same run;
-doc/notes/arc-decode-after-reset.md). With the kit cells from their extracted layouts the static bench gives
-1.955 mW at tt, over the power row, and stops at ss, where the top interval's residue ends after clk. The
-sign-off configuration keeps the kit's plain netlists, and the item stands in signoff/pending
-(doc/notes/power-kit-layouts.md).
+doc/notes/arc-decode-after-reset.md).
+
+The static bench takes every kit cell from its extracted layout, and so gives the power that a chip would
+draw: 1.955 mW at tt, over the power row, which stands in signoff/pending. The kit's flops draw 0.60 mW of
+it and the tap delay chains 0.31 mW. On the extracted cells the residue path is slower at ss, so clk rises
+5.5 ns after Start, 0.5 ns after the next Start, and a shorter D, which would save power and time, loses
+residues after code jumps (doc/notes/power-kit-layouts.md). The other converter benches and `make
+converter` take the kit's plain netlists.
 
 The flow bench is not in the sign-off configuration. The logic is 89,400 um2 after the flow's synthesis step
 (83,100 before the arc decode's long-reading limit, 123,000 before the decode was written as conditions on the
@@ -103,14 +107,16 @@ ring core). `doc/datasheet.md` has the pins, the timing of one sample and the no
 Run the converter at the typical corner: this sets up the Python environment, rebuilds the tables, the logic
 and the drawn ring core, then trims the line, runs the model's block benches beside the forced-tap run and
 the nine held intervals (three to a transient), calibrates G and N2 in the model through the logic's own
-calibration, and prints the codes, INL, gain error, power and the model's agreement:
+calibration, and prints the codes, INL, gain error, power and the model's agreement. It takes the kit cells
+from their plain netlists, so its figures differ from the sign-off run's, which takes their extracted layouts:
 
 ```
 make converter
 ```
 
 On a fresh clone of commit 5aa2454 with an empty HOME it took 13 minutes and 32 CPU-minutes on 8 cores (the
-test suite ran beside it for its first two minutes), and printed the same figures as the sign-off run at tt.
+test suite ran beside it for its first two minutes), and printed the same figures as the sign-off run at tt,
+which then took the plain netlists too.
 
 Run the tests:
 

@@ -26,12 +26,12 @@ operation is read as its number of changed stages, whatever the ring's wavefront
 |---|---|---|
 | start | in | Start edge, 200 MHz, high 2.0 to 2.5 ns (2.5 ns nominal) |
 | stop | in | Stop edge, 0 to 1.6 ns after Start; only its rising edge is used, and it stays low 0.5 ns or more between Stops |
-| clk | in | 200 MHz sample clock, rising 4.8 ns after Start |
+| clk | in | 200 MHz sample clock, rising 5.5 ns after Start, which is 0.5 ns after the next Start |
 | rst_n | in | low holds the ring at IH (start-up) |
 | vtrim | in | delay-line trim voltage, about 1.0 V at tt |
 | ibias | in | 40 uA into the pin, reference of the ring's IL and cascode bias |
 | cal_en, force_en, force_sel | in | calibration controls from the logic |
-| code[8:1], over | out | thermometer code and overrange flag, valid from Stop + 0.7 ns to the next Stop; over is also set by a Stop while Start is low |
+| code[8:1], over | out | thermometer code and overrange flag, valid from Stop + 1.6 ns to the next Stop + 0.6 ns; over is also set by a Stop while Start is low |
 | hit | out | toggles on every Stop while Start is high; a frame without a Stop leaves it as it was |
 | ph_x[14:0] | out | xor of two successive ring samples; the changed stages form the arc of the ring's advance |
 | vdd, vss | supply | 1.62 to 1.98 V |
@@ -46,15 +46,18 @@ All times are from the Start pin edge.
 | event | time |
 |---|---|
 | Stop | 0 to 1.6 ns (1.8 ns and later is overrange) |
-| code valid | Stop + 0.3 to 0.7 ns |
+| code valid | Stop + 0.6 ns (ff) to 1.6 ns (ss) |
 | residue | from Stop + D to tap n + 2 + D, D being two clkdlybuf4s50 |
 | Start falling | 2.0 to 2.5 ns after its rise; the Stop window closes a copy of D later |
-| clk rising | 4.8 ns |
-| next code change | 5.4 ns or later |
+| latest residue end | 5.37 ns (ss, interval 1.511 ns) |
+| clk rising | 5.5 ns |
+| next code change | 5.6 ns or later (ff, next Stop at 0 ns) |
 
 clk must rise after the latest residue has ended and the IH switches have turned off, and before the next
-change of the code flops' outputs less the logic's setup. On the kit cells' extracted layouts D is longer,
-and at ss the residue of a late Stop ends after the clk edge, so its count falls into the next sample.
+change of the code flops' outputs less the logic's setup. The figures above are on the kit cells' extracted
+layouts (static bench and the front-end deck), on which the window is 0.1 ns wide at each end: clk comes
+0.13 ns after the latest residue at ss, and a Stop at the start of the range changes the code 0.1 ns after
+clk at ff.
 
 A Start high for 3.0 ns fails at ss: the Stop window never clears, and no residue forms after the first
 frame.
@@ -96,12 +99,11 @@ the rows do not show. Each figure names its run, and all are schematic unless ma
   schematic. With the drawn core in place of its schematic the whole converter fails the static INL row at
   every corner and its calibration fails at ff, because the core's switch drivers are much slower than the
   schematic's wire estimates allow and short residues barely move the ring.
-- Power at tt is 1.442 mW, analog top from vdd, without dootick_logic and the ibias reference (static bench,
-  sign-off run of commit ce6796c). At ss and ff the same bench gives 1.044 and 1.987 mW. The ring core with its drivers draws 0.418 mW of it at
-  tt (transfer bench, doc/notes/ring-power.md). With the kit cells taken from their extracted layouts the
-  static bench gives 1.955 mW at tt and 2.606 mW at ff, over the 1.5 mW row, and stops at ss, where the
-  residue of the top interval ends after clk (signoff sim of the static bench with the kit cells listed with
-  parasitics = "c", outside the sign-off run; doc/notes/power-kit-layouts.md).
+- Power at tt is 1.955 mW, analog top from vdd, without dootick_logic and the ibias reference, with the kit
+  cells from their extracted layouts and the ring core as its schematic (static bench, `signoff sim signoff/dootick.toml static` at each corner), over the
+  1.5 mW of the specification. At ss and ff the same bench gives 1.461 and 2.608 mW. The kit's flops draw
+  0.60 mW of it and the delay chains 0.31 mW, and the ring core with its drivers 0.41 mW
+  (doc/notes/power-kit-layouts.md).
 - Code jumps: a jump of three cells up or down converts at ss (`make dynamic CORNER=ss PIECES=jumps`, all 16
   samples valid, largest error 0.41 LSB). A jump of six cells or more from the bottom of the range loses its
   residue at ss. A selector with a tri-state tap merge and a blank converts every jump on the short front-end

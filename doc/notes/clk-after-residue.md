@@ -6,10 +6,10 @@ came 13 ps after the ring left IH, inside the 0.1 ns the IH legs need to switch 
 signoff/dootick.toml static --corner ss`, schematic). The plan had timed the residue from the conditioned
 Start edge and clk from the pin.
 
-Fix: clk now rises 4.8 ns after Start, still before the next code change (Stop + 0.3 ns, 5.4 ns at the
+Fix: clk moved to 4.8 ns after Start, still before the next code change (Stop + 0.3 ns, 5.4 ns at the
 earliest). The static bench prints residue_end_max_ns and clk_margin_ns, and the project row
 clk_after_residue holds the margin to 0.1 ns or more at every corner: 1.33, 0.31 and 1.70 ns at tt, ss and ff
-in the `.ci/run` of commit 62ff450.
+in the `.ci/run` of commit 62ff450. clk has since moved to 5.5 ns (last paragraph).
 
 ## Both ends of the clk window (R18)
 
@@ -24,9 +24,12 @@ front-end bench (`python -m dootick.start_width --short --runs timing`, schemati
 | ss | 4.461 ns | 5.903 ns | 0.239 ns | 1.103 ns |
 | ff | 3.178 ns | 5.454 ns | 1.522 ns | 0.654 ns |
 
-clk at 4.8 ns sits inside the window at every corner. A Stop at 1.79 ns is already 7 ps past tap 9 at the
+clk at 4.8 ns sat inside the window at every corner. A Stop at 1.79 ns is already 7 ps past tap 9 at the
 line at ss (Stop's path is 17 ps slower than Start's) and read as overrange at Start high 2.0 ns, so the bench
 takes 1.75 ns as the latest Stop. The logic's own setup time is not in these margins.
 
-These runs take the kit cells from their plain netlists. On the kit cells' extracted layouts D is longer, and
-at ss the residue of a late Stop ends after the clk edge, so its count falls into the next sample.
+These runs take the kit cells from their plain netlists. On the kit cells' extracted layouts every step of
+the residue's path is slower, and at ss the top interval's residue ended 5.37 ns after Start, after the clk
+edge. clk now rises 5.5 ns after Start, 0.5 ns after the next Start pin edge, where the static bench, on the
+extracted kit cells, gives a clk margin of 0.13 ns at ss (doc/notes/power-kit-layouts.md). The runs above
+have not been repeated at 5.5 ns or on the extracted cells.

@@ -1,10 +1,16 @@
 # Power with the kit cells' extracted layouts
 
-The converter benches take the sky130_fd_sc_hd cells from the kit's plain SPICE netlists, which have no
-junction areas and no wiring. With the cells extracted from their layouts (`signoff extract`, Magic,
-capacitance) the converter draws about a third more, and the power row misses.
+The static bench, which prints power_mw, takes every sky130_fd_sc_hd cell from its extracted layout (a
+`[[cell]]` entry with parasitics = "c" in signoff/dootick.toml, Magic's capacitance). The kit's plain SPICE
+netlists have no junction areas and no wiring, and the kit's liberty agrees with the extracted views: a
+clkdlybuf4s50 rises in 0.86 ns at ss by the liberty, 865 ps extracted and 630 ps plain. The other converter
+benches still take the plain netlists.
 
-## Figures
+On the extracted cells the converter draws 1.955 mW at tt and 2.608 mW at ff (static bench, `signoff sim
+signoff/dootick.toml static`, schematic leaves with extracted kit cells), against the specification's 1.5 mW
+at typical. On the plain netlists the same bench gave 1.442 mW.
+
+## Where the power goes
 
 Whole converter at tt, 200 MS/s, the nine static intervals in turn, vtrim 1.004 V, ring core as its
 schematic, every block on a supply source of its own inside a copy of the top (a split of the converter
@@ -24,19 +30,66 @@ deck made outside the tree, one transient of 22 samples, 16 averaged):
 | conditioners, muxes, buffers, late and hit flops, replica | 0.134 | 0.178 | mW |
 | total from vdd | 1.456 | 1.973 | mW |
 
-The kit's flops double (about 7 to 14 uW each), and the delay chains grow by 40 %. The ring core, which is
-ours and carries its junction areas, barely moves.
+The kit's flops double (a dfxtp_1 alone, clocked at 200 MHz with its D held, draws 3.5 uW plain and 8.6 uW
+extracted), and the delay chains grow by 40 %. The ring core, which is ours and carries its junction areas,
+barely moves.
 
-The static bench itself, with the kit cells listed with parasitics = "c" in a copy of signoff/dootick.toml
-(`signoff sim ... static`), gives 1.955 mW at tt and 2.606 mW at ff, with every other static row met at both
-corners (INL 0.074 and 0.064 LSB, model agreement 0.060 and 0.037 LSB). At ss the bench stops: the model's
-front-end run finds no residue pulse for the top interval inside its frame. In the converter runs of that
-bench the residue of interval 8 (1.537 ns) ends 5.37 ns after Start, 0.57 ns after the clk edge, because D
-is 1.74 ns at ss on the extracted cells (two clkdlybuf4s50 with a clkdlybuf4s50 as load) against 1.3 ns on
-the plain ones. So the power bench cannot move to the extracted cells until the sample's timing is mended
-at ss, and the sign-off configuration keeps the plain netlists.
+## The sample at ss
 
-## Attempts
+On the extracted cells the slow corner's sample no longer fitted clk at 4.8 ns. Every step of the residue's
+path is slower: Stop reaches sd 0.66 ns after the pin, the window latch sets 0.4 ns later, D is 1.74 ns
+(two clkdlybuf4s50 with a clkdlybuf4s50 as load), and res rises 0.55 ns after the delayed window. The
+residue of the top interval (1.511 ns) ended 5.37 ns after Start, 0.57 ns after clk, and the model's
+front-end run found no residue in the tap-10 frame.
+
+D cannot shrink to make up for it. The code flops' clock-to-Q is 0.70 ns at ss on the extracted cells, and
+sel4 settles 1.21 ns after sd. We ran the front-end deck at ss and ff with three shorter chains (every chain
+and the window's copy alike, extracted kit cells, outside the tree):
+
+| D chain | D at ss | ss | ff |
+|---|---|---|---|
+| clkdlybuf4s50 + clkdlybuf4s15 | about 1.16 ns | tap-10 residue lost after the jump from tap 3 | tap 10 cut to 0.25 ns |
+| clkdlybuf4s25 + clkdlybuf4s25 | about 0.86 ns | tap-10 residue lost; tap 4's selection settles 2 ps after its delayed tap | tap-10 residue lost |
+| clkdlybuf4s50 + clkdlybuf4s25 | about 1.30 ns | tap-10 residue lost, on the plain netlists too | tap 10 cut to 0.31 ns |
+
+Each shorter D lets the old selection's clear outlast the delayed window after the front-end run's jump of
+seven cells, the fault of doc/notes/selection-against-delayed-stop.md.
+
+Fix: clk now rises 5.5 ns after Start, 0.5 ns after the next Start pin edge. At ss the latest residue ends
+5.37 ns after its Start (clk margin 0.13 ns), and at ff the next code change comes 0.6 ns after the next
+Stop pin edge on the extracted cells, so a next Stop at the start of the range leaves 0.1 ns. A residue
+belongs to the sample whose clk edge follows it, and the model's front-end run reads each frame's code at
+its own clk edge. The transfer deck, from which the model's table comes, takes the same clk: with 4.8 ns
+its ring had settled at IL for only 0.94 ns after a forced tap-4 residue at ss, and the phase read found no
+node on the IL map. The model keeps clk at 4.8 ns in its own frames, since only the order of events enters
+it.
+
+The model's calibration then stopped at ss: the forced tap-4 interval of the top lay 19 ps past the held
+transfer table's last interval, and the path shift took the table's end width while the model extended the
+last segment, so the model's res width came out 19 ps over the table. The path shifts now read the table as
+the model does (`model.table_width`).
+
+The model then missed the transistors at ss by 0.13 LSB at interval 4 (0.8 ns), whose Stop comes 51 ps after
+tap 4, so its residue starts from tap 5 at 0.75 Tc or from tap 6, depending on code 4. Two faults showed:
+
+- The width map's first frame, straight after reset, gave a res width 14 ps short at ss on the extracted
+  cells (about 1 ps on the plain netlists), so the held row meant for that residue came out 10 ps wider than
+  the width the model read, and the model extended the table's steep first segment. The width map now runs
+  its first interval twice and drops the first frame, and starts at 0.4 Tc. The model still missed by 0.12
+  LSB.
+- On the extracted cells at ss a code flop that already holds 1 keeps it at a shorter margin. Held from reset
+  at 0.8 ns, code 4 stays 0 in every frame, but after frames at 1.0 ns it stays 1 (converter deck with sd and
+  the taps saved, outside the tree). The static bench holds interval 4 after interval 5, while the model
+  held it after interval 3 with the one setup of 58.5 ps measured as the margin rose. The front-end run now
+  steps the margin down from a caught tap before it steps it up, and gives the model a second figure,
+  code_hold (43.6 ps at ss, 30.4 ps at tt and 21.2 ps at ff, against setups of 58.5, 35.5 and 26.2 ps).
+  The model keeps each code flop's state from frame to frame, and the static bench's model holds the
+  intervals in the converter runs' order, each group after a Stop that clears the code.
+
+With these the static bench meets every row but power at tt, ss and ff, the model within 0.031, 0.042 and 0.024 LSB
+(`signoff sim signoff/dootick.toml static` at each corner).
+
+## Attempts at the power row
 
 Each change below was run alone in the same split at tt on the extracted cells:
 
@@ -44,11 +97,15 @@ Each change below was run alone in the same split at tt on the extracted cells:
 |---|---|---|
 | sampler clock tree as two clkbuf_2 from clk, no root buffer | 1.951 mW | 0.022 mW |
 | spare code flop with its clock tied low, t1's load an inv_1 | 1.952 mW | 0.021 mW |
-| second cell of every D chain a clkdlybuf4s25 (D 1.30 ns at ss) | 1.944 mW | 0.029 mW |
+| second cell of every D chain a clkdlybuf4s25 | 1.944 mW | 0.029 mW |
 | rank 2 of the sampler as dlxtn_1 latches (needs the logic to take ph_x at the falling edge) | 1.929 mW | 0.044 mW |
 
-Together they would save about 0.12 mW, a quarter of the 0.47 mW that the row needs. None is in the
-product. What switches every sample is inherent to the five blocks as they stand: 42 kit flops (0.60 mW
-extracted), 23 delay buffers (about 0.35 mW) and the ring's 15 IH switch pairs with their drivers (most of the
-0.41 mW). The row needs a change of structure in the sampler, the D chains or the ring's switching, each of
-which moves the transfer, the model's parameters and the timing, and needs the whole sign-off run again.
+Together they would save about 0.12 mW, a quarter of the 0.46 mW that the row needs, and the third loses
+residues after code jumps (above). None is in the product.
+
+What switches every sample is set by the blocks that the specification names: 42 kit flops (0.60 mW
+extracted, all but the spare code flop needed), matched delays on Stop and
+on nine taps (0.31 mW), the ring core with its drivers (0.41 mW, sized for fH at ss) and the line cells
+(0.17 mW). These alone come to 1.49 mW before the conditioners, decode, gates, pulse former and clock tree
+(about 0.35 mW extracted). The row needs a change of structure in the selector's delays or the ring's
+switching, and the selector's delays wait on a selection that survives a code jump at a shorter D.

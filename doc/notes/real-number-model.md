@@ -10,7 +10,7 @@ For a frame with Start at the pin and a Stop x later, the sampling edge is sd = 
 every tap is a fixed time after s0.
 
 - code[k] is 1 when tap k rose more than the code flops' setup before sd and had not fallen again
-  (k = 1 to 8).
+  (k = 1 to 8). A flop that holds 1 from the frame before needs only the shorter hold margin.
 - over is 1 when tap 9 rose that long before sd, or when the Stop pin rises after the Start pin has fallen.
 - hit toggles on every sd edge.
 - The boundary n is the number of taps before sd. Tap n + 2 is selected, or tap 2 or tap 4 when the logic
@@ -36,6 +36,7 @@ mismatch sample of the bench that uses the model.
 | `stop_offset` | sd - s0 for equal Start and Stop pin times, ns | front-end run (`static`), 0 (`mismatch`) |
 | `cal_offset` | sd - s0 in calibration, ns | front-end run (`static`), tap 1 (`mismatch`) |
 | `code_setup` | how long before sd a tap must rise for its code flop to read 1, ns | front-end run (`static`), 0 (`mismatch`) |
+| `code_hold` | the same for a code flop that already holds 1, ns | front-end run (`static`), code_setup (`mismatch`) |
 | `f_low` | ring at IL, GHz | ring core run |
 | `stage s` | stage delay at IH, ns (s = 0 to 14) | ring core run |
 | `transfer x w a` | res width w at the ring core and advance a (transitions per 5 ns frame, IL part included) at selector input interval x, ns | `transfer` bench, held intervals (`static`); w = x and a line through the seed's fH and fL (`mismatch`) |
@@ -47,14 +48,15 @@ intervals or widths do not rise, and on an interval or width more than 20 ps out
 Within those 20 ps the end segment is extended.
 
 The front-end run is one short transient of the whole top at the trimmed vtrim, with rst_n high so that the
-ring idles. It has 28 frames: one with Stop at Start's pin time, 15 whose Stop follows tap 3's nominal time by
--25 to 45 ps in 5 ps steps, one with sd near the middle of each of the nine cells, and three in calibration
-(tap 2 forced, a frame dropped while force_sel rises, tap 4 forced). The code flops' setup is the middle of
-the step at which code 3 turns to 1, so it is known to 2.5 ps. Each cell's frame gives the res width of its
-tap's path (tap n + 2 for cell n) at an interval of about 1.5 Tc, and the calibration frames give the widths
-of the forced taps at their own intervals. The ring core run ramps the supply with res high, reads the 15
-stage delays from the node crossings between 16 and 24 ns, drops res and reads the IL transition rate between
-30 and 66 ns. The phase sampler is its load.
+ring idles. It has 43 frames: one with Stop at Start's pin time, 15 whose Stop follows tap 3's nominal time by
+45 to -25 ps in 5 ps steps and 15 that step back up, one with sd near the middle of each of the nine cells,
+and three in calibration (tap 2 forced, a frame dropped while force_sel rises, tap 4 forced). The code flops'
+setup is the middle of the step at which code 3 turns to 1 as the margin rises, and the hold that of the
+step at which it turns to 0 as the margin falls, so both are known to 2.5 ps. Each cell's frame gives the
+res width of its tap's path (tap n + 2 for cell n) at an interval of about 1.5 Tc, and the calibration
+frames give the widths of the forced taps at their own intervals. The ring core run ramps the supply with
+res high, reads the 15 stage delays from the node crossings between 16 and 24 ns, drops res and reads the
+IL transition rate between 30 and 66 ns. The phase sampler is its load.
 
 The transfer bench runs twice. The first run covers 0.5 to 3.2 Tc in eleven steps, each interval held for
 four frames and the first of them dropped. Its table and the front-end run give the res width that every
