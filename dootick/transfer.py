@@ -399,6 +399,12 @@ def _edge_times(table, name, level, begins_s):
     return np.array(found)
 
 
+def frame_clocks(table, supply, starts_ns):
+    """Each frame's own clk edge (s), which comes after the next Start."""
+    return _edge_times(table, "clk", supply / 2,
+                       [(start + CLK_AFTER_START_NS - PERIOD_NS / 2) * 1e-9 for start in starts_ns])
+
+
 def analyse(table, supply, timing, intervals_ns):
     """Per-sample intervals and advances from one transfer run's waveforms."""
     starts, first_kept = timing["starts"], timing["first_kept"]
@@ -409,7 +415,7 @@ def analyse(table, supply, timing, intervals_ns):
     idle = idle_ring(table, edges, il_begin, il_end)
     read_error = map_check(table, edges, supply, idle, il_begin, il_end)
 
-    clocks = _edge_times(table, "clk", supply / 2, [start * 1e-9 for start in starts])
+    clocks = frame_clocks(table, supply, starts)
     reads = clocks - READ_BEFORE_NS * 1e-9
     last_kept = first_kept + len(intervals_ns)
     phases = np.array([phase_at(table, edges, supply, read, idle) for read in reads[first_kept - 1:last_kept]])

@@ -197,3 +197,14 @@ def test_short_table_fails(tmp_path):
     path.write_text("time v(p0)\n0 0\n1e-12 0.1\n")
     with pytest.raises(TransferError):
         read_table(path)
+
+
+def test_each_frame_reads_its_own_clk():
+    starts = [4.0, 9.0, 14.0]
+    time_s = np.arange(0.0, 25.0, 0.005) * 1e-9
+    clock = np.zeros_like(time_s)
+    for start in starts:
+        edge = start + transfer.CLK_AFTER_START_NS
+        clock[(time_s >= edge * 1e-9) & (time_s < (edge + 2.5) * 1e-9)] = 1.8
+    found = transfer.frame_clocks({"time": time_s, "v(clk)": clock}, 1.8, starts)
+    assert found * 1e9 == pytest.approx([start + transfer.CLK_AFTER_START_NS for start in starts], abs=0.006)

@@ -27,34 +27,37 @@ in `dootick/tables/` (rebuilt by `make tables`). The logic is `rtl/dootick_logic
 ## Results
 
 The figures below come from one whole `signoff run signoff/dootick.toml` and `signoff run signoff/ring.toml`,
-made by `bash .ci/run` on a fresh clone of commit ce6796c with an empty HOME. The bench that printed each
-figure is named beside it, and the last column says what was simulated: the schematic (transistors with
-junction areas and estimated wire loads), the extracted ring core (Magic's capacitance of the drawn core), or
-the real-number model fed by block benches at the same corner. Rows that are not met stand in
-`signoff/pending` with their causes.
+made by `bash .ci/run` on a fresh clone of commit 2ade68a with an empty HOME. The SNDR, calibration and
+transfer rows are the exception: in that run the transfer deck read every ring phase one frame early once
+clk had moved past the next Start, so those rows keep the figures of the run of commit ce6796c (clk at
+4.8 ns, kit cells from their plain netlists). The bench that printed each figure is named beside it, and the
+last column says what was simulated: the schematic (transistors with junction areas and estimated wire
+loads), the same with the kit cells from their extracted layouts, the extracted ring core (Magic's
+capacitance of the drawn core), or the real-number model fed by block benches at the same corner. Rows that
+are not met stand in `signoff/pending` with their causes.
 
 | row | limit | tt | ss | ff | bench | view |
 |---|---|---|---|---|---|---|
 | ring frequency at IH, 1.62 / 1.98 V | >= 400 MHz | 545 / 769 | 456 / 709 | 628 / 836 | `ring` | schematic |
 | ring core alone at IH, 1.62 / 1.98 V | >= 400 MHz | 501 / 708 | 419 / 653 | 578 / 769 | `ring_core` (ring.toml) | extracted |
 | ring frequency at IL, 1.62 / 1.98 V | (budget <= 10 MHz) | 6.3 / 9.2 | 5.2 / 9.5 | 6.7 / 8.1 | `ring` | schematic |
-| ring start-up from the supply ramp, 1.62 V | <= 20 ns | 1.8 | 7.3 | 1.6 | `ring` | schematic |
-| trimmed cell delay (vtrim) | 200 ps | 199.99 (1.004 V) | 200.11 (1.106 V) | 199.82 (0.956 V) | `static` | schematic |
-| tap position error, nominal | (budget <= 0.8 ps rms) | 0.001 | 0.002 | 0.005 | `static` | schematic |
-| G (N2) loaded, the model's 256-sample calibration | | 0.2376 (6.004) | 0.3257 (3.996) | 0.1978 (7.867) | `static` | model from schematic block benches |
-| G (N2), forced-tap transistor run | | 0.2353 (6.00) | 0.3333 (4.00) | 0.1975 (7.875) | `static` | schematic |
-| static INL, nine intervals | <= 0.25 LSB | 0.054 | 0.099 | 0.053 | `static` | schematic |
-| gain error, nine intervals | <= 2 % | 0.81 | 0.07 | 0.13 | `static` | schematic |
-| stepping error, every sample | <= 1.0 LSB | 0.861 (54 samples, slope 1.024) | | | `dynamic` | schematic |
-| power (analog top from vdd, without dootick_logic and the ibias reference) | <= 1.5 mW | 1.442 | (1.044) | (1.987) | `static` | schematic |
+| ring start-up from the supply ramp, 1.62 V | <= 20 ns | 3.1 | 7.1 | 0.9 | `ring` | schematic |
+| trimmed cell delay (vtrim) | 200 ps | 199.94 (1.011 V) | 200.07 (1.127 V) | 199.85 (0.962 V) | `static` | schematic, extracted kit cells |
+| tap position error, nominal | (budget <= 0.8 ps rms) | 0.003 | 0.004 | 0.005 | `static` | schematic, extracted kit cells |
+| G (N2) loaded, the model's 256-sample calibration | | 0.2460 (6.594) | 0.3380 (5.094) | 0.1958 (8.023) | `static` | model from block benches, extracted kit cells |
+| G (N2), forced-tap transistor run | | 0.2462 (6.56) | 0.3404 (5.13) | 0.1951 (8.00) | `static` | schematic, extracted kit cells |
+| static INL, nine intervals | <= 0.25 LSB | 0.087 | 0.162 | 0.066 | `static` | schematic, extracted kit cells |
+| gain error, nine intervals | <= 2 % | 0.15 | 0.26 | 0.41 | `static` | schematic, extracted kit cells |
+| stepping error, every sample | <= 1.0 LSB | 0.877 (54 samples, slope 1.018) | | | `dynamic` | schematic |
+| power (analog top from vdd, without dootick_logic and the ibias reference) | <= 1.5 mW | **1.955** | (1.461) | (2.608) | `static` | schematic, extracted kit cells |
 | INL over 20 mismatch seeds | <= 0.5 LSB | 0.048 (worst seed) | | | `mismatch` | model from schematic block benches |
-| model against transistors, nine codes | <= 0.1 LSB | 0.029 | 0.060 | 0.025 | `static` | model against schematic |
+| model against transistors, nine codes | <= 0.1 LSB | 0.031 | 0.042 | 0.024 | `static` | model against schematic, extracted kit cells |
 | SNDR in 5 MHz, -1 dBFS, 200 MS/s | >= 48 dB (ss) | (43.62) | **38.36** | (40.97) | `sndr` | model from schematic block benches |
 | SNDR in 7.5 MHz, 300 MS/s (stretch) | 52 dB | 43.77 | 38.57 | 40.96 | `sndr` | model |
 | calibrated G against the ideal, 1024 cycles | <= 1 % | 0.064 | **5.99** | **1.05** | `calibration` | model from schematic block benches |
-| forced-tap check, over the 16-sample resolution | <= 1 (project row) | 0.48 | 0.48 | 0.00 | `static` | model against schematic |
-| clk after the latest residue | >= 0.1 ns (project row) | 1.35 | 0.32 | 1.71 | `static` | schematic |
-| largest ring advance, forced taps included | <= 27 (project row) | 15 | 10 | 18 | `static` | schematic |
+| forced-tap check, over the 16-sample resolution | <= 1 (project row) | 0.24 | 0.48 | 0.48 | `static` | model against schematic, extracted kit cells |
+| clk after the latest residue | >= 0.1 ns (project row) | 1.56 | 0.13 | 2.07 | `static` | schematic, extracted kit cells |
+| largest ring advance, forced taps included | <= 27 (project row) | 16 | 12 | 19 | `static` | schematic, extracted kit cells |
 | ring transfer, slope against chord | <= 1 % (project row) | **3.57** | **9.02** | 0.97 | `transfer` | schematic |
 | ring transfer, rms residual | <= 1 ps (project row) | **8.41** | **14.68** | **6.53** | `transfer` | schematic |
 | logic bench around the model | 0 failures | 0 of 64,302 checks | | | `logic` | Icarus |
@@ -76,7 +79,7 @@ transfer rows, which are pending with their attempts (doc/notes/ring-transfer.md
 
 The static bench holds 0.137 ns and 1.012 ns from reset at every corner, advances of 8 and 6.5 transitions a
 sample at tt, 5.8 and 4.3 at ss and 10.4 and 8.3 at ff, and the logic bench holds advances of 5 to 11 from
-every stage of the ring's wavefront at reset release (static and logic benches, same run;
+every stage of the ring's wavefront at reset release (static and logic benches, run of commit ce6796c;
 doc/notes/arc-decode-after-reset.md).
 
 The static bench takes every kit cell from its extracted layout, and so gives the power that a chip would
@@ -142,7 +145,9 @@ KLU, because the converter's operating point does not converge and ngspice's fal
 (doc/notes/converter-run-time.md). The static bench holds three intervals in each transient and runs two of
 them at a time beside the model's block benches.
 
-The whole `.ci/run` of commit ce6796c took 58 minutes on 8 cores and 422 CPU-minutes (`/usr/bin/time` around
+The whole `.ci/run` of commit 2ade68a took 50 minutes of wall time (its CPU time was not measured), the
+static bench 43 to 44 minutes a corner with the kit cells' extracted layouts and the front-end run's 15 more
+frames. The whole `.ci/run` of commit ce6796c took 58 minutes on 8 cores and 422 CPU-minutes (`/usr/bin/time` around
 it), with the converter's spec group at 3,153 s and `signoff/ring.toml` beside it. That is over the CI's
 budget of 45 minutes and 360 core-minutes. The run of commit 11557f1, with the same figures, took 36 minutes
 and 263 CPU-minutes (spec group 1,956 s) on the same machine, within the budget. Both runs did the same

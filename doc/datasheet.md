@@ -100,7 +100,7 @@ the rows do not show. Each figure names its run, and all are schematic unless ma
   every corner and its calibration fails at ff, because the core's switch drivers are much slower than the
   schematic's wire estimates allow and short residues barely move the ring.
 - Power at tt is 1.955 mW, analog top from vdd, without dootick_logic and the ibias reference, with the kit
-  cells from their extracted layouts and the ring core as its schematic (static bench, `signoff sim signoff/dootick.toml static` at each corner), over the
+  cells from their extracted layouts and the ring core as its schematic (static bench, whole sign-off run of commit 2ade68a), over the
   1.5 mW of the specification. At ss and ff the same bench gives 1.461 and 2.608 mW. The kit's flops draw
   0.60 mW of it and the delay chains 0.31 mW, and the ring core with its drivers 0.41 mW
   (doc/notes/power-kit-layouts.md).

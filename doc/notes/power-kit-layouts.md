@@ -64,6 +64,16 @@ its ring had settled at IL for only 0.94 ns after a forced tap-4 residue at ss, 
 node on the IL map. The model keeps clk at 4.8 ns in its own frames, since only the order of events enters
 it.
 
+Both the front-end run and the transfer deck had taken each frame's clk as the first clk edge after its
+Start, which with clk at 5.5 ns is the edge of the frame before. The front-end run was mended first; the
+transfer deck only after the whole sign-off run of commit 2ade68a, in which it read every phase one frame
+early. Its held rows, which average frames of one interval, were barely moved, but its per-sample figures in
+that run mean nothing: transfer residual 352 to 471 ps, SNDR 34.5 dB at ss, calibrated G 1.74 % off at tt.
+The transfer bench at tt was run again with the mend (`signoff sim signoff/dootick.toml transfer --corner
+tt`): chord 2.93 % and residual 5.45 ps, against 3.57 % and 8.41 ps with clk at 4.8 ns and 1 % and 1 ps
+in the rows. The static bench at ss with the mend meets every row, the model within 0.065 LSB and INL
+0.161 LSB (`signoff sim`).
+
 The model's calibration then stopped at ss: the forced tap-4 interval of the top lay 19 ps past the held
 transfer table's last interval, and the path shift took the table's end width while the model extended the
 last segment, so the model's res width came out 19 ps over the table. The path shifts now read the table as
@@ -87,7 +97,8 @@ tap 4, so its residue starts from tap 5 at 0.75 Tc or from tap 6, depending on c
   intervals in the converter runs' order, each group after a Stop that clears the code.
 
 With these the static bench meets every row but power at tt, ss and ff, the model within 0.031, 0.042 and 0.024 LSB
-(`signoff sim signoff/dootick.toml static` at each corner).
+(`signoff sim signoff/dootick.toml static` at each corner, and the same in the whole sign-off run of commit
+2ade68a).
 
 ## Attempts at the power row
 
