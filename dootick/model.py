@@ -341,7 +341,8 @@ def block_codes(records, intervals_ns, blocks):
 
 def averaged_codes(records, intervals_ns, settle=SETTLE_FRAMES, kept=KEPT_SAMPLES):
     """Mean dout of the kept samples of each interval, the intervals held in turn for settle + kept frames."""
-    blocks = [(block * (settle + kept) + settle, (block + 1) * (settle + kept)) for block in range(len(intervals_ns))]
+    frames = settle + kept
+    blocks = [(block * frames + settle, (block + 1) * frames) for block in range(len(intervals_ns))]
     return block_codes(records, intervals_ns, blocks)
 
 
@@ -371,14 +372,23 @@ def group_frames(intervals_ns, groups, settle=SETTLE_FRAMES, kept=KEPT_SAMPLES):
 
 
 def convert(parameters, intervals_ns, g=None, n2=None, cal_samples=256, settle=8, work=None,
-            logic_source=None, name="static"):
-    """Averaged codes of held intervals, after the model's own calibration or with g and n2 loaded."""
+            logic_source=None, name="static", groups=None):
+    """Averaged codes of held intervals, after the model's own calibration or with g and n2 loaded.
+
+    The intervals are held in turn, or with groups in the transistor runs' order (group_frames).
+    """
     mode = "calibrate" if g is None else "load"
-    records, calibration = simulate(parameters, static_frames(intervals_ns), mode, g, n2, cal_samples,
-                                    settle, work, logic_source, name)
+    if groups is None:
+        frames, blocks = static_frames(intervals_ns), None
+    else:
+        frames, blocks = group_frames(intervals_ns, groups)
+    records, calibration = simulate(parameters, frames, mode, g, n2, cal_samples, settle, work, logic_source,
+                                    name)
     if calibration is not None and calibration.cal_fail:
         raise ModelError(f"the model's calibration failed: S2 {calibration.sum_tap2}, S4 {calibration.sum_tap4}")
-    return averaged_codes(records, intervals_ns), calibration
+    if blocks is None:
+        return averaged_codes(records, intervals_ns), calibration
+    return block_codes(records, intervals_ns, blocks), calibration
 
 
 # BLOCK BENCHES
@@ -433,8 +443,8 @@ def _first_after(times, at, name):
 # FRONT END AND LINE
 # One short run of the whole top at the trimmed vtrim, with rst_n high so that the ring idles: a frame
 # with Stop and Start at the same pin time, frames whose Stop follows tap 3 by a stepped margin, down and
-# then up again, one frame with sd in the middle of each cell, and calibration frames in which sd comes from C_REP and tap 2, then
-# tap 4, is forced.
+# then up again, one frame with sd in the middle of each cell, and calibration frames in which sd comes
+# from C_REP and tap 2, then tap 4, is forced.
 # vtrim comes through 100 ohm here, not the converter runs' 1 kohm, so that the line's footer gates
 # settle within a few ns of the supply ramp and the first frame already sees the trimmed delay.
 FRONT_FIRST_NS = 8.0
@@ -1105,16 +1115,7 @@ def calibrated_codes(parameters, intervals_ns, work, logic_source=None, groups=N
     N2 are what the whole-converter transistor runs load. groups, when given, holds the intervals in the
     transistor runs' order (group_frames).
     """
-    if groups is None:
-        codes, calibration = convert(parameters, intervals_ns, work=work, logic_source=logic_source)
-    else:
-        frames, blocks = group_frames(intervals_ns, groups)
-        records, calibration = simulate(parameters, frames, "calibrate", work=work, logic_source=logic_source,
-                                        name="static")
-        if calibration.cal_fail:
-            raise ModelError(f"the model's calibration failed: S2 {calibration.sum_tap2}, "
-                             f"S4 {calibration.sum_tap4}")
-        codes = block_codes(records, intervals_ns, blocks)
+    codes, calibration = convert(parameters, intervals_ns, work=work, logic_source=logic_source, groups=groups)
     print(f"model_g_cells_per_count = {calibration.g:.5f}")
     print(f"model_n2_counts = {calibration.n2:.4f}")
     print(f"model_sum_tap2 = {calibration.sum_tap2}")

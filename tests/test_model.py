@@ -513,3 +513,10 @@ def test_model_flop_that_holds_one_keeps_it(tmp_path):
                                 name="no_hold")
     codes = [bin(record.code).count("1") for record in records if record.line >= 0]
     assert codes[8:12] == [3] * 4
+
+
+def test_grouped_codes_lie_on_the_line(tmp_path):
+    groups = ((0, 1, 2), (5, 4, 3), (6, 7, 8))
+    codes, calibration = model.convert(ideal(), INTERVALS_NS, work=tmp_path, groups=groups)
+    assert not calibration.cal_fail
+    assert np.max(np.abs(codes - np.array(INTERVALS_NS) / TC)) < 0.03
