@@ -5,7 +5,7 @@ The plan was reviewed before design work by readers who saw only the requirement
 finding below was worked as a concrete failing case. The table keeps the case, its severity, the fix that the
 design carries, and the test or run that covers it. A second reading of the plan added R1 to R3, the first
 whole-converter runs on transistors added R4 to R19, runs at intervals that no bench held added R37, and the
-kit cells' extracted layouts added R38.
+kit cells' extracted layouts added R38 and R39.
 
 .. list-table::
    :header-rows: 1
@@ -231,8 +231,8 @@ kit cells' extracted layouts added R38.
      - For the latest Stop that converts (1.75 ns) the clk window at 4.8 ns kept 0.24 ns after the residue
        ended at ss and 0.65 ns or more before the next code change, on the kit's plain netlists. clk is now
        5.5 ns (R38), and these runs have not been repeated.
-     - ``make start-width-short`` timing runs (doc/notes/clk-after-residue.md); the logic's own setup is not
-       included.
+     - ``make start-width-short`` timing runs (doc/notes/clk-after-residue.md); the logic's clock insertion
+       delay and hold time are not included.
    * - R19
      - The forced-tap means in the datasheet came from other windows than the calibration's sums.
      - minor
@@ -249,3 +249,8 @@ kit cells' extracted layouts added R38.
      - serious
      - The static bench takes the extracted kit cells, clk rises at 5.5 ns, and power stays open.
      - ``static``.
+   * - R39
+     - With clk at 5.5 ns, code, over and hit change 0.1 ns after clk at ff; the flow's constraints assumed 0.5 ns.
+     - minor
+     - ``flow/constraint.sdc`` gives code, over and hit a minimum input delay of 0.1 ns.
+     - ``flow`` bench hold check (outside sign-off).

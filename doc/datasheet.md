@@ -54,10 +54,10 @@ All times are from the Start pin edge.
 | next code change | 5.6 ns or later (ff, next Stop at 0 ns) |
 
 clk must rise after the latest residue has ended and the IH switches have turned off, and before the next
-change of the code flops' outputs less the logic's setup. The figures above are on the kit cells' extracted
-layouts (static bench and the front-end deck), on which the window is 0.1 ns wide at each end: clk comes
-0.13 ns after the latest residue at ss, and a Stop at the start of the range changes the code 0.1 ns after
-clk at ff.
+change of the code flops' outputs less the logic's clock insertion delay and hold time. The figures above
+are on the kit cells' extracted layouts (static bench and the front-end deck), on which the window is 0.1 ns
+wide at each end: clk comes 0.13 ns after the latest residue at ss, and a Stop at the start of the range
+changes the code 0.1 ns after clk at ff.
 
 A Start high for 3.0 ns fails at ss: the Stop window never clears, and no residue forms after the first
 frame.

@@ -14,11 +14,12 @@ in the `.ci/run` of commit 62ff450. clk has since moved to 5.5 ns (last paragrap
 ## Both ends of the clk window (R18)
 
 The window for the clk edge runs from the latest residue end plus 0.1 ns to the next change of the code
-flops' outputs less the logic's setup. The latest Stop that converts selects tap 10. We ran it on the short
-front-end bench (`python -m dootick.start_width --short --runs timing`, schematic, Stop at 1.75 ns after one at
-1.75 ns with Start high 2.0 ns, next Stop at 0.0 ns, build/logic_part/sw7_tt, sw7_ss and sw7_ff):
+flops' outputs less the logic's clock insertion delay and hold time. The latest Stop that converts selects
+tap 10. We ran it on the short front-end bench (`python -m dootick.start_width --short --runs timing`,
+schematic, Stop at 1.75 ns after one at 1.75 ns with Start high 2.0 ns, next Stop at 0.0 ns,
+build/logic_part/sw7_tt, sw7_ss and sw7_ff):
 
-| corner | latest residue end | next output change | early margin | late margin before setup |
+| corner | latest residue end | next output change | early margin | late margin |
 |---|---|---|---|---|
 | tt | 3.515 ns | 5.569 ns | 1.185 ns | 0.769 ns |
 | ss | 4.461 ns | 5.903 ns | 0.239 ns | 1.103 ns |
@@ -26,7 +27,7 @@ front-end bench (`python -m dootick.start_width --short --runs timing`, schemati
 
 clk at 4.8 ns sat inside the window at every corner. A Stop at 1.79 ns is already 7 ps past tap 9 at the
 line at ss (Stop's path is 17 ps slower than Start's) and read as overrange at Start high 2.0 ns, so the bench
-takes 1.75 ns as the latest Stop. The logic's own setup time is not in these margins.
+takes 1.75 ns as the latest Stop. The logic's clock insertion delay and hold time are not in these margins.
 
 These runs take the kit cells from their plain netlists. On the kit cells' extracted layouts every step of
 the residue's path is slower, and at ss the top interval's residue ended 5.37 ns after Start, after the clk
