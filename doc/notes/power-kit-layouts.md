@@ -115,8 +115,53 @@ Together they would save about 0.12 mW, a quarter of the 0.46 mW that the row ne
 residues after code jumps (above). None is in the product.
 
 What switches every sample is set by the blocks that the specification names: 42 kit flops (0.60 mW
-extracted, all but the spare code flop needed), matched delays on Stop and
-on nine taps (0.31 mW), the ring core with its drivers (0.41 mW, sized for fH at ss) and the line cells
-(0.17 mW). These alone come to 1.49 mW before the conditioners, decode, gates, pulse former and clock tree
-(about 0.35 mW extracted). The row needs a change of structure in the selector's delays or the ring's
-switching, and the selector's delays wait on a selection that survives a code jump at a shorter D.
+extracted, all but the spare code flop needed), matched delays on Stop and on nine taps (0.31 mW), the ring
+core with its drivers (0.41 mW, sized for fH at ss) and the line cells (0.17 mW). These alone come to 1.49 mW
+before the conditioners, decode, gates, pulse former and clock tree (about 0.35 mW extracted).
+
+## Changes of structure
+
+We tried one change of structure in each of the two blocks that could give more than 0.1 mW, on small
+decks in a scratch folder outside the project (schematic, plain kit netlists, one transient each). Neither
+is in the product.
+
+Matched delays of our own. Each chain of two clkdlybuf4s50 became one cell of four inverters: two whose
+fall is starved by an nfet footer on vtrim (0.42 / 2 um), so D follows the line's trim, then a faster
+starved stage and a plain inverter for a sharp output edge. Driven by two inv_1 and loaded by a nand2_1
+at 200 MHz:
+
+| chain | D at tt / ss / ff | power at tt | sigma of D at tt, 24 seeds |
+|---|---|---|---|
+| two clkdlybuf4s50_1 | 0.78 / 1.33 / 0.58 ns | 22.9 uW | 9.5 ps |
+| starved cell, footers 0.42 / 2 um | 1.74 / 1.69 / 1.73 ns | 9.4 uW | 31.8 ps |
+| starved cell, footers 0.63 / 3 um | 1.49 / 1.55 / 1.53 ns | 9.3 uW | 25.1 ps |
+
+With the kit chain at 31 uW extracted, the cell would save about 0.22 mW on the ten chains and a little
+more on the window's copy of D and t1's load. But the cell holds D near 1.7 ns at every corner, where the
+kit chain gives 0.8 ns at tt, and it spreads by 1.8 % of D against 1.2 %, so at tt its D varies three times
+as much from seed to seed. That spread lands on each code's residue, outside the mismatch row's model,
+which takes only the line and the ring from transistor runs. Larger footers match better but add channel
+capacitance on the starved node, which the switch shares at once: footers of 0.84 / 4 um cut D at tt to
+0.49 ns. The spread falls as one over the square root of the charge switched, so reaching the kit's 1.2 %
+would take about 2.3 times the cell's energy and leave a saving of about 0.12 mW.
+
+A ring on shared rails. Every stage's inverter sources on two rails, each stage keeping a narrow IH switch
+(0.42 / 1 um in place of 4.5 / 10 um) and its IL legs, the IL reference widened so that the fifteen legs
+in parallel carry about one leg's current, and the switch drivers scaled to the smaller gate load. The
+ring deck gives 512 MHz at ss and 1.62 V (456 MHz now), and a ring-only deck (ring, phase sampler, 0.35 ns
+residues at 200 MS/s) gives 0.212 mW for the core at tt against 0.415 mW. The rails, though, hold enough
+charge to run the ring on after IH ends:
+
+| core | transitions while res is high, tt | after, tt | while res is high, ff | after, ff |
+|---|---|---|---|---|
+| present core | 3.0 | 7.0 | 6.0 | 7.1 |
+| shared rails | 3.7 | 16.8 | 7.1 | 19.3 |
+
+At ff a short residue already advances the ring 26 of the 30 transitions of one cycle, against the
+specification's rule that IL keeps one sample's advance under one cycle, and the ring deck reads fL of
+18 MHz at ss. A shared-rail ring needs the rails brought to their IL level when IH ends, and the drawn
+core, the ring's planted fault and the model's transfer would all follow it.
+
+The runs are dm_kit, dm_md6 and dm_md7 for the delays (mc_ with the seed for the spreads) and ring_v3 and
+pw_v3 for the ring. The two changes together, with the local ones, would save 0.4 to 0.5 mW against the
+0.46 mW that the row needs, and only if both keep every other row. The row stays open.
