@@ -63,7 +63,7 @@ are not met stand in `signoff/pending` with their causes.
 | logic bench around the model | 0 failures | 0 of 64,302 checks | | | `logic` | Icarus |
 | logic outputs unknown after reset | 0 | 0 | | | `logic` | Icarus |
 | flow: setup slack, slow corner, 5 % derate | >= 0 ns | **-0.15** after clock tree repair, not routed | | | `flow/run.sh` (run r5), one thread, outside sign-off | OpenROAD |
-| flow: hold slack, fast corner | >= 0 ns | 0.14 (earlier RTL) | | | `flow/run.sh`, eight threads, outside sign-off | OpenROAD |
+| flow: hold slack, fast corner | >= 0 ns | 0.14 (earlier RTL, 0.5 ns minimum input delay on code, over and hit) | | | `flow/run.sh`, eight threads, outside sign-off | OpenROAD |
 | flow: violations | 0 | **288** routing violations left after eight passes, stopped at 56 minutes | | | `flow/run.sh` (run r5), one thread | OpenROAD |
 
 Figures in bold miss their row, and figures in parentheses are printed but not judged at that corner. The

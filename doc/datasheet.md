@@ -86,7 +86,8 @@ the rows do not show. Each figure names its run, and all are schematic unless ma
   OpenROAD flow on one thread reached a setup slack of -0.15 ns at the slow corner with the 5 % derate after
   the clock tree repair, and had 288 routing violations left when it was stopped in detailed routing after 56
   minutes. The last routed run, on eight threads and an earlier RTL, had a hold slack of 0.14 ns at the fast
-  corner and one slew violation (doc/notes/logic-slow-corner-timing.md).
+  corner and one slew violation (doc/notes/logic-slow-corner-timing.md). It took code, over and hit with a
+  minimum input delay of 0.5 ns, where the constraints now give 0.1 ns, and has not been repeated.
 - The ring locks to the frame when an interval is held: at ss the forced tap-2 run counts exactly 4 in every
   sample and tap 4 exactly 10. The quantization error is then not carried over, so held intervals average
   to the locked count rather than to the true phase. The model follows this with transfer rows held at the
