@@ -100,6 +100,19 @@ With these the static bench meets every row but power at tt, ss and ff, the mode
 (`signoff sim signoff/dootick.toml static` at each corner, and the same in the whole sign-off run of commit
 2ade68a).
 
+The figures at tt hold at half the step ceiling and at reltol 1e-5. We ran `signoff sim
+signoff/dootick.toml static --corner tt` on three copies of the project, one as it is, one with the
+converter deck's step ceiling at 5 ps and one with reltol 1e-5 (schematic leaves, extracted kit cells):
+
+| run | power | INL | model agreement | clk margin |
+|---|---|---|---|---|
+| 10 ps ceiling, default reltol | 1.9553 mW | 0.0881 LSB | 0.0303 LSB | 1.564 ns |
+| 5 ps ceiling | 1.9545 mW | 0.0814 LSB | 0.0303 LSB | 1.567 ns |
+| reltol 1e-5 | 1.9545 mW | 0.0820 LSB | 0.0303 LSB | 1.566 ns |
+
+The held codes move at three of the nine intervals, by one count of a 16-sample sum (0.015 LSB) at the
+5 ps ceiling and by one or two counts at reltol 1e-5. These runs were not made at ss or ff.
+
 ## Attempts at the power row
 
 Each change below was run alone in the same split at tt on the extracted cells:
