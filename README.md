@@ -27,11 +27,8 @@ in `dootick/tables/` (rebuilt by `make tables`). The logic is `rtl/dootick_logic
 ## Results
 
 The figures below come from one whole `signoff run signoff/dootick.toml` and `signoff run signoff/ring.toml`,
-made by `bash .ci/run` on a fresh clone of commit 2ade68a with an empty HOME. The SNDR, calibration and
-transfer rows are the exception: in that run the transfer deck read every ring phase one frame early once
-clk had moved past the next Start, so those rows keep the figures of the run of commit ce6796c (clk at
-4.8 ns, kit cells from their plain netlists). The bench that printed each figure is named beside it, and the
-last column says what was simulated: the schematic (transistors with junction areas and estimated wire
+made by `bash .ci/run` on a fresh clone of commit 5d857cd with an empty HOME. The bench that printed each
+figure is named beside it, and the last column says what was simulated: the schematic (transistors with junction areas and estimated wire
 loads), the same with the kit cells from their extracted layouts, the extracted ring core (Magic's
 capacitance of the drawn core), or the real-number model fed by block benches at the same corner. Rows that
 are not met stand in `signoff/pending` with their causes.
@@ -44,22 +41,22 @@ are not met stand in `signoff/pending` with their causes.
 | ring start-up from the supply ramp, 1.62 V | <= 20 ns | 3.1 | 7.1 | 0.9 | `ring` | schematic |
 | trimmed cell delay (vtrim) | 200 ps | 199.94 (1.011 V) | 200.07 (1.127 V) | 199.85 (0.962 V) | `static` | schematic, extracted kit cells |
 | tap position error, nominal | (budget <= 0.8 ps rms) | 0.003 | 0.004 | 0.005 | `static` | schematic, extracted kit cells |
-| G (N2) loaded, the model's 256-sample calibration | | 0.2460 (6.594) | 0.3380 (5.094) | 0.1958 (8.023) | `static` | model from block benches, extracted kit cells |
+| G (N2) loaded, the model's 256-sample calibration | | 0.2441 (6.543) | 0.3416 (5.152) | 0.1967 (8.027) | `static` | model from block benches, extracted kit cells |
 | G (N2), forced-tap transistor run | | 0.2462 (6.56) | 0.3404 (5.13) | 0.1951 (8.00) | `static` | schematic, extracted kit cells |
-| static INL, nine intervals | <= 0.25 LSB | 0.087 | 0.162 | 0.066 | `static` | schematic, extracted kit cells |
-| gain error, nine intervals | <= 2 % | 0.15 | 0.26 | 0.41 | `static` | schematic, extracted kit cells |
-| stepping error, every sample | <= 1.0 LSB | 0.877 (54 samples, slope 1.018) | | | `dynamic` | schematic |
+| static INL, nine intervals | <= 0.25 LSB | 0.088 | 0.161 | 0.065 | `static` | schematic, extracted kit cells |
+| gain error, nine intervals | <= 2 % | 0.10 | 0.33 | 0.36 | `static` | schematic, extracted kit cells |
+| stepping error, every sample | <= 1.0 LSB | 0.873 (54 samples, slope 1.018) | | | `dynamic` | schematic |
 | power (analog top from vdd, without dootick_logic and the ibias reference) | <= 1.5 mW | **1.955** | (1.461) | (2.608) | `static` | schematic, extracted kit cells |
 | INL over 20 mismatch seeds | <= 0.5 LSB | 0.048 (worst seed) | | | `mismatch` | model from schematic block benches |
-| model against transistors, nine codes | <= 0.1 LSB | 0.031 | 0.042 | 0.024 | `static` | model against schematic, extracted kit cells |
-| SNDR in 5 MHz, -1 dBFS, 200 MS/s | >= 48 dB (ss) | (43.62) | **38.36** | (40.97) | `sndr` | model from schematic block benches |
-| SNDR in 7.5 MHz, 300 MS/s (stretch) | 52 dB | 43.77 | 38.57 | 40.96 | `sndr` | model |
-| calibrated G against the ideal, 1024 cycles | <= 1 % | 0.064 | **5.99** | **1.05** | `calibration` | model from schematic block benches |
+| model against transistors, nine codes | <= 0.1 LSB | 0.030 | 0.065 | 0.037 | `static` | model against schematic, extracted kit cells |
+| SNDR in 5 MHz, -1 dBFS, 200 MS/s | >= 48 dB (ss) | (42.43) | **38.09** | (no value, see below) | `sndr` | model from schematic block benches |
+| SNDR in 7.5 MHz, 300 MS/s (stretch) | 52 dB | 42.46 | 38.14 | no value | `sndr` | model |
+| calibrated G against the ideal, 1024 cycles | <= 1 % | **1.72** | **5.21** | **no value**, see below | `calibration` | model from schematic block benches |
 | forced-tap check, over the 16-sample resolution | <= 1 (project row) | 0.24 | 0.48 | 0.48 | `static` | model against schematic, extracted kit cells |
 | clk after the latest residue | >= 0.1 ns (project row) | 1.56 | 0.13 | 2.07 | `static` | schematic, extracted kit cells |
 | largest ring advance, forced taps included | <= 27 (project row) | 16 | 12 | 19 | `static` | schematic, extracted kit cells |
-| ring transfer, slope against chord | <= 1 % (project row) | **3.57** | **9.02** | 0.97 | `transfer` | schematic |
-| ring transfer, rms residual | <= 1 ps (project row) | **8.41** | **14.68** | **6.53** | `transfer` | schematic |
+| ring transfer, slope against chord | <= 1 % (project row) | **2.93** | **8.76** | 0.62 | `transfer` | schematic |
+| ring transfer, rms residual | <= 1 ps (project row) | **5.45** | **15.27** | **6.16** | `transfer` | schematic |
 | logic bench around the model | 0 failures | 0 of 64,302 checks | | | `logic` | Icarus |
 | logic outputs unknown after reset | 0 | 0 | | | `logic` | Icarus |
 | flow: setup slack, slow corner, 5 % derate | >= 0 ns | **-0.15** after clock tree repair, not routed | | | `flow/run.sh` (run r5), one thread, outside sign-off | OpenROAD |
@@ -67,15 +64,19 @@ are not met stand in `signoff/pending` with their causes.
 | flow: violations | 0 | **288** routing violations left after eight passes, stopped at 56 minutes | | | `flow/run.sh` (run r5), one thread | OpenROAD |
 
 Figures in bold miss their row, and figures in parentheses are printed but not judged at that corner. The
-SNDR row is held by distortion (THD -38.4 dB, SNR 56.7 dB at ss). A tap's residue width depends on the nand3
+SNDR row is held by distortion (THD -38.2 dB, SNR 55.4 dB at ss). A tap's residue width depends on the nand3
 input that its path takes in the selector's tap merge (-41, -25 and -12 ps at ss), a fixed pattern that
 repeats every three cells, and the per-sample transfer table that the model converts on carries the transfer
 bench's sample-to-sample scatter as a fixed shape (doc/notes/sndr.md). A selector that merges the taps
 through identical tri-state drivers brings the tap paths within 3.6 ps at ss and converts every code jump on
 the short front-end bench, but it is not in the product yet (doc/notes/selection-against-delayed-stop.md).
-cal_g misses at ss and ff because the ring transfer over the converting residues is steeper than the chord
+cal_g misses at ss because the ring transfer over the converting residues is steeper than the chord
 that the calibration measures through taps 2 and 4 (doc/notes/calibration.md), the same bend as the
 transfer rows, which are pending with their attempts (doc/notes/ring-transfer.md, doc/notes/ring-power.md).
+At tt it met the row with clk at 4.8 ns (0.064 %) and gives 1.72 % with clk at 5.5 ns, which has not been
+analysed. At ff the calibration and SNDR benches give no value: their model takes its front-end figures from
+a transistor run on the kit's plain netlists, in which a Stop at the start of the range changes code1 as clk
+rises, so the run reads it at 1.2 V and stops (doc/notes/clk-after-residue.md).
 
 The static bench holds 0.137 ns and 1.012 ns from reset at every corner, advances of 8 and 6.5 transitions a
 sample at tt, 5.8 and 4.3 at ss and 10.4 and 8.3 at ff, and the logic bench holds advances of 5 to 11 from
@@ -86,8 +87,10 @@ The static bench takes every kit cell from its extracted layout, and so gives th
 draw: 1.955 mW at tt, over the power row, which stands in signoff/pending. The kit's flops draw 0.60 mW of
 it and the tap delay chains 0.31 mW. On the extracted cells the residue path is slower at ss, so clk rises
 5.5 ns after Start, 0.5 ns after the next Start, and a shorter D, which would save power and time, loses
-residues after code jumps (doc/notes/power-kit-layouts.md). The other converter benches and `make
-converter` take the kit's plain netlists.
+residues after code jumps. Two changes of structure, each worth about 0.2 mW, were measured on small decks
+and not taken: matched delays of our own spread three times as much as the kit chains at tt, and a ring on
+shared rails runs on for 17 to 19 transitions after IH ends (doc/notes/power-kit-layouts.md). The other
+converter benches and `make converter` take the kit's plain netlists.
 
 The flow bench is not in the sign-off configuration. The logic is 89,400 um2 after the flow's synthesis step
 (83,100 before the arc decode's long-reading limit, 123,000 before the decode was written as conditions on the
@@ -145,8 +148,8 @@ KLU, because the converter's operating point does not converge and ngspice's fal
 (doc/notes/converter-run-time.md). The static bench holds three intervals in each transient and runs two of
 them at a time beside the model's block benches.
 
-The whole `.ci/run` of commit 2ade68a took 50 minutes of wall time (its CPU time was not measured), the
-static bench 43 to 44 minutes a corner with the kit cells' extracted layouts and the front-end run's 15 more
+The whole `.ci/run` of commit 5d857cd took 81 minutes of wall time (converter spec group 4,426 s, CPU time
+not measured). That of commit 2ade68a took 50 minutes, the static bench 43 to 44 minutes a corner with the kit cells' extracted layouts and the front-end run's 15 more
 frames. The whole `.ci/run` of commit ce6796c took 58 minutes on 8 cores and 422 CPU-minutes (`/usr/bin/time` around
 it), with the converter's spec group at 3,153 s and `signoff/ring.toml` beside it. That is over the CI's
 budget of 45 minutes and 360 core-minutes. The run of commit 11557f1, with the same figures, took 36 minutes

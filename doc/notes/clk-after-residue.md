@@ -34,3 +34,14 @@ the residue's path is slower, and at ss the top interval's residue ended 5.37 ns
 edge. clk now rises 5.5 ns after Start, 0.5 ns after the next Start pin edge, where the static bench, on the
 extracted kit cells, gives a clk margin of 0.13 ns at ss (doc/notes/power-kit-layouts.md). The runs above
 have not been repeated at 5.5 ns or on the extracted cells.
+
+## The late end of the window at ff on the plain netlists
+
+With clk at 5.5 ns the late end of the window is thin at ff. On the kit cells' extracted layouts a Stop at
+the start of the next frame changes the code about 0.1 ns after clk. On the kit's plain netlists, which the
+calibration and SNDR benches still take, the flops are faster and the window is gone for the earliest
+Stops. In the whole sign-off run of commit 5d857cd both benches stopped at ff: the model's front-end run
+read code1 at 1.204 V at its frame's clk edge and found neither 0 nor 1, so cal_g and the SNDR rows have no
+value at ff. No fix is in the product. Moving clk earlier costs the 0.13 ns left after the latest residue
+at ss, so the window has to grow from the residue's side (a shorter path from Stop to res) or from the
+code's side (a later code change after the next Stop).
