@@ -253,4 +253,4 @@ kit cells' extracted layouts added R38 and R39.
      - With clk at 5.5 ns, code, over and hit change 0.1 ns after clk at ff; the flow's constraints assumed 0.5 ns.
      - minor
      - ``flow/constraint.sdc`` gives code, over and hit a minimum input delay of 0.1 ns.
-     - ``flow`` bench hold check (outside sign-off).
+     - None yet: the ``flow`` bench (outside sign-off) has not been run with the 0.1 ns input delay.

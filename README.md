@@ -28,10 +28,10 @@ in `dootick/tables/` (rebuilt by `make tables`). The logic is `rtl/dootick_logic
 
 The figures below come from one whole `signoff run signoff/dootick.toml` and `signoff run signoff/ring.toml`,
 made by `bash .ci/run` on a fresh clone of commit 5d857cd with an empty HOME. The bench that printed each
-figure is named beside it, and the last column says what was simulated: the schematic (transistors with junction areas and estimated wire
-loads), the same with the kit cells from their extracted layouts, the extracted ring core (Magic's
-capacitance of the drawn core), or the real-number model fed by block benches at the same corner. Rows that
-are not met stand in `signoff/pending` with their causes.
+figure is named beside it, and the last column says what was simulated: the schematic (transistors with
+junction areas and estimated wire loads), the same with the kit cells from their extracted layouts, the
+extracted ring core (Magic's capacitance of the drawn core), or the real-number model fed by block benches at
+the same corner. Rows that are not met stand in `signoff/pending` with their causes.
 
 | row | limit | tt | ss | ff | bench | view |
 |---|---|---|---|---|---|---|
@@ -148,16 +148,17 @@ KLU, because the converter's operating point does not converge and ngspice's fal
 (doc/notes/converter-run-time.md). The static bench holds three intervals in each transient and runs two of
 them at a time beside the model's block benches.
 
-The whole `.ci/run` of commit 5d857cd took 81 minutes of wall time (converter spec group 4,426 s, CPU time
-not measured). That of commit 2ade68a took 50 minutes, the static bench 43 to 44 minutes a corner with the kit cells' extracted layouts and the front-end run's 15 more
-frames. The whole `.ci/run` of commit ce6796c took 58 minutes on 8 cores and 422 CPU-minutes (`/usr/bin/time` around
-it), with the converter's spec group at 3,153 s and `signoff/ring.toml` beside it. That is over the CI's
-budget of 45 minutes and 360 core-minutes. The run of commit 11557f1, with the same figures, took 36 minutes
-and 263 CPU-minutes (spec group 1,956 s) on the same machine, within the budget. Both runs did the same
-simulations, so these times depend much on what else the machine carries. The run of commit 3a0fab5 took 62
-minutes and that of commit 8865453 86 minutes. signoff runs eight bench jobs at once, and with each job's own
-workers up to 21 ngspice processes shared the 8 cores (load 19.5, 18.7 GB in use at the peak of the run of
-3a0fab5), so the wall times below are two to three times what the same runs take alone.
+The whole `.ci/run` of commit 5d857cd took 81 minutes of wall time (converter spec group 4,426 s, CPU time not
+measured). That of commit 2ade68a took 50 minutes, the static bench 43 to 44 minutes a corner with the kit
+cells' extracted layouts and the front-end run's 15 more frames. The whole `.ci/run` of commit ce6796c took 58
+minutes on 8 cores and 422 CPU-minutes (`/usr/bin/time` around it), with the converter's spec group at 3,153 s
+and `signoff/ring.toml` beside it. That is over the CI's budget of 45 minutes and 360 core-minutes. The run of
+commit 11557f1, with the same figures, took 36 minutes and 263 CPU-minutes (spec group 1,956 s) on the same
+machine, within the budget. Both runs did the same simulations, so these times depend much on what else the
+machine carries. The run of commit 3a0fab5 took 62 minutes and that of commit 8865453 86 minutes. signoff runs
+eight bench jobs at once, and with each job's own workers up to 21 ngspice processes shared the 8 cores (load
+19.5, 18.7 GB in use at the peak of the run of 3a0fab5), so the wall times below are two to three times what
+the same runs take alone.
 
 | bench | runs | wall time in the sign-off run | alone |
 |---|---|---|---|
