@@ -87,10 +87,12 @@ The static bench takes every kit cell from its extracted layout, and so gives th
 draw: 1.955 mW at tt, over the power row, which stands in signoff/pending. The kit's flops draw 0.60 mW of
 it and the tap delay chains 0.31 mW. On the extracted cells the residue path is slower at ss, so clk rises
 5.5 ns after Start, 0.5 ns after the next Start, and a shorter D, which would save power and time, loses
-residues after code jumps. Two changes of structure, each worth about 0.2 mW, were measured on small decks
-and not taken: matched delays of our own spread three times as much as the kit chains at tt, and a ring on
-shared rails runs on for 17 to 19 transitions after IH ends (doc/notes/power-kit-layouts.md). The other
-converter benches and `make converter` take the kit's plain netlists.
+residues after code jumps. Three changes of structure, each worth about 0.2 mW, were measured and not
+taken. Matched delays of our own spread three times as much as the kit chains at tt, a ring on shared rails
+runs on for 17 to 19 transitions after IH ends, and a ring that starves only the fall (1.768 mW at tt in the
+static bench's converter runs) locks its carried phase at tt and cannot be read by the model
+(doc/notes/power-kit-layouts.md). The other converter benches and `make converter` take the kit's plain
+netlists.
 
 The flow bench is not in the sign-off configuration. The logic is 89,400 um2 after the flow's synthesis step
 (83,100 before the arc decode's long-reading limit, 123,000 before the decode was written as conditions on the

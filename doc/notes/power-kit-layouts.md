@@ -134,9 +134,9 @@ before the conditioners, decode, gates, pulse former and clock tree (about 0.35 
 
 ## Changes of structure
 
-We tried one change of structure in each of the two blocks that could give more than 0.1 mW, on small
-decks in a scratch folder outside the project (schematic, plain kit netlists, one transient each). Neither
-is in the product.
+We tried three changes of structure in the two blocks that could give more than 0.1 mW, on small decks in
+a scratch folder outside the project (schematic, plain kit netlists, one transient each), the last also in
+the whole converter. None is in the product.
 
 Matched delays of our own. Each chain of two clkdlybuf4s50 became one cell of four inverters: two whose
 fall is starved by an nfet footer on vtrim (0.42 / 2 um), so D follows the line's trim, then a faster
@@ -175,6 +175,36 @@ specification's rule that IL keeps one sample's advance under one cycle, and the
 18 MHz at ss. A shared-rail ring needs the rails brought to their IL level when IH ends, and the drawn
 core, the ring's planted fault and the model's transfer would all follow it.
 
-The runs are dm_kit, dm_md6 and dm_md7 for the delays (mc_ with the seed for the spreads) and ring_v3 and
-pw_v3 for the ring. The two changes together, with the local ones, would save 0.4 to 0.5 mW against the
-0.46 mW that the row needs, and only if both keep every other row. The row stays open.
+A ring that starves only the fall. The inverter's pfet goes straight to vdd, so the pfet IL legs, the
+fifteen 10 um pfet switches and the resp driver leg go. The nfet switch is 3 um, the nfet IL leg 0.42 / 2.9
+um, and two inverters drive resn from res. On the ring deck:
+
+| core | fH at ss, 1.62 V, -40 C | fH / fL at ff, 1.98 V, 85 C | fL at ff, 1.98 V, -40 C | core power at tt | transitions while res is high / after, tt |
+|---|---|---|---|---|---|
+| present core | 456 MHz | 836 / 8.1 MHz | 11.2 MHz | 0.415 mW | 3.0 / 7.0 |
+| starved fall | 559 MHz | 960 / 13.9 MHz | 13.5 MHz | 0.207 mW | 8.0 / 4.0 |
+
+Drawn by the layout script, it passes DRC, LVS and the ring's configuration, with 485.7 MHz for the
+extracted core alone at ss and 1.62 V, and 443 MHz with the phase sampler (against 418.5 and 380 MHz). In
+the static bench its converter runs drew 1.768 mW at tt and 2.370 mW at ff on the extracted kit cells,
+0.19 mW under the present core, but the bench gave no figure at any corner. The model's ring reading
+expects rise and fall at like rates at IL: at tt and ff it found the IL transitions out of order, and at ss
+the phase map found no node near mid-supply, since a node now rises at once and waits for the slow fall
+of the next. A review of the core found two faults beside that:
+
+- The carried phase locks. At tt residues of 0.33 and 0.34 ns both advance the ring exactly 12 in 40 of 40
+  samples, where fH predicts 0.23 transitions a 10 ps step, and 0.30 ns gives 11 in 39 of 40. A stage in the
+  middle of its rise when IH ends finishes it on the unstarved pfet in about 250 ps, so the ring's state at
+  the next residue no longer depends on the last one. The present core steps evenly at tt, though it too
+  locks at ss (6 in every sample at 0.31 ns).
+- With the calibration's 3Tc residue at ff, -40 C and 1.98 V the ring advances 26.75 transitions a sample on
+  average and 27 at most, over the 26 of the advance budget (present core 22.7 and 23), because fH there is
+  1090 MHz.
+
+A pfet IL leg would slow the rise at IL again, but then the pull-up needs its IH switch back, and with it
+most of the power.
+
+The runs are dm_kit, dm_md6 and dm_md7 for the delays (mc_ with the seed for the spreads), ring_v3 and
+pw_v3 for the shared rails, and p1 (ring deck, ring-only deck), the static bench on a copy of the project
+and the review's sq_ sequences for the starved fall. The three changes are worth about 0.2 mW each on the
+schematic, but none keeps every other row as it stands, and the row stays open.
