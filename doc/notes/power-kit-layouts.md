@@ -195,8 +195,8 @@ of the next. A review of the core found two faults beside that:
 - The carried phase locks. At tt residues of 0.33 and 0.34 ns both advance the ring exactly 12 in 40 of 40
   samples, where fH predicts 0.23 transitions a 10 ps step, and 0.30 ns gives 11 in 39 of 40. A stage in the
   middle of its rise when IH ends finishes it on the unstarved pfet in about 250 ps, so the ring's state at
-  the next residue no longer depends on the last one. The present core steps evenly at tt, though it too
-  locks at ss (6 in every sample at 0.31 ns).
+  the next residue no longer depends on the last one. The present core gives 9.10, 9.85 and 10.35 on
+  average at 0.30, 0.33 and 0.36 ns at tt, though it too locks at ss (6 in every sample at 0.31 ns).
 - With the calibration's 3Tc residue at ff, -40 C and 1.98 V the ring advances 26.75 transitions a sample on
   average and 27 at most, over the 26 of the advance budget (present core 22.7 and 23), because fH there is
   1090 MHz.
