@@ -111,7 +111,25 @@ converter deck's step ceiling at 5 ps and one with reltol 1e-5 (schematic leaves
 | reltol 1e-5 | 1.9545 mW | 0.0820 LSB | 0.0303 LSB | 1.566 ns |
 
 The held codes move at three of the nine intervals, by one count of a 16-sample sum (0.015 LSB) at the
-5 ps ceiling and by one or two counts at reltol 1e-5. These runs were not made at ss or ff.
+5 ps ceiling and by one or two counts at reltol 1e-5.
+
+At ss and ff the same two copies were run with `--corner ss` and `--corner ff`, against the whole sign-off
+run of commit 5d857cd at the 10 ps ceiling and default reltol:
+
+| corner, run | power | INL | model agreement | gain error | clk margin |
+|---|---|---|---|---|---|
+| ss, 10 ps ceiling, default reltol | 1.461 mW | 0.161 LSB | 0.065 LSB | 0.33 % | 0.13 ns |
+| ss, 5 ps ceiling | 1.461 mW | 0.164 LSB | 0.044 LSB | 0.49 % | 0.131 ns |
+| ss, reltol 1e-5 | 1.461 mW | 0.176 LSB | 0.086 LSB | 0.21 % | 0.130 ns |
+| ff, 10 ps ceiling, default reltol | 2.608 mW | 0.065 LSB | 0.037 LSB | 0.36 % | 2.07 ns |
+| ff, 5 ps ceiling | 2.607 mW | 0.057 LSB | 0.037 LSB | 0.25 % | 2.069 ns |
+| ff, reltol 1e-5 | 2.607 mW | 0.066 LSB | 0.025 LSB | 0.29 % | 2.068 ns |
+
+Power and the clk margin hold at every corner. The held codes of the two ss runs differ by up to two counts
+of a 16-sample sum (0.021 LSB a count at ss), most at the first interval, while the model's codes do not
+move, so at ss INL is good to about 0.015 LSB and the model agreement to about 0.04 LSB. Every row keeps its
+verdict in all six runs, and the largest ring advance (12 at ss, 19 at ff) and the forced-tap check (0.48)
+do not move.
 
 ## Attempts at the power row
 
