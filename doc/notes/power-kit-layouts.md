@@ -113,8 +113,9 @@ converter deck's step ceiling at 5 ps and one with reltol 1e-5 (schematic leaves
 The held codes move at three of the nine intervals, by one count of a 16-sample sum (0.015 LSB) at the
 5 ps ceiling and by one or two counts at reltol 1e-5.
 
-At ss and ff the same two copies were run with `--corner ss` and `--corner ff`, against the whole sign-off
-run of commit 5d857cd at the 10 ps ceiling and default reltol:
+At ss and ff the same two changes, the 5 ps ceiling and reltol 1e-5, were run with `--corner ss` and
+`--corner ff`, each on a copy of the project of its own, against the whole sign-off run of commit 5d857cd at
+the 10 ps ceiling and default reltol:
 
 | corner, run | power | INL | model agreement | gain error | clk margin |
 |---|---|---|---|---|---|
@@ -126,10 +127,10 @@ run of commit 5d857cd at the 10 ps ceiling and default reltol:
 | ff, reltol 1e-5 | 2.607 mW | 0.066 LSB | 0.025 LSB | 0.29 % | 2.068 ns |
 
 Power and the clk margin hold at every corner. The held codes of the two ss runs differ by up to two counts
-of a 16-sample sum (0.021 LSB a count at ss), most at the first interval, while the model's codes do not
-move, so at ss INL is good to about 0.015 LSB and the model agreement to about 0.04 LSB. Every row keeps its
-verdict in all six runs, and the largest ring advance (12 at ss, 19 at ff) and the forced-tap check (0.48)
-do not move.
+of a 16-sample sum (0.021 LSB a count at ss), most at the first interval, while the model's codes are the
+same in both, so at ss INL is good to about 0.015 LSB and the model agreement to about 0.04 LSB. Every row
+keeps its verdict in all six runs, and the largest ring advance (12 at ss, 19 at ff) and the forced-tap
+check (0.48) do not move.
 
 ## Attempts at the power row
 
